@@ -1,0 +1,28 @@
+horizon-lna function: 1 us supply ramp, then a -30 dBm tone at 1 GHz
+.include $ROOT/cells/lna.spice
+
+* -30 dBm available from 50 ohm is 20 mV of EMF, peak
+.param tone_start=6u tone_frequency=1g tone_emf=0.02
+
+* supply, source and load
+vsup vdd 0 pwl(0 0 1u {vdd})
+vsrc src 0 dc 0 sin(0 {tone_emf} {tone_frequency} {tone_start})
+rsrc src p1 50
+xdut p1 out vdd 0 lna
+rload out 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) i(vsup) v(xdut.col) v(xdut.e2) v(xdut.in)
+tran 2n 6.02u
+let v(col) = v(xdut.col)
+let v(e2) = v(xdut.e2)
+let v(in) = v(xdut.in)
+wrdata function.txt v(out) i(vsup) v(col) v(e2) v(in)
+echo "tone_start = 6e-6" > function_tone.txt
+echo "tone_frequency = 1e9" >> function_tone.txt
+echo "tone_emf = 0.02" >> function_tone.txt
+.endc
+.end

@@ -1,0 +1,51 @@
+horizon-lna output compression, swept available power at 0.15, 0.5, 1 and 2 GHz
+.include $ROOT/cells/lna.spice
+
+* supply, source and load
+vsup vdd 0 dc {vdd}
+vsrc src 0 dc 0 sin(0 1m 1g)
+rsrc src p1 50
+xdut p1 out vdd 0 lna
+rload out 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* each step starts from the op point and runs 12 periods
+* the fundamental is taken over the last 4, after the coupling network's start-up
+let steps = 18
+foreach mhz 1000 150 500 2000
+  setplot const
+  let sweep_power = vector(steps)*2 - 40
+  let sweep_peak = vector(steps)
+  let sweep_index = 0
+  let frequency = $mhz*1e6
+  let period = 1/frequency
+  while sweep_index < steps
+    let emf = 2*sqrt(2*50*1e-3*10^(const.sweep_power[const.sweep_index]/10))
+    alter @vsrc[sin] = [ 0 $&emf $&frequency ]
+    let tstep = const.period/40
+    let tstop = 12*const.period
+    tran $&tstep $&tstop
+    let phase = 2*pi*const.frequency*time
+    let in_phase = v(out)*cos(phase)
+    let quadrature = v(out)*sin(phase)
+    let window_start = 8*const.period
+    meas tran fourier_cos integ in_phase from=$&window_start to=$&tstop
+    meas tran fourier_sin integ quadrature from=$&window_start to=$&tstop
+    let const.sweep_peak[const.sweep_index] = 2/(4*const.period)*sqrt(fourier_cos^2 + fourier_sin^2)
+    let const.sweep_index = const.sweep_index + 1
+    destroy
+  end
+  setplot new
+  let step = vector(const.steps)
+  setscale step
+  let pavs_dbm = const.sweep_power
+  let vout_peak = const.sweep_peak
+  wrdata p1db_{$mhz}.txt pavs_dbm vout_peak
+  destroy
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+horizon-lna two-port S-parameters, 50 ohm ports, 10 MHz to 10 GHz
+.include $ROOT/cells/lna.spice
+
+* supply and ports
+vsup vdd 0 dc {vdd}
+vport1 src1 0 dc 0 ac 1
+rport1 src1 p1 50
+vport2 src2 0 dc 0 ac 0
+rport2 src2 p2 50
+xdut p1 p2 vdd 0 lna
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let supply_current_ma = 1000*(-i(vsup))
+print supply_current_ma
+
+* port 1 driven
+ac dec 40 10meg 10g
+wrdata sp1.txt v(p1) v(p2)
+
+* port 2 driven
+alter vport1 acmag=0
+alter vport2 acmag=1
+ac dec 40 10meg 10g
+wrdata sp2.txt v(p1) v(p2)
+.endc
+.end

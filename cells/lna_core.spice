@@ -1,0 +1,103 @@
+* lna_core: paralleled npn13G2 array with capacitive feedback and its PMOS load
+
+.subckt lna_core in col e2 vg vdd vss
+
+* input array, 80 Nx=1 units: 12 mA puts 150 uA in each unit, low density for NFmin,
+* and M = 80 sets y21 near 0.36 S and Ropt near the 50 ohm source
+xq01 col in vss vss npn13G2 Nx=1
+xq02 col in vss vss npn13G2 Nx=1
+xq03 col in vss vss npn13G2 Nx=1
+xq04 col in vss vss npn13G2 Nx=1
+xq05 col in vss vss npn13G2 Nx=1
+xq06 col in vss vss npn13G2 Nx=1
+xq07 col in vss vss npn13G2 Nx=1
+xq08 col in vss vss npn13G2 Nx=1
+xq09 col in vss vss npn13G2 Nx=1
+xq10 col in vss vss npn13G2 Nx=1
+xq11 col in vss vss npn13G2 Nx=1
+xq12 col in vss vss npn13G2 Nx=1
+xq13 col in vss vss npn13G2 Nx=1
+xq14 col in vss vss npn13G2 Nx=1
+xq15 col in vss vss npn13G2 Nx=1
+xq16 col in vss vss npn13G2 Nx=1
+xq17 col in vss vss npn13G2 Nx=1
+xq18 col in vss vss npn13G2 Nx=1
+xq19 col in vss vss npn13G2 Nx=1
+xq20 col in vss vss npn13G2 Nx=1
+xq21 col in vss vss npn13G2 Nx=1
+xq22 col in vss vss npn13G2 Nx=1
+xq23 col in vss vss npn13G2 Nx=1
+xq24 col in vss vss npn13G2 Nx=1
+xq25 col in vss vss npn13G2 Nx=1
+xq26 col in vss vss npn13G2 Nx=1
+xq27 col in vss vss npn13G2 Nx=1
+xq28 col in vss vss npn13G2 Nx=1
+xq29 col in vss vss npn13G2 Nx=1
+xq30 col in vss vss npn13G2 Nx=1
+xq31 col in vss vss npn13G2 Nx=1
+xq32 col in vss vss npn13G2 Nx=1
+xq33 col in vss vss npn13G2 Nx=1
+xq34 col in vss vss npn13G2 Nx=1
+xq35 col in vss vss npn13G2 Nx=1
+xq36 col in vss vss npn13G2 Nx=1
+xq37 col in vss vss npn13G2 Nx=1
+xq38 col in vss vss npn13G2 Nx=1
+xq39 col in vss vss npn13G2 Nx=1
+xq40 col in vss vss npn13G2 Nx=1
+xq41 col in vss vss npn13G2 Nx=1
+xq42 col in vss vss npn13G2 Nx=1
+xq43 col in vss vss npn13G2 Nx=1
+xq44 col in vss vss npn13G2 Nx=1
+xq45 col in vss vss npn13G2 Nx=1
+xq46 col in vss vss npn13G2 Nx=1
+xq47 col in vss vss npn13G2 Nx=1
+xq48 col in vss vss npn13G2 Nx=1
+xq49 col in vss vss npn13G2 Nx=1
+xq50 col in vss vss npn13G2 Nx=1
+xq51 col in vss vss npn13G2 Nx=1
+xq52 col in vss vss npn13G2 Nx=1
+xq53 col in vss vss npn13G2 Nx=1
+xq54 col in vss vss npn13G2 Nx=1
+xq55 col in vss vss npn13G2 Nx=1
+xq56 col in vss vss npn13G2 Nx=1
+xq57 col in vss vss npn13G2 Nx=1
+xq58 col in vss vss npn13G2 Nx=1
+xq59 col in vss vss npn13G2 Nx=1
+xq60 col in vss vss npn13G2 Nx=1
+xq61 col in vss vss npn13G2 Nx=1
+xq62 col in vss vss npn13G2 Nx=1
+xq63 col in vss vss npn13G2 Nx=1
+xq64 col in vss vss npn13G2 Nx=1
+xq65 col in vss vss npn13G2 Nx=1
+xq66 col in vss vss npn13G2 Nx=1
+xq67 col in vss vss npn13G2 Nx=1
+xq68 col in vss vss npn13G2 Nx=1
+xq69 col in vss vss npn13G2 Nx=1
+xq70 col in vss vss npn13G2 Nx=1
+xq71 col in vss vss npn13G2 Nx=1
+xq72 col in vss vss npn13G2 Nx=1
+xq73 col in vss vss npn13G2 Nx=1
+xq74 col in vss vss npn13G2 Nx=1
+xq75 col in vss vss npn13G2 Nx=1
+xq76 col in vss vss npn13G2 Nx=1
+xq77 col in vss vss npn13G2 Nx=1
+xq78 col in vss vss npn13G2 Nx=1
+xq79 col in vss vss npn13G2 Nx=1
+xq80 col in vss vss npn13G2 Nx=1
+
+* feedback and interstage capacitors
+* Cf' = Cf + 80 Cmu sets Rin = Ctot / (y21 Cf') near 50 ohm
+xcf in col cap_cmim w=9.6u l=9.6u
+* C1 near 4 pF keeps k = C1/Ctot near 0.75 while its Miller term C1 Ze2/Rin stays below 0.35 pF
+xc1 col e2 cap_cmim w=51.6u l=51.6u
+
+* active load
+* 50 fingers of 20 um at L = 0.45 um: 12 to 14 mA with VSD down to 0.6 V at a VSG near 1.2 V,
+* rds about 1.5 kohm and 0.6 pF on col; longer channels cost more drain capacitance than they buy
+xmload col vg vdd vdd sg13_hv_pmos w=1000u l=0.45u ng=50 as=170p ad=170p ps=1034u pd=1034u
+
+* wire estimates
+cwire_in in vss 40f
+cwire_col col vss 60f
+cwire_e2 e2 vss 30f
+.ends lna_core

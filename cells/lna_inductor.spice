@@ -1,0 +1,8 @@
+* lna_inductor: lumped series inductor, Q of 10 at 1 GHz
+
+.subckt lna_inductor a b
+* the kit has no inductor model, so the loss is a series resistor of wL/Q at 1 GHz
+.param lval=1.6n
+lcoil a mid {lval}
+rloss mid b {2*3.14159265*1e9*lval/10}
+.ends lna_inductor

@@ -1,0 +1,40 @@
+* lna_output: common-base output stage with the resistive output match
+
+.subckt lna_output e2 vb2 out vdd vss
+
+* common-base group, 20 Nx=1 units: 450 uA each keeps re2/20 near 1.4 ohm
+* and the group's collector capacitance near 0.1 pF
+xq01 out vb2 e2 vss npn13G2 Nx=1
+xq02 out vb2 e2 vss npn13G2 Nx=1
+xq03 out vb2 e2 vss npn13G2 Nx=1
+xq04 out vb2 e2 vss npn13G2 Nx=1
+xq05 out vb2 e2 vss npn13G2 Nx=1
+xq06 out vb2 e2 vss npn13G2 Nx=1
+xq07 out vb2 e2 vss npn13G2 Nx=1
+xq08 out vb2 e2 vss npn13G2 Nx=1
+xq09 out vb2 e2 vss npn13G2 Nx=1
+xq10 out vb2 e2 vss npn13G2 Nx=1
+xq11 out vb2 e2 vss npn13G2 Nx=1
+xq12 out vb2 e2 vss npn13G2 Nx=1
+xq13 out vb2 e2 vss npn13G2 Nx=1
+xq14 out vb2 e2 vss npn13G2 Nx=1
+xq15 out vb2 e2 vss npn13G2 Nx=1
+xq16 out vb2 e2 vss npn13G2 Nx=1
+xq17 out vb2 e2 vss npn13G2 Nx=1
+xq18 out vb2 e2 vss npn13G2 Nx=1
+xq19 out vb2 e2 vss npn13G2 Nx=1
+xq20 out vb2 e2 vss npn13G2 Nx=1
+
+* emitter and collector resistors, 20 um wide for 9 mA
+* Re = 47 ohm puts Ve2 near 0.42 V, so vce2 stays under 1.5 V at 2.2 V and above 0.6 V at 1.8 V
+xre e2 vss vss rppd w=20u l=3.35u
+* Rc = 68 ohm: S21 from Rc || 50 and S22 still near -10 dB with Rc at its high corner
+xrc vdd out vss rppd w=20u l=4.97u
+
+* base decoupling, two 75 um MIMs: about 106 ohm at 150 MHz, small against beta(f) Ze2
+xcb1 vb2 vss cap_cmim w=75u l=75u
+xcb2 vb2 vss cap_cmim w=75u l=75u
+
+* wire estimate
+cwire_out out vss 40f
+.ends lna_output
