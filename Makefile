@@ -1,0 +1,35 @@
+# horizon-lna
+
+BENCHES := sp noise p1db idle function loop
+CONFIG := signoff/lna.toml
+PYTHON ?= python3
+
+.PHONY: all typical check test signoff tables budget bias clean
+
+all: typical
+
+# every bench once at the typical corner, then the table of figures
+typical:
+	@set -e; for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt | tail -n 2 | head -n 1; \
+	done
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest tests -q
+
+signoff:
+	signoff run $(CONFIG)
+
+tables:
+	$(PYTHON) design/sweep.py
+
+budget:
+	$(PYTHON) design/budget.py
+
+bias:
+	$(PYTHON) design/bias_check.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,66 @@
+* lna_bias: constant-gm bias with start-up for horizon-lna
+
+.subckt lna_bias in vb2 ibias start vdd vss
+
+* delta-VBE core, 20 uA a leg at 27 C
+xq1 a a vss vss npn13G2 Nx=1                 ; one unit
+xq2_1 g a e0 vss npn13G2 Nx=1                ; eight units, delta VBE = Vt ln 8
+xq2_2 g a e0 vss npn13G2 Nx=1
+xq2_3 g a e0 vss npn13G2 Nx=1
+xq2_4 g a e0 vss npn13G2 Nx=1
+xq2_5 g a e0 vss npn13G2 Nx=1
+xq2_6 g a e0 vss npn13G2 Nx=1
+xq2_7 g a e0 vss npn13G2 Nx=1
+xq2_8 g a e0 vss npn13G2 Nx=1
+xr1 e0 vss vss rppd w=2u l=21.34u          ; 2.79k, Vt ln 8 / R1 sets 12.0 mA in the array at 27 C
+* The PMOS diode sits on the degenerated leg, so the loop gain at the operating point is 1/(1 + gm R1).
+xmpb g g vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; mirror unit, 20 uA at about 0.9 V VSG
+xmpa a g vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; mirror unit
+
+* start-up and flag
+xmleak start vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up, always on
+xmkick g start vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; pulls the mirror gate while the flag is high
+xmsense sense g vdd vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; quarter unit, 5 uA at the operating point
+xmsensed sense sense vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; flag mirror input, same size as xmflag
+xmflag start sense vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; 5 uA against the pull-up, flips at a tenth of the core current
+
+* servo tail current
+xmib ibias g vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; one unit, 20 uA PTAT
+
+* array reference, two units at 150 uA each
+* Each follower below is an NMOS stage into a PMOS mirror, because a source or emitter follower has no headroom at 1.8 V.
+xmref x1 g vdd vdd sg13_hv_pmos w=300u l=1u ng=30 as=60p ad=57p ps=332u pd=311.4u   ; 15 units, 300 uA
+xqr1 x1 rb vss vss npn13G2 Nx=1              ; 150 uA, the array's density
+xqr2 x1 rb vss vss npn13G2 Nx=1
+xrref vbb rb vss rppd w=1u l=311.1u      ; 80k, 40 times R_B for the same base drop as the array
+xcc1 x1 rb cap_cmim w=14u l=14u          ; 0.3 pF Miller compensation, small so that rb keeps pace with the array base
+xmn1 y1 x1 s1 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; VGS about 0.75 V at 10 uA
+xrs1 s1 vss vss rhigh w=0.5u l=6.08u     ; 20k, sets x1 near 1 V and lowers the loop gain
+xmpd1 y1 y1 vdd vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; mirror input, W/L 10 for a low VSG
+xmout1 vbb y1 vdd vdd sg13_hv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u   ; 1:5, supplies the array base current
+xrpd1 vbb vss vss rhigh w=0.5u l=12.25u  ; 40k, keeps the follower conducting
+xrb vbb in vss rppd w=1u l=7.512u        ; R_B, 2k
+
+* VBE/R current for the stage-2 bias
+xmqa k g vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; one unit
+xqa k p vss vss npn13G2 Nx=1                 ; one unit at 20 uA sets the VBE
+xrc p vss vss rppd w=1u l=103.3u         ; 26.6k, about 28 uA of VBE/R
+xcc3 k p cap_cmim w=36u l=36u            ; 2 pF Miller compensation
+xmn3 y3 k s3 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; VGS about 0.8 V at 28 uA
+xrs3 s3 vss vss rhigh w=0.5u l=1.45u     ; 5k degeneration
+xmpd3 y3 y3 vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; mirror unit
+xmp3 p y3 vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u    ; mirror unit, feeds rc
+
+* stage-2 replica, one unit at 450 uA
+xmi2p x2 g vdd vdd sg13_hv_pmos w=140u l=1u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u   ; PTAT share, 7 units, 140 uA
+xmi2c x2 y3 vdd vdd sg13_hv_pmos w=220u l=1u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u   ; VBE/R share, 11 units, 310 uA, the split that keeps stage 2 flat
+xq2r x2 vb2 e2r vss npn13G2 Nx=1             ; 450 uA, the stage-2 density
+xre2r e2r vss vss rppd w=2u l=7.0u       ; 940 ohm, 20 times the stage-2 emitter resistor
+xcc2 x2 vb2 cap_cmim w=63u l=63u         ; 6 pF Miller compensation against the 10 pF on vb2
+xmn2 y2 x2 s2 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; VGS about 0.75 V at 10 uA
+xrs2 s2 vss vss rhigh w=0.5u l=9.16u     ; 30k, sets x2 near 1.1 V
+xmpd2 y2 y2 vdd vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; mirror input, W/L 10 for a low VSG
+xmout2 vb2 y2 vdd vdd sg13_hv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u   ; 1:5, supplies the stage-2 base current with 0.45 V VSD at 1.8 V
+xrpd2 vb2 vss vss rhigh w=0.5u l=12.25u  ; 40k, keeps the follower conducting
+
+.ends lna_bias
