@@ -3,20 +3,21 @@
 .subckt lna_servo col vg ibias start vdd vss
 
 * tail mirror, 1:3 from ibias
-* 60 uA a tail slews the 68 pF gate capacitor at about 0.9 V/us, so the load is on within 1 us
-* of the bias; W/L = 60/2 keeps the tails saturated with 0.15 V across them at ss_cold
-xmbias ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 as=3.4p ad=3.4p ps=22u pd=22u
-xmtail1 s1 ibias vss vss sg13_hv_nmos w=60u l=2u ng=6 as=10.2p ad=10.2p ps=66u pd=66u
-xmtail2 s2 ibias vss vss sg13_hv_nmos w=60u l=2u ng=6 as=10.2p ad=10.2p ps=66u pd=66u
+* 60 uA a tail slews the gate capacitor at about 3 V/us, so the load is on within 1 us of the bias;
+* W/L = 300/2 keeps the tails in weak inversion, saturated with 0.15 V across them at ss_cold
+xmbias ibias ibias vss vss sg13_hv_nmos w=100u l=2u ng=10 as=17p ad=17p ps=110u pd=110u
+xmtail1 s1 ibias vss vss sg13_hv_nmos w=300u l=2u ng=30 as=51p ad=51p ps=330u pd=330u
+xmtail2 s2 ibias vss vss sg13_hv_nmos w=300u l=2u ng=30 as=51p ad=51p ps=330u pd=330u
 
-* input pair, near weak inversion, so VGS stays near 0.6 V and 2/gm is small against Rdeg
-xmin mirror col s1 vss sg13_hv_nmos w=60u l=1u ng=6 as=10.2p ad=10.2p ps=66u pd=66u
-xmref drive ref s2 vss sg13_hv_nmos w=60u l=1u ng=6 as=10.2p ad=10.2p ps=66u pd=66u
+* input pair in weak inversion, so VGS stays near 0.65 V (0.73 V at ss_cold) and the sources
+* sit high enough for the tails even with ref at 0.9 V
+xmin mirror col s1 vss sg13_hv_nmos w=300u l=0.5u ng=30 as=51p ad=51p ps=330u pd=330u
+xmref drive ref s2 vss sg13_hv_nmos w=300u l=0.5u ng=30 as=51p ad=51p ps=330u pd=330u
 
 * degeneration between the sources carries no DC
-* 400 kohm between the sources carries no DC and sets the differential gain while the tails
-* stay saturated; near their triode edge the tails' own resistance takes over
-xrdeg s1 s2 vss rhigh w=0.5u l=134u
+* 1 Mohm sets Gm near 2 uS, which with 34 pF puts the loop's unity gain below 1 MHz,
+* so col looks inductive (and Cf gives a negative input conductance) only far below 10 MHz
+xrdeg s1 s2 vss rhigh w=0.5u l=335u
 
 * mirror load, output on the reference side
 * col above ref makes drive source current, which raises vg and lowers the load current
@@ -29,18 +30,13 @@ xrtop vdd ref vss rhigh w=0.5u l=135u
 xrbot ref vss vss rhigh w=0.5u l=135u
 
 * lowpass into the load gate
-* the 68 pF to vdd is the servo's integrating capacitor: it puts the loop's unity gain near
-* 2 MHz, so col looks inductive (and Cf gives a negative input conductance) only well below
-* 10 MHz; it also holds the gate still at RF against the load's Cgd
+* the 34 pF to vdd is the servo's integrating capacitor, and also holds the gate still at RF,
+* because the load's Cgd would otherwise feed col back into the gate
 xrlp drive vg vss rhigh w=1u l=15u
 xclp1 vg vdd cap_cmim w=75u l=75u
 xclp2 vg vdd cap_cmim w=75u l=75u
 xclp3 vg vdd cap_cmim w=75u l=75u
 xclp4 vg vdd cap_cmim w=75u l=75u
-xclp5 vg vdd cap_cmim w=75u l=75u
-xclp6 vg vdd cap_cmim w=75u l=75u
-xclp7 vg vdd cap_cmim w=75u l=75u
-xclp8 vg vdd cap_cmim w=75u l=75u
 
 * load held off while start is high, so the array conducts before the load
 * the NMOS can lift vg only to a threshold below vdd, which is enough to cut the load off
