@@ -62,5 +62,8 @@ xrs2 s2 vss vss rhigh w=0.5u l=9.16u     ; 30k, sets x2 near 1.1 V
 xmpd2 y2 y2 vdd vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; mirror input, W/L 10 for a low VSG
 xmout2 vb2 y2 vdd vdd sg13_hv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u   ; 1:5, supplies the stage-2 base current with 0.45 V VSD at 1.8 V
 xrpd2 vb2 vss vss rhigh w=0.5u l=12.25u  ; 40k, keeps the follower conducting
+* While start is high this follower lifts vb2 to about vdd - 0.8 V, so the output stage already
+* carries milliamps as vdd passes 1.5 V and its VCE never follows the supply up during the ramp.
+xmpre vdd start vb2 vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=23.4u pd=23.4u   ; shuts itself off near the final vb2
 
 .ends lna_bias

@@ -1,0 +1,31 @@
+horizon-lna npn13G2 VCE with a -35 dBm carrier at 150 MHz after the supply ramp
+.include $ROOT/cells/lna.spice
+
+* -35 dBm available from 50 ohm is 11.2 mV of EMF, peak
+.param carrier_start=5u carrier_frequency=150meg carrier_emf=11.25m
+
+* supply, source and load
+vsup vdd 0 pwl(0 0 1u {vdd})
+vsrc src 0 dc 0 sin(0 {carrier_emf} {carrier_frequency} {carrier_start})
+rsrc src p1 50
+xdut p1 out vdd 0 lna
+rload out 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vsup) v(xdut.col) v(xdut.in) v(xdut.out) v(xdut.e2) v(xdut.vb2)
+tran 2n 5.1u
+
+* VCE and VBE of each npn13G2 group
+let vdd = v(vdd)
+let i(vdd) = i(vsup)
+let vce_array = v(xdut.col)
+let vbe_array = v(xdut.in)
+let vce_output = v(xdut.out) - v(xdut.e2)
+let vbe_output = v(xdut.vb2) - v(xdut.e2)
+wrdata idle.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output
+echo "settled_from = 5e-6" > idle_window.txt
+.endc
+.end
