@@ -1,6 +1,6 @@
-* lna_servo: integrating collector servo that holds col at vdd/2 through the load's gate
+* lna_servo: integrating collector servo that holds col near 0.9 V through the load's gate
 
-.subckt lna_servo col vg ibias start vdd vss
+.subckt lna_servo col vg ibias start vb2 vdd vss
 
 * tail mirror, 1:3 from ibias
 * 60 uA a tail slews the gate capacitor at about 3 V/us, so the load is on within 1 us of the bias;
@@ -25,9 +25,12 @@ xrdeg s1 s2 vss rhigh w=0.5u l=335u
 xmdiode mirror mirror vdd vdd sg13_hv_pmos w=24u l=2u ng=2 as=4.08p ad=4.08p ps=26.7u pd=26.7u
 xmout drive mirror vdd vdd sg13_hv_pmos w=24u l=2u ng=2 as=4.08p ad=4.08p ps=26.7u pd=26.7u
 
-* reference at vdd/2, 2.5 uA at 2 V
-xrtop vdd ref vss rhigh w=0.5u l=135u
-xrbot ref vss vss rhigh w=0.5u l=135u
+* reference at 0.7 vb2, about 0.88 V at every supply
+* vb2 is VBE plus 0.42 V from the bias cell, so col stays 0.6 V below the 1.5 V VCE limit at 2.2 V
+* with room for a -35 dBm carrier at 150 MHz, and ref stays at zero, which keeps the load off,
+* until the bias is up
+xrtop vb2 ref vss rhigh w=0.5u l=92u
+xrbot ref vss vss rhigh w=0.5u l=214u
 
 * lowpass into the load gate
 * the 34 pF to vdd is the servo's integrating capacitor, and also holds the gate still at RF,
