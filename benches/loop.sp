@@ -30,7 +30,7 @@ set wr_vecnames
 op
 let supply_current_ma = 1000*(-i(vsup))
 print supply_current_ma
-ac dec 40 1k 1g
+ac dec 40 1 1g
 let loop_gain = -v(xdut.col)/v(xdut.col_sense)
 wrdata loop.txt loop_gain
 .endc

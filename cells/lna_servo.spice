@@ -4,7 +4,7 @@
 
 * tail mirror, 1:3 from ibias
 * 60 uA a tail slews the gate capacitor at about 3 V/us, so the load is on within 1 us of the bias;
-* W/L = 300/2 keeps the tails in weak inversion, saturated with 0.15 V across them at ss_cold
+* W/L = 300/2 keeps the tails in weak inversion, so they still conduct with 0.2 V across them
 xmbias ibias ibias vss vss sg13_hv_nmos w=100u l=2u ng=10 as=17p ad=17p ps=110u pd=110u
 xmtail1 s1 ibias vss vss sg13_hv_nmos w=300u l=2u ng=30 as=51p ad=51p ps=330u pd=330u
 xmtail2 s2 ibias vss vss sg13_hv_nmos w=300u l=2u ng=30 as=51p ad=51p ps=330u pd=330u
@@ -15,8 +15,9 @@ xmin mirror col s1 vss sg13_hv_nmos w=300u l=0.5u ng=30 as=51p ad=51p ps=330u pd
 xmref drive ref s2 vss sg13_hv_nmos w=300u l=0.5u ng=30 as=51p ad=51p ps=330u pd=330u
 
 * degeneration between the sources carries no DC
-* 1 Mohm sets Gm near 2 uS, which with 34 pF puts the loop's unity gain below 1 MHz,
-* so col looks inductive (and Cf gives a negative input conductance) only far below 10 MHz
+* At 0.2 V the tails' own output conductance (about 12 uS) is larger than 1/Rdeg, so Gm is near
+* 15 uS. With 34 pF that puts the loop's unity gain near 1.5 MHz, so col looks inductive (and Cf
+* gives a negative input conductance) only well below 10 MHz.
 xrdeg s1 s2 vss rhigh w=0.5u l=335u
 
 * mirror load, output on the reference side

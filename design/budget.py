@@ -16,28 +16,37 @@ import kit  # noqa: E402
 SIZES = {
     "array_units": 80,
     "array_current_ma": 12.0,
-    "cf_ff": 150.0,
-    "c1_pf": 2.0,
+    "cf_side_um": 9.6,
+    "c1_side_um": 51.6,
     "stage2_units": 20,
     "stage2_current_ma": 9.0,
     "re_ohm": 47.0,
     "rc_ohm": 68.0,
+    "stage2_base_pf": 17.0,
     "feed_resistor_kohm": 2.0,
-    "coupling_pf": 120.0,
-    "coupling_plate_pf": 0.63,
-    "input_inductor_nh": 4.0,
+    "coupling_side_um": 75.0,
+    "coupling_count": 15,
+    "coupling_plate_pf": 0.669,
+    "input_inductor_nh": 1.6,
     "inductor_q": 10.0,
+    "load_width_um": 1000.0,
     "load_length_um": 0.45,
-    "load_gm_id": 4.0,
-    "wiring_collector_ff": 50.0,
-    "wiring_input_ff": 50.0,
-    "wiring_output_ff": 100.0,
-    "servo_loop_gain": 10.0,
-    "servo_tau_us": 0.4,
-    "servo_capacitor_pf": 2.0,
-    "bias_current_ma": 1.7,
-    "servo_current_ma": 0.2,
-    "bias_startup_us": 1.8,
+    "wiring_input_ff": 40.0,
+    "wiring_collector_ff": 60.0,
+    "wiring_emitter_ff": 30.0,
+    "wiring_output_ff": 40.0,
+    "servo_degeneration_mohm": 1.0,
+    "servo_tail_ua": 60.0,
+    "servo_tail_width_um": 300.0,
+    "servo_tail_length_um": 2.0,
+    "servo_capacitor_side_um": 75.0,
+    "servo_capacitor_count": 4,
+    "servo_reference_share": 0.7,
+    "servo_divider_squares": 612.0,
+    "servo_bias_ua": 20.0,
+    "servo_gate_step_v": 0.7,
+    "bias_current_ma": 1.0,
+    "bias_startup_us": 1.3,
 }
 
 TABLES = kit.ROOT / "design/tables"
@@ -88,6 +97,7 @@ class Corner:
         self.unit = read_table(TABLES / f"npn13g2_unit_{self.name}.csv")
         self.stage2 = read_table(TABLES / f"npn13g2_stage2_{self.name}.csv")
         self.pmos = read_table(TABLES / f"sg13_hv_pmos_{self.name}.csv")
+        self.nmos = read_table(TABLES / f"sg13_hv_nmos_{self.name}.csv")
         self.passives = read_table(TABLES / f"passives_{self.name}.csv")
 
     def npn(self, table, current, vce, name):
@@ -136,6 +146,19 @@ class Corner:
     def cmim(self):
         return column(self.passives, "cmim_f_per_m2")[0]
 
+    def square_cap(self, side_um, count=1):
+        return count * (side_um * 1e-6) ** 2 * self.cmim()
+
+    def nmos_at(self, length_um, name, key, value):
+        rows = np.isclose(column(self.nmos, "l_um"), length_um)
+        if not rows.any():
+            raise ValueError(f"no sg13_hv_nmos rows at L = {length_um} um")
+        order = np.argsort(self.nmos[key][rows])
+        keys, values = self.nmos[key][rows][order], column(self.nmos, name)[rows][order]
+        if not keys.min() <= value <= keys.max():
+            raise ValueError(f"{key} = {value:.3e} is outside the sg13_hv_nmos table at {self.name}")
+        return np.interp(np.log(value), np.log(keys), values)
+
 
 def parallel(*impedances):
     return 1 / sum(1 / value for value in impedances)
@@ -152,46 +175,62 @@ def evaluate(site, typical, sizes):
     resistor_scale = site.resistor("rppd", temp) / typical.resistor("rppd", 27.0)
     cap_scale = site.cmim() / typical.cmim()
 
-    # stage 1
+    # stage 2 bias, which also sets the servo reference
+    rc = sizes["rc_ohm"] * resistor_scale
+    re = sizes["re_ohm"] * resistor_scale
+    current2 = sizes["stage2_current_ma"] * 1e-3
+    scale2 = STAGE2_TABLE_UNITS / sizes["stage2_units"]
+    lookup2 = current2 * scale2
+    vce2 = vdd - current2 * (rc + re)
+    vb2 = site.npn(site.stage2, lookup2, vce2, "vbe_v") + current2 * re
+
+    # stage 1, collector held at a share of vb2 by the servo
     current1 = sizes["array_current_ma"] * 1e-3 * kelvin / 300.15
     per_unit = current1 / units
-    vce1 = vdd / 2
+    vce1 = sizes["servo_reference_share"] * vb2
     unit = lambda name: site.npn(site.unit, per_unit, vce1, name)  # noqa: E731
     y21 = {1: units * unit("y21_1g_s"), 2: units * unit("y21_2g_s")}
     cmu = units * unit("cmu_f")
     cpi = units * unit("cpi_f")
     ccs = units * unit("ccs_f")
-    cf = sizes["cf_ff"] * 1e-15 * cap_scale
-    c1 = sizes["c1_pf"] * 1e-12 * cap_scale
+    cf = site.square_cap(sizes["cf_side_um"])
+    c1 = site.square_cap(sizes["c1_side_um"])
     cf_total = cf + cmu
 
-    # load PMOS, width set at typical, VSG set by the servo at each corner
+    # load PMOS, VSG set by the servo at each corner
+    # The drain capacitance is the wide-device column: a 1000 um gate in 50 fingers carries
+    # about a quarter more drain capacitance per um than the 10 um table device.
     length = sizes["load_length_um"]
-    typical_current = sizes["array_current_ma"] * 1e-3
-    vgs_typical = typical.pmos_vgs_for(length, "gm_id_per_v", sizes["load_gm_id"])
-    width = typical_current / typical.pmos_at(length, "id_per_um_a", "vgs_v", vgs_typical)
+    width = sizes["load_width_um"]
     density = current1 / width
-    gm_load = width * site.pmos_at(length, "gm_per_um_s", "id_per_um_a", density)
-    gds_load = width * site.pmos_at(length, "gds_per_um_s", "id_per_um_a", density)
-    cdd_load = width * site.pmos_at(length, "cdd_per_um_f", "id_per_um_a", density)
-    sid_load = width * site.pmos_at(length, "sid_per_um_a2hz", "id_per_um_a", density)
+    load_column = lambda name: width * site.pmos_at(length, name, "id_per_um_a", density)  # noqa: E731
+    gm_load = load_column("gm_per_um_s")
+    gds_load = load_column("gds_per_um_s")
+    cdd_load = load_column("cdd_wide_per_um_f")
+    cgd_load = load_column("cgd_per_um_f")
+    cgs_load = load_column("cgg_per_um_f") - cgd_load
+    sid_load = load_column("sid_per_um_a2hz")
     # square-law estimate of the saturation voltage from gm/ID
     vdsat_load = 2 / (gm_load / current1)
     ctot = c1 + cf_total + cdd_load + ccs + sizes["wiring_collector_ff"] * 1e-15
-    figures.update(current1=current1 * 1e3, load_width=width, cdd_load=cdd_load * 1e15,
+    figures.update(current1=current1 * 1e3, vce1=vce1, cdd_load=cdd_load * 1e15,
                    ctot=ctot * 1e12, cf_total=cf_total * 1e15, y21_1g=y21[1], y21_2g=y21[2])
 
-    # stage 2
-    rc = sizes["rc_ohm"] * resistor_scale
-    re = sizes["re_ohm"] * resistor_scale
-    current2 = sizes["stage2_current_ma"] * 1e-3
-    vce2 = vdd - current2 * (rc + re)
-    scale2 = STAGE2_TABLE_UNITS / sizes["stage2_units"]
-    lookup2 = current2 * scale2
+    # stage 2, with the base decoupling seen through beta(f)
     stage2 = lambda name: site.npn(site.stage2, lookup2, vce2, name)  # noqa: E731
-    ze2 = {band: scale2 * (stage2(f"zcb_re_{band}g_ohm") + 1j * stage2(f"zcb_im_{band}g_ohm")) for band in (1, 2)}
+    base = sizes["stage2_base_pf"] * 1e-12 * cap_scale
+    ze2 = {}
+    for band in (1, 2):
+        omega = 2 * np.pi * band * 1e9
+        beta_f = 1 / (1 / stage2("beta") + 1j * band * 1e9 / stage2("ft_hz"))
+        ze2[band] = (scale2 * (stage2(f"zcb_re_{band}g_ohm") + 1j * stage2(f"zcb_im_{band}g_ohm"))
+                     + 1 / (1j * omega * base) / (1 + beta_f))
+    emitter_wire = sizes["wiring_emitter_ff"] * 1e-15
     alpha2 = {band: stage2(f"alpha_{band}g") for band in (1, 2)}
-    k = {band: c1 / ctot * re / (re + ze2[band]) * alpha2[band] for band in (1, 2)}
+    k = {}
+    for band in (1, 2):
+        emitter = parallel(re, 1 / (2j * np.pi * band * 1e9 * emitter_wire))
+        k[band] = c1 / ctot * emitter / (emitter + ze2[band]) * alpha2[band]
     load = parallel(rc, RS)
     figures.update(k_1g=abs(k[1]), k_2g=abs(k[2]), ze2_1g=abs(ze2[1]), rc=rc)
 
@@ -204,7 +243,7 @@ def evaluate(site, typical, sizes):
     figures.update(miller=miller * 1e15, cin=cin * 1e12, cpi=cpi * 1e15)
 
     feed = sizes["feed_resistor_kohm"] * 1e3 * resistor_scale
-    coupling = sizes["coupling_pf"] * 1e-12 * cap_scale
+    coupling = site.square_cap(sizes["coupling_side_um"], sizes["coupling_count"])
     plate = sizes["coupling_plate_pf"] * 1e-12
     inductance = sizes["input_inductor_nh"] * 1e-9
     inductor_loss = 2 * np.pi * 1e9 * inductance / sizes["inductor_q"]
@@ -239,21 +278,19 @@ def evaluate(site, typical, sizes):
         port = parallel(1 / (1j * omega * plate), device + 1 / (1j * omega * coupling))
         s22.append(20 * np.log10(abs((port - RS) / (port + RS))))
     figures["s22"] = max(s22)
-    for frequency, band in ((1e9, 1), (2e9, 2)):
+    for frequency, band, label in ((0.15e9, 1, "015"), (1e9, 1, "1g"), (2e9, 2, "2g")):
         omega = 2 * np.pi * frequency
         port_in, divider = input_port(frequency, figures[f"rin_{band}g"])
         outside = parallel(RS, 1 / (1j * omega * plate))
         node = parallel(rc, 1 / (1j * omega * cout_device), outside + 1 / (1j * omega * coupling))
         gain = (2 * port_in / (port_in + RS) * divider * y21[band] * abs(k[band])
                 * node * outside / (outside + 1 / (1j * omega * coupling)))
-        figures[f"s21_ports_{band}g"] = 20 * np.log10(abs(gain))
+        figures[f"s21_ports_{label}"] = 20 * np.log10(abs(gain))
 
     # noise, with every resistor at the corner temperature and the source at 290 K
     heat = kelvin / T0
     four_k_t0 = 4 * BOLTZMANN * T0
     source = RS + inductor_loss
-    tau = sizes["servo_tau_us"] * 1e-6 * site.resistor("rhigh", temp) / typical.resistor("rhigh", 27.0) * cap_scale
-    lowpass = tau / (sizes["servo_capacitor_pf"] * 1e-12 * cap_scale)
     for band in (1, 2):
         fmin = 10 ** (unit(f"nfmin_{band}g_db") / 10)
         zopt = (unit(f"ropt_{band}g_ohm") + 1j * unit(f"xopt_{band}g_ohm")) / units
@@ -262,8 +299,7 @@ def evaluate(site, typical, sizes):
         inductor = inductor_loss / RS * heat
         feed_noise = source**2 / (feed * RS) * heat
         omega = 2 * np.pi * band * 1e9
-        servo = 4 * BOLTZMANN * kelvin * lowpass / (1 + (omega * tau) ** 2) * gm_load**2
-        load_noise = (sid_load + servo) / (y21[band] ** 2 * four_k_t0 * RS)
+        load_noise = sid_load / (y21[band] ** 2 * four_k_t0 * RS)
         rn2 = stage2(f"rn_{band}g_ohm") * scale2
         emitter_source = parallel(re, 1 / (1j * omega * c1) + 1 / (1j * omega * (ctot - c1)))
         output_current = 4 * BOLTZMANN * kelvin * (
@@ -301,35 +337,70 @@ def evaluate(site, typical, sizes):
     figures["vce_max"] = largest
 
     # supply
-    total = current1 + current2 + (sizes["bias_current_ma"] + sizes["servo_current_ma"]) * 1e-3
+    rhigh_scale = site.resistor("rhigh", temp) / typical.resistor("rhigh", 27.0)
+    rhigh_square = typical.resistor("rhigh", 27.0) / 10 * rhigh_scale
+    ptat = kelvin / 300.15
+    servo_current = ((sizes["servo_bias_ua"] + 2 * sizes["servo_tail_ua"]) * 1e-6 * ptat
+                     + vb2 / (sizes["servo_divider_squares"] * rhigh_square))
+    total = current1 + current2 + sizes["bias_current_ma"] * 1e-3 + servo_current
+    figures["servo_ma"] = servo_current * 1e3
     figures["supply_ma"] = total * 1e3
     figures["power"] = total * vdd * 1e3
 
-    # servo loop and start-up
+    # servo transconductance: both tails' output conductance at their low VDS adds to 2 / R_deg
+    tail = sizes["servo_tail_ua"] * 1e-6 * ptat
+    tail_density = tail / sizes["servo_tail_width_um"]
+    gds_tail = sizes["servo_tail_width_um"] * site.nmos_at(
+        sizes["servo_tail_length_um"], "gds_low_vds_per_um_s", "id_per_um_a", tail_density)
+    degeneration = sizes["servo_degeneration_mohm"] * 1e6 * rhigh_scale
+    integrator = site.square_cap(sizes["servo_capacitor_side_um"], sizes["servo_capacitor_count"])
+
+    # collector and base at the loop's frequencies
     rcol = 1 / (units * site.output_conductance(per_unit) + gds_load)
-    figures.update(rcol=rcol, gm_load=gm_load, tau=tau, ctot_f=ctot, feed=feed, coupling=coupling)
-    figures["startup"] = sizes["bias_startup_us"] + max(3 * tau, 8.5 * feed * coupling) * 1e6
+    gm1 = units * unit("gm_s")
+    base_conductance = gm1 / unit("beta") + 1 / feed
+
+    def collector(omega):
+        source = 1 / (1j * omega * coupling) + 1j * omega * inductance + inductor_loss + RS
+        zb = 1 / (base_conductance + 1j * omega * cpi + 1 / source)
+        feedback = 1j * omega * cf_total * (1 + gm1 * zb) / (1 + 1j * omega * cf_total * zb)
+        return 1 / rcol + 1j * omega * (ctot - cf_total) + feedback
+
+    figures.update(rcol=rcol, gm_load=gm_load, cgd_load=cgd_load, cgs_load=cgs_load, feed=feed,
+                   coupling=coupling, collector=collector, gds_tail=gds_tail, degeneration=degeneration,
+                   integrator=integrator, tail=tail)
+
+    # start-up: bias, then the base charging through R_B, then the gate slewing
+    base_time = 8.5 * feed * coupling
+    slew_time = sizes["servo_gate_step_v"] * integrator / (2 * tail)
+    figures["startup"] = sizes["bias_startup_us"] + (base_time + slew_time) * 1e6
     return figures
 
 
-def servo(figures, sizes):
-    """Loop gain, poles, unity gain and phase margin, with the gain set by the largest gm R_col."""
-    largest = max(values["gm_load"] * values["rcol"] for values in figures.values())
-    amplifier = sizes["servo_loop_gain"] / largest
+def servo(figures):
+    """Integrating servo: L = Gm / (s C) times gm_load over the collector admittance."""
     for values in figures.values():
-        gain = amplifier * values["gm_load"] * values["rcol"]
-        tau, pole_time = values["tau"], values["rcol"] * values["ctot_f"]
-        loop = lambda omega: gain / abs((1 + 1j * omega * tau) * (1 + 1j * omega * pole_time)) - 1  # noqa: E731
-        values["loop_gain"] = gain
-        values["lowpass_pole"] = 1 / (2 * np.pi * tau) / 1e3
-        values["collector_pole"] = 1 / (2 * np.pi * pole_time) / 1e6
-        if gain <= 1:
-            values["unity"], values["pole_ratio"], values["phase_margin"] = 0.0, np.inf, 180.0
-            continue
-        omega = brentq(loop, 1e-3 / tau, 1e3 / min(tau, pole_time) * gain)
+        gm = 2 / values["degeneration"] + values["gds_tail"]
+        gm_load, cgd, collector = values["gm_load"], values["cgd_load"], values["collector"]
+
+        # The load's Cgd sees the full gate-to-collector gain, so it adds a Miller term to the gate node.
+        def loop(omega):
+            gain = gm_load / collector(omega)
+            gate = values["integrator"] + values["cgs_load"] + cgd * (1 + gain)
+            return gm / (1j * omega * gate) * gain
+
+        omega = brentq(lambda value: abs(loop(value)) - 1, 2 * np.pi * 1e2, 2 * np.pi * 1e9)
+        admittance = collector(omega)
+        ctot_dc = admittance.imag / omega
+        values["servo_gm"] = gm * 1e6
+        values["servo_cap"] = values["integrator"] * 1e12
+        values["servo_miller"] = cgd * (1 + abs(gm_load / admittance)) * 1e12
+        values["ctot_dc"] = ctot_dc * 1e12
+        values["loop_gain_dc"] = gm_load * values["rcol"]
         values["unity"] = omega / (2 * np.pi) / 1e6
+        values["collector_pole"] = 1 / (2 * np.pi * values["rcol"] * ctot_dc) / 1e6
         values["pole_ratio"] = values["collector_pole"] / values["unity"]
-        values["phase_margin"] = 180 - np.degrees(np.arctan(omega * tau) + np.arctan(omega * pole_time))
+        values["phase_margin"] = 180 + np.degrees(np.angle(loop(omega)))
 
 
 # power sweep of the array alone
@@ -339,7 +410,7 @@ def power_sweep(site, typical, sizes, figures):
     units = sizes["array_units"]
     kelvin = site.temp + 273.15
     current1 = sizes["array_current_ma"] * 1e-3 * kelvin / 300.15
-    vce1 = site.vdd / 2
+    vce1 = figures["vce1"]
     vbe = site.npn(site.unit, current1 / units, vce1, "vbe_v")
     cap_scale = site.cmim() / typical.cmim()
     resistor_scale = site.resistor("rppd", site.temp) / typical.resistor("rppd", 27.0)
@@ -350,7 +421,7 @@ def power_sweep(site, typical, sizes, figures):
     lookup2 = sizes["stage2_current_ma"] * 1e-3 * scale2
     ze2 = scale2 * site.npn(site.stage2, lookup2, vce2, "zcb_re_1g_ohm")
     alpha2 = site.npn(site.stage2, lookup2, vce2, "alpha_1g")
-    shunt = (figures["ctot"] * 1e-12 - sizes["c1_pf"] * 1e-12 * cap_scale - figures["cf_total"] * 1e-15
+    shunt = (figures["ctot"] * 1e-12 - site.square_cap(sizes["c1_side_um"]) - figures["cf_total"] * 1e-15
              - units * site.npn(site.unit, current1 / units, vce1, "ccs_f"))
     powers = np.arange(-40.0, -1.0, 2.0)
 
@@ -362,8 +433,8 @@ def power_sweep(site, typical, sizes, figures):
              f"bsrc src 0 v = {vbe:.6f} + v(env)*min(time/15e-9, 1)*sin(6.283185307e9*time)",
              f"rsrc src b {RS}"]
     lines += [f"xq{index} c b 0 0 npn13G2 Nx=1" for index in range(1, units + 1)]
-    lines += [f"cf b c {sizes['cf_ff'] * 1e-15 * cap_scale:.4e}",
-              f"c1 c e2 {sizes['c1_pf'] * 1e-12 * cap_scale:.4e}",
+    lines += [f"cf b c {site.square_cap(sizes['cf_side_um']):.4e}",
+              f"c1 c e2 {site.square_cap(sizes['c1_side_um']):.4e}",
               f"cshunt c 0 {max(shunt, 1e-18):.4e}",
               f"rre e2 0 {re:.3f}",
               f"rze e2 s2 {ze2:.4f}",
@@ -411,7 +482,7 @@ ROWS = [
     ("stage-1 current (mA)", "current1", None, None),
     ("array y21 at 1 GHz (S)", "y21_1g", "min", 0.32),
     ("array y21 at 2 GHz (S)", "y21_2g", "min", 0.32),
-    ("load PMOS width (um)", "load_width", None, None),
+    ("stage-1 VCE (V)", "vce1", None, None),
     ("load PMOS drain capacitance (fF)", "cdd_load", None, None),
     ("Cf' = Cf + M Cmu (fF)", "cf_total", None, None),
     ("Ctot at the collector (pF)", "ctot", None, None),
@@ -420,6 +491,7 @@ ROWS = [
     ("k at 2 GHz", "k_2g", "min", 0.70),
     ("S21 = y21 k (Rc || 50) at 1 GHz (dB)", "s21_1g", "min", 14.0),
     ("S21 = y21 k (Rc || 50) at 2 GHz (dB)", "s21_2g", "min", 14.0),
+    ("S21 with input pi and output load at 0.15 GHz (dB)", "s21_ports_015", "min", 14.0),
     ("S21 with input pi and output load at 1 GHz (dB)", "s21_ports_1g", "min", 14.0),
     ("S21 with input pi and output load at 2 GHz (dB)", "s21_ports_2g", "min", 14.0),
     ("Rin = Ctot / (y21 Cf') at 1 GHz (ohm)", "rin_1g", None, None),
@@ -459,10 +531,14 @@ ROWS = [
     ("largest VCE at 2.2 V, -40 and 85 C (V)", "vce_max", "max", 1.5),
     ("supply current (mA)", "supply_ma", None, None),
     ("supply power at typical (mW)", "power", "typical", 60.0),
-    ("servo loop gain", "loop_gain", "max", 10.0),
-    ("servo lowpass pole (kHz)", "lowpass_pole", None, None),
-    ("collector pole (MHz)", "collector_pole", None, None),
+    ("servo supply current (mA)", "servo_ma", None, None),
+    ("servo Gm = 2 / R_deg + tail gds (uS)", "servo_gm", None, None),
+    ("servo integrating capacitor (pF)", "servo_cap", None, None),
+    ("load Cgd Miller term at unity gain (pF)", "servo_miller", None, None),
+    ("gm_load R_col", "loop_gain_dc", None, None),
+    ("collector capacitance at unity gain (pF)", "ctot_dc", None, None),
     ("servo unity gain (MHz)", "unity", None, None),
+    ("collector pole (MHz)", "collector_pole", None, None),
     ("collector pole / unity gain", "pole_ratio", "min", 3.0),
     ("servo phase margin (deg)", "phase_margin", "min", 45.0),
     ("start-up time (us)", "startup", "max", 5.0),
@@ -505,13 +581,15 @@ def main():
     sites = {name: Corner(corner) for name, corner in corners.items()}
     typical = sites["tt"]
     figures = {name: evaluate(site, typical, SIZES) for name, site in sites.items()}
-    servo(figures, SIZES)
+    servo(figures)
     cold = [name for name, site in sites.items() if site.temp == -40]
     with ThreadPoolExecutor(max_workers=2) as pool:
         sweeps = {name: pool.submit(power_sweep, sites[name], typical, SIZES, figures[name]) for name in cold}
         for name, job in sweeps.items():
             figures[name].update(job.result())
-    print(f"horizon-lna budget, M = {SIZES['array_units']}, Cf = {SIZES['cf_ff']:g} fF, C1 = {SIZES['c1_pf']:g} pF")
+    typical_cf = typical.square_cap(SIZES["cf_side_um"]) * 1e15
+    typical_c1 = typical.square_cap(SIZES["c1_side_um"]) * 1e12
+    print(f"horizon-lna budget, M = {SIZES['array_units']}, Cf = {typical_cf:.0f} fF, C1 = {typical_c1:.2f} pF")
     print(report(figures))
     print(f"budget took {time.time() - start:.0f} s")
 

@@ -25,6 +25,12 @@ STAGE2_UNITS = 20
 MOS_LENGTHS = (0.45e-6, 1e-6, 2e-6)
 MOS_WIDTH = 10e-6
 MOS_DIFFUSION = 0.34e-6
+MOS_LOW_VDS = 0.2
+# the load PMOS layout: 50 fingers of 20 um, drains shared by finger pairs
+WIDE_WIDTH = 1000e-6
+WIDE_FINGERS = 50
+WIDE_DIFFUSION = 0.17e-6
+WIDE_PERIMETER = 1.034
 MOS_VGS = np.round(np.arange(0.20, 2.0001, 0.05), 3)
 FREQUENCIES = (1e9, 2e9)
 
@@ -240,6 +246,8 @@ def mos_table(corner, kind):
     lines = [f"* sg13_hv_{kind} sweep", kit.header(corner)]
     area = MOS_WIDTH * MOS_DIFFUSION
     perimeter = 2 * (MOS_WIDTH + MOS_DIFFUSION)
+    wide_area = WIDE_WIDTH * WIDE_DIFFUSION
+    wide_perimeter = WIDE_WIDTH * WIDE_PERIMETER
     for index, length in enumerate(MOS_LENGTHS):
         lines += [
             f"vg{index} g{index} 0 dc 0 ac 0",
@@ -247,11 +255,19 @@ def mos_table(corner, kind):
             f"h{index} o{index} 0 vd{index} 1",
             f"xm{index} d{index} g{index} 0 0 sg13_hv_{kind} w={MOS_WIDTH:.3e} l={length:.3e} ng=1 "
             f"as={area:.3e} ad={area:.3e} ps={perimeter:.3e} pd={perimeter:.3e}",
+            f"vl{index} l{index} 0 dc {sign * MOS_LOW_VDS} ac 0",
+            f"vgl{index} gl{index} 0 dc 0",
+            f"xl{index} l{index} gl{index} 0 0 sg13_hv_{kind} w={MOS_WIDTH:.3e} l={length:.3e} ng=1 "
+            f"as={area:.3e} ad={area:.3e} ps={perimeter:.3e} pd={perimeter:.3e}",
+            f"vw{index} w{index} 0 dc {sign * 0.9} ac 0",
+            f"vgw{index} gw{index} 0 dc 0",
+            f"xw{index} w{index} gw{index} 0 0 sg13_hv_{kind} w={WIDE_WIDTH:.3e} l={length:.3e} ng={WIDE_FINGERS} "
+            f"as={wide_area:.3e} ad={wide_area:.3e} ps={wide_perimeter:.3e} pd={wide_perimeter:.3e}",
         ]
     count = len(MOS_LENGTHS)
     control = [".control", "set num_threads=1"]
     for point, vgs in enumerate(MOS_VGS):
-        control += [f"alter vg{index} dc={sign * vgs}" for index in range(count)]
+        control += [f"alter {source}{index} dc={sign * vgs}" for index in range(count) for source in ("vg", "vgl", "vgw")]
         control += ["op"] + [f"let id{index} = -i(vd{index})" for index in range(count)]
         control += [f"echo \"OP {point} " + " ".join(f"$&id{index}" for index in range(count)) + "\""]
         control += [f"alter vg{index} acmag=1" for index in range(count)]
@@ -260,12 +276,15 @@ def mos_table(corner, kind):
             control += [f"let a{index} = imag(-i(vg{index}))", f"let b{index} = real(-i(vd{index}))"]
         control += [f"echo \"GA {point} " + " ".join(f"$&a{index} $&b{index}" for index in range(count)) + "\""]
         control += [f"alter vg{index} acmag=0" for index in range(count)]
-        control += [f"alter vd{index} acmag=1" for index in range(count)]
+        control += [f"alter {source}{index} acmag=1" for index in range(count) for source in ("vd", "vl", "vw")]
         control += ["ac lin 1 1e7 1e7"]
         for index in range(count):
-            control += [f"let a{index} = imag(-i(vd{index}))", f"let b{index} = real(-i(vd{index}))"]
-        control += [f"echo \"DA {point} " + " ".join(f"$&a{index} $&b{index}" for index in range(count)) + "\""]
-        control += [f"alter vd{index} acmag=0" for index in range(count)]
+            control += [f"let a{index} = imag(-i(vd{index}))", f"let b{index} = real(-i(vd{index}))",
+                        f"let c{index} = imag(i(vg{index}))", f"let e{index} = real(-i(vl{index}))",
+                        f"let w{index} = imag(-i(vw{index}))"]
+        control += [f"echo \"DA {point} " + " ".join(f"$&a{index} $&b{index} $&c{index} $&e{index} $&w{index}"
+                                                     for index in range(count)) + "\""]
+        control += [f"alter {source}{index} acmag=0" for index in range(count) for source in ("vd", "vl", "vw")]
         control += ["destroy all"]
         for index in range(count):
             control += [f"noise v(o{index}) vg{index} lin 2 1e8 2e8", "setplot previous",
@@ -285,18 +304,25 @@ def mos_table(corner, kind):
             current = abs(operating[point][index])
             cgg = gate[point][2 * index] / omega
             gm = gate[point][2 * index + 1]
-            cdd = drain[point][2 * index] / omega
-            gds = drain[point][2 * index + 1]
+            cdd = drain[point][5 * index] / omega
+            gds = drain[point][5 * index + 1]
+            cgd = drain[point][5 * index + 2] / omega
+            gds_low = drain[point][5 * index + 3]
+            cdd_wide = drain[point][5 * index + 4] / omega
             sid = noise[(point, index)] ** 2
             if current <= 0 or cgg <= 0 or cdd <= 0:
                 raise RuntimeError(f"sg13_hv_{kind} sweep gave a non-physical point at VGS {vgs}")
             gamma = sid / (4 * BOLTZMANN * (corner["temp"] + 273.15) * gm) if gm > 0 else 0.0
             rows.append([length * 1e6, sign * vgs, 0.9 * sign, gm / current, current / width_um,
-                         gm / width_um, gds / width_um, cgg / width_um, cdd / width_um, sid / width_um, gamma])
+                         gm / width_um, gds / width_um, cgg / width_um, cdd / width_um, sid / width_um, gamma,
+                         cgd / width_um, gds_low / width_um, cdd_wide / (WIDE_WIDTH * 1e6)])
     columns = ["l_um", "vgs_v", "vds_v", "gm_id_per_v", "id_per_um_a", "gm_per_um_s", "gds_per_um_s",
-               "cgg_per_um_f", "cdd_per_um_f", "sid_per_um_a2hz", "gamma"]
+               "cgg_per_um_f", "cdd_per_um_f", "sid_per_um_a2hz", "gamma",
+               "cgd_per_um_f", "gds_low_vds_per_um_s", "cdd_wide_per_um_f"]
     what = (f"sg13_hv_{kind} W {width_um:g} um ng=1, drain and source {MOS_DIFFUSION * 1e6:g} um long, "
-            "source on bulk, ac at 10 MHz, noise at 100 MHz")
+            "source on bulk, ac at 10 MHz, noise at 100 MHz, gds_low_vds at "
+            f"{MOS_LOW_VDS:g} V, cdd_wide from W {WIDE_WIDTH * 1e6:g} um ng={WIDE_FINGERS} with "
+            f"{WIDE_DIFFUSION * 1e6:g} um of drain per um")
     write_table(TABLES / f"sg13_hv_{kind}_{corner['name']}.csv", first_line(corner, what), columns, rows)
 
 

@@ -32,7 +32,8 @@ def two_pole_answer(dc_gain, pole1, pole2):
     (1000.0, 1e2, 1e7),
 ])
 def test_two_pole_loop(dc_gain, pole1, pole2):
-    margin, unity, dc = loop.phase_margin(FREQUENCY, two_pole(dc_gain, pole1, pole2))
+    margin, unity, dc, sign = loop.phase_margin(FREQUENCY, two_pole(dc_gain, pole1, pole2))
+    assert sign == 1
     expected_margin, expected_unity = two_pole_answer(dc_gain, pole1, pole2)
     assert margin == pytest.approx(expected_margin, abs=0.3)
     assert unity == pytest.approx(expected_unity, rel=0.01)
@@ -43,16 +44,40 @@ def test_phase_is_unwrapped_past_180():
     # three poles take the phase below -180 before |L| reaches 1, so the margin is negative
     frequency = FREQUENCY
     gain = 1000 / (1 + 1j * frequency / 1e4) ** 3
-    margin, unity, _ = loop.phase_margin(frequency, gain)
+    margin, unity, _, _ = loop.phase_margin(frequency, gain)
     expected_unity = 1e4 * np.sqrt(1000 ** (2 / 3) - 1)
     assert unity == pytest.approx(expected_unity, rel=0.01)
     assert margin == pytest.approx(180 - 3 * np.degrees(np.arctan(expected_unity / 1e4)), abs=0.5)
     assert margin < 0
 
 
-def test_sign_of_positive_feedback_raises():
-    with pytest.raises(MeasureError, match="positive feedback"):
-        loop.phase_margin(FREQUENCY, -two_pole(10, 1e4, 1e6))
+def test_loop_broken_the_wrong_way_round_gets_a_negative_margin():
+    margin, _, _, sign = loop.phase_margin(FREQUENCY, -two_pole(10, 1e4, 1e6))
+    assert sign == -1
+    assert margin == pytest.approx(two_pole_answer(10, 1e4, 1e6)[0] - 180, abs=0.3)
+    assert margin < 0
+
+
+def electrothermal(frequency):
+    # integrator into a collector whose slow thermal conductance makes its DC conductance negative
+    s = 2j * np.pi * frequency
+    integrator = 2000 / (1 + frequency / 1e3 * 1j)
+    conductance = 1e-3 - 1.5e-3 / (1 + frequency / 1e4 * 1j) + s * 5e-12
+    return integrator * 0.05 / conductance / 1e3
+
+
+def test_inverted_plant_is_unwrapped_from_minus_180():
+    dense = np.logspace(1, 9, 400001)
+    reference = electrothermal(dense)
+    phase = np.degrees(np.unwrap(np.angle(reference)))
+    phase = phase - 360 if phase[0] > 90 else phase
+    unity = np.nonzero(np.abs(reference) < 1)[0][0]
+    margin, crossing, _, sign = loop.phase_margin(FREQUENCY, electrothermal(FREQUENCY))
+    assert phase[0] == pytest.approx(-180, abs=2)
+    assert sign == -1
+    assert crossing == pytest.approx(dense[unity], rel=0.01)
+    assert margin == pytest.approx(180 + phase[unity], abs=0.5)
+    assert 0 < margin < 180
 
 
 def test_loop_without_gain_raises():
