@@ -1,6 +1,6 @@
 # horizon-lna
 
-BENCHES := sp noise p1db idle function loop
+BENCHES := sp noise p1db idle function loop carrier
 CONFIG := signoff/lna.toml
 PYTHON ?= python3
 
@@ -11,7 +11,7 @@ all: typical
 # every bench once at the typical corner, then the table of figures
 typical:
 	@set -e; for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt | tail -n 2 | head -n 1; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep "^$$bench tt:"; \
 	done
 
 check: test signoff

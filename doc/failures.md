@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry is a failure met while building the amplifier, with its cause and the fix that went in. Figures are from `signoff sim` runs of the schematic unless stated.
+
+## Proportional servo ran out of range
+
+The first servo followed the plan: an NMOS pair with two tails and a degeneration resistor, diode loads, and the load's gate fed from the reference-side diode through an rhigh lowpass. With the loop gain held at 4 to 10, it could move the load current by only about 10% before one side of the pair ran out of source voltage. With the bias stand-in of the time, the loop bench found a second operating point with col at 0.1 V and the array saturated, while the sp bench found the intended one.
+
+Cause: for a proportional servo the correction range, as a share of the load current, is the pair's source voltage times the loop gain over Ic1 R_col, about 0.2 here. Fix: the servo became an integrating OTA (mirror load) charging a cap_cmim on the load's gate, so its DC gain is in the thousands and the unity gain is set by Gm/C.
+
+## Inductive collector gave a negative input conductance near 10 MHz
+
+With Gm from a 200 kohm degeneration and 17 pF, the servo's unity gain was 3.7 MHz. Below it the servo makes col look inductive, and Cf' then gives the input a negative conductance. Mismatch sample 12 at tt had |S11| above 0 dB and mu of -1.48 between 10 and 12 MHz.
+
+Fix: the unity gain was pushed down to 1.2 to 2.3 MHz (34 pF and a larger Gm resistance, below), so col is capacitive again well below 10 MHz. The least mu over the 20 samples is now 1.029 at tt.
+
+## Servo tails in triode at 1.8 V
+
+With a 20/1 um pair the pair's VGS was 0.8 V, which left the tails 0.2 V at tt and less at ss_cold. Their low output resistance bypassed the degeneration, the unity gain rose to 5.4 MHz at ss_cold and the phase margin fell to 44.6 deg. Changing the degeneration from 200 kohm to 10 Mohm moved the unity gain by only 20%.
+
+Fix: a 300/0.5 um pair and 300/2 um tails, both in weak inversion, so the tails still conduct as current sources at 0.2 V. The tails' output conductance (about 12 uS) still dominates the 1 Mohm degeneration, and the cell's comment says so. Phase margin is now 67 to 70 deg at every corner.
+
+## Output stage VCE during the supply ramp (vce row, three attempts)
+
+The idle bench counts an npn13G2 from the start of the ramp whenever its VBE is above 0.55 V. The common-base stage starts to conduct while its collector still sits at vdd through Rc, because the bias cell's vb2 replica only comes up near a 1.8 V supply. At ss_cold, -40 C and 2.2 V the stage carried about 0.1 mA with VCE at 1.89 V, near 0.8 us.
+
+1. An NMOS follower from vdd into vb2, gated by the bias start flag: 1.73 V. Body effect left vb2 near vdd - 1 V at -40 C.
+2. A 28 kohm pull-up into vb2 against the replica's 40 kohm pull-down, switched by the inverted flag: 1.80 V. The flag falls when the bias core reaches a tenth of its current, at a 1.6 V supply, which is before the replica is up, and the 28 kohm with 23 pF could not follow the ramp.
+3. A stiff 2.8 kohm and 4 kohm divider (0.59 vdd) switched on by the flag, with the flag stretched by about 0.4 us through a weak inverter and 1 pF: 1.46 V at ss_cold, 1.41 V at tt. The row is met at every corner.
+
+## Stage-1 collector overshoot and the 150 MHz carrier
+
+With the servo reference at vdd/2 the collector overshot to 1.79 V at ss_cold (1.8 V) while the servo slewed the load on, and a -35 dBm carrier at 150 MHz took vce1 to 1.50 V at tt, -40 C, 2.2 V. Fix: the reference is now 0.7 vb2, about 0.88 V at every supply. It is zero until the bias is up, so the load cannot come on before the array. The carrier case gives 1.43 V at tt and 1.49 V at ff_cold, -40 C.
+
+## Loop measurement refused the fast corner
+
+At ff_cold the loop bench's post script stopped with the loop gain at -179 deg at 1 Hz. The array's self-heating gives its collector a negative DC output conductance at -40 C with the bcs devices (with self-heating off the sign is normal), so the open-loop plant has a slow right-half-plane pole that the servo holds. The phase recovers to -92 deg by 10 kHz and the loop is stable, which the function bench also shows. Fix: the measurement unwraps such a loop from -180 deg and prints `dc_loop_sign`; a loop broken the wrong way round still gets a negative margin, which its test checks. The loop sweep also starts at 1 Hz instead of 1 kHz, because the integrator's pole near 1 kHz had taken the phase past -90 deg at the first point.
