@@ -4,7 +4,7 @@ BENCHES := sp noise p1db idle function loop carrier
 CONFIG := signoff/lna.toml
 PYTHON ?= python3
 
-.PHONY: all typical check test signoff tables budget bias clean
+.PHONY: all typical check test signoff tables budget bias plots results clean
 
 all: typical
 
@@ -33,3 +33,9 @@ bias:
 
 clean:
 	rm -rf build spec
+
+plots:
+	$(PYTHON) doc/plots.py
+
+results:
+	$(PYTHON) doc/results.py

@@ -1,0 +1,91 @@
+"""Writes the README's results table from the last `signoff run signoff/lna.toml`."""
+
+import csv
+import json
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build/signoff/lna"
+README = ROOT / "README.md"
+BEGIN = "<!-- results: written by doc/results.py from the last sign-off run -->"
+END = "<!-- end of results -->"
+
+
+def rows():
+    specs = []
+    for name in ("signoff/lna.limits.toml", "signoff/lna.toml"):
+        with open(ROOT / name, "rb") as handle:
+            specs += tomllib.load(handle).get("spec", [])
+    return specs
+
+
+def limit(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    unit = spec.get("unit", "")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def main():
+    report_path = RUN / "report.json"
+    values_path = RUN / "spec/values.csv"
+    for path in (report_path, values_path):
+        if not path.exists():
+            raise SystemExit(f"results: {path} is missing; run `signoff run signoff/lna.toml` first")
+    report = json.loads(report_path.read_text())
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    values = {}
+    with open(values_path, newline="") as handle:
+        for line in csv.DictReader(handle):
+            values.setdefault(line["row"], []).append(line)
+    pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()}
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(report_path.stat().st_mtime))
+
+    lines = [BEGIN, "",
+             f"From `signoff run signoff/lna.toml` of {stamp} (verdict {report['verdict']}, "
+             f"signoff {report['version']}).", "",
+             "| row | limit | typical | worst (where) | from | status |",
+             "|---|---|---|---|---|---|"]
+    for spec in rows():
+        name = spec["name"]
+        found = values.get(name, [])
+        typical = [float(v["value"]) for v in found if v["where"].split()[0] == "tt"]
+        numbers = [(float(v["value"]), v["where"]) for v in found]
+        if numbers:
+            pick = max if "max" in spec else min
+            worst = pick(numbers, key=lambda pair: pair[0])
+            first = pick(typical) if typical else None
+            shown_typical = f"{first:.4g}" if first is not None else "-"
+            shown_worst = f"{worst[0]:.4g} ({worst[1]})"
+            source = ", ".join(sorted({v["netlist"] for v in found}))
+        else:
+            shown_typical = shown_worst = "-"
+            source = "not run"
+        item = items.get(name)
+        if spec.get("stretch"):
+            status = "stretch, " + ("met" if numbers else "not measured")
+        elif item is None:
+            status = "not judged"
+        else:
+            status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+            if f"lna:spec:{name}" in pending:
+                status += " (pending)"
+        lines.append(f"| {name} | {limit(spec)} | {shown_typical} | {shown_worst} | {source} | {status} |")
+    lines += ["", END]
+
+    text = README.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit("results: README.md has no results markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    README.write_text(head + "\n".join(lines) + tail)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -35,3 +35,7 @@ With the servo reference at vdd/2 the collector overshot to 1.79 V at ss_cold (1
 ## Loop measurement refused the fast corner
 
 At ff_cold the loop bench's post script stopped with the loop gain at -179 deg at 1 Hz. The array's self-heating gives its collector a negative DC output conductance at -40 C with the bcs devices (with self-heating off the sign is normal), so the open-loop plant has a slow right-half-plane pole that the servo holds. The phase recovers to -92 deg by 10 kHz and the loop is stable, which the function bench also shows. Fix: the measurement unwraps such a loop from -180 deg and prints `dc_loop_sign`; a loop broken the wrong way round still gets a negative margin, which its test checks. The loop sweep also starts at 1 Hz instead of 1 kHz, because the integrator's pole near 1 kHz had taken the phase past -90 deg at the first point.
+
+## Gear integration stalled the faulted amplifier
+
+With `method=gear` in the sign-off options, the function bench with the servo's inputs swapped crawled at about 35,000 time steps per 0.2 us once the load drove the saturated array (ngspice warned that the npn13G2 self-heating limiter received NaN), so one run would have taken about half an hour. The trapezoidal default ran the same 2 us in 2 s, and the healthy amplifier gives the same figures both ways (function at tt: 16.69 against 16.71 dB, settling 3.05 us both). Fix: the options keep `reltol=1e-4` and drop `method=gear`.

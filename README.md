@@ -1,0 +1,107 @@
+# horizon-lna
+
+horizon-lna is a wideband low-noise amplifier for 150 MHz to 2 GHz on IHP SG13G2, delivered as hard IP. It is the first gain block of a cable and fibre-access receiver, ahead of the tuner's mixer, and takes a 50 ohm source into a 50 ohm load from a 1.8 to 2.2 V supply.
+
+The input stage is an array of 80 identical npn13G2 units in common emitter with their emitters straight on ground. Paralleling brings the optimum noise resistance close to the source while keeping one device's NFmin. A cap_cmim Cf from base to collector adds to Cmu, and the collector mainly drives the interstage capacitor C1, so the input conductance is y21 (Cf + Cmu) / Ctot. It is noiseless and flat across the band, and there is no feedback resistor. C1 feeds a common-base stage whose rppd collector resistor sets the output match.
+
+## Block diagram
+
+```
+ rfin ──┤lna_coupling├──┤lna_inductor├──┬── in ──────────────────────────────┐
+         127 pF, plate     1.6 nH, Q 10   │                                   │
+         on the pad side                  │  lna_core                         │
+                                          │  80 x npn13G2 ──col──┬─ C1 ── e2 ─┤ lna_output
+                                          └── Cf ────────────────┤            │ 20 x npn13G2 (CB)
+                                                   PMOS load ────┤            │ Re 47, Rc 68 ohm
+                                                      │ vg       │ col        │
+                                              ┌───────┴──────────┴──┐         │
+                                              │ lna_servo           │   out ──┴──┤lna_coupling├── rfout
+                                              │ integrating OTA,    │
+                                              │ ref = 0.7 vb2       │
+                                              └──────┬──────────────┘
+                                                     │ ibias, start, vb2
+                                              ┌──────┴──────────────┐
+                                              │ lna_bias            │ constant-gm core with start-up,
+                                              │ in (through R_B),   │ array reference, vb2 replica
+                                              │ vb2, ibias, start   │
+                                              └─────────────────────┘
+```
+
+| cell | file | contents |
+|---|---|---|
+| lna_core | `cells/lna_core.spice` | 80 npn13G2 Nx=1 units, Cf (138 fF), C1 (4 pF), sg13_hv PMOS load (1000/0.45 um) |
+| lna_servo | `cells/lna_servo.spice` | weak-inversion NMOS pair, two 60 uA tails, 1 Mohm degeneration, PMOS mirror, 34 pF on the load gate |
+| lna_output | `cells/lna_output.spice` | 20 npn13G2 units in common base, rppd Re and Rc, 17 pF base decoupling |
+| lna_bias | `cells/lna_bias.spice` | delta-VBE core, start-up and flag, array reference with R_B = 2 kohm, vb2 replica, servo tail current |
+| lna_coupling | `cells/lna_coupling.spice` | 15 cap_cmim of 75 by 75 um and the bottom plate's 0.669 pF to the substrate |
+| lna_inductor | `cells/lna_inductor.spice` | 1.6 nH with a loss resistor for Q = 10 at 1 GHz (the PDK has no inductor model) |
+| lna | `cells/lna.spice` | top level, wiring only |
+
+| port | use |
+|---|---|
+| rfin | 50 ohm input, AC-coupled |
+| rfout | 50 ohm output, AC-coupled |
+| vdd | 1.8 to 2.2 V, typical 2.0 V |
+| vss | ground and substrate |
+
+## Results
+
+Every figure below is simulated on the schematic (no layout is drawn yet), over the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner.
+
+<!-- results: written by doc/results.py from the last sign-off run -->
+
+From `signoff run signoff/lna.toml` of 2026-12-23 23:24 UTC (verdict FAIL, signoff 1.6c).
+
+| row | limit | typical | worst (where) | from | status |
+|---|---|---|---|---|---|
+| s21 | at least 14 dB | 16.41 | 15.71 (ss_hot) | schematic | met |
+| nf | at most 4 dB | 0.8785 | 1.259 (ss_hot) | schematic | met |
+| match | at most -7 dB | -10.13 | -9.224 (ss_hot) | schematic | met |
+| op1db | at least -9 dBm | -4.587 | -6.407 (ss_cold) | schematic | met |
+| mu | at least 1 | 1.03 | 1.025 (ss_hot) | schematic | met |
+| vce | at most 1.5 V | 1.407 | 1.458 (ss_cold temp=-40 vdd=2.2) | schematic | met |
+| power | at most 60 mW | 44.02 | 44.02 (tt) | schematic | met |
+| nf_1ghz | at most 2.5 dB | 0.7902 | 0.7902 (tt) | schematic | stretch, met |
+| iip3 | at least -12 dBm | - | - | not run | stretch, not measured |
+| function_typical | at least 14 dB | 16.71 | 16.71 (tt) | schematic | met |
+| function | at least 14 dB | 16.71 | 16.17 (ss_hot) | schematic | met |
+| startup | at most 5 us | 3.051 | 4.173 (ss_cold) | schematic | met |
+| servo_stability | at least 45 deg | 67.02 | 60.38 (ff_cold) | schematic | met |
+| gain_mismatch | at least 14 dB | 15.97 | 15.97 (tt sample 2) | schematic | met |
+| current_mismatch | at most 60 mW | 48.46 | 48.46 (tt sample 20) | schematic | met |
+| model_agreement | at most 0.5 dB | - | - | not run | missed (pending) |
+| vce_carrier | at most 1.5 V | 1.435 | 1.487 (ff_cold temp=-40 vdd=2.2) | schematic | met |
+
+<!-- end of results -->
+
+The datasheet (`doc/datasheet.md`) has the curves and the figures that no row judges. What is still open is listed in `signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the project's machines, and does not ship it. `signoff run signoff/lna.toml` runs every bench at every corner and holds each figure to the specification's rows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | runs every bench once at the typical corner and prints its figures |
+| `make check` | the test command: pytest, then `signoff run signoff/lna.toml` whole |
+| `make tables` | re-runs the ngspice sweeps behind `design/tables/` |
+| `make budget` | prints the noise, gain, match, compression, headroom, power and servo budget |
+| `make bias` | runs the bias cell's own testbench at the four corners |
+| `make plots` | redraws the datasheet's curves from the last sign-off run |
+| `make results` | rewrites the results table above from the last sign-off run |
+
+`.ci/run` installs what the checks use (the Python packages in `requirements.txt`, and `make` and `patch` from Debian where missing), then runs `make check` and prints `signoff/pending`. ngspice, the IHP PDK in `$PDK_ROOT/ihp-sg13g2` and `signoff` come with the machine.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit per block |
+| `benches/` | plain ngspice testbenches: sp, noise, p1db, idle, function, loop, carrier, and the bias cell's own bench |
+| `measure/` | Python measurement code used by the benches' post scripts (S-parameters, noise figure, mu-factor, compression, settling, phase margin, VCE and power) |
+| `design/` | device tables and their generator, the sizing budget, the bias cell's corner driver |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code and of the PDK's noise behaviour, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review table, failures log, plot and results scripts |
