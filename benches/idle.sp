@@ -12,16 +12,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vsup) v(xdut.col) v(xdut.in) v(xdut.out) v(xdut.e2) v(xdut.vb2)
++ v(xdut.xbias.a) v(xdut.xbias.g) v(xdut.xbias.e0) v(xdut.xbias.x1) v(xdut.xbias.rb)
++ v(xdut.xbias.k) v(xdut.xbias.p) v(xdut.xbias.x2) v(xdut.xbias.e2r)
 tran 5n 6u
 
-* VCE and VBE of each npn13G2 group
+* VCE and VBE of each npn13G2 group, the bias cell's five included
 let vdd = v(vdd)
 let i(vdd) = i(vsup)
 let vce_array = v(xdut.col)
 let vbe_array = v(xdut.in)
 let vce_output = v(xdut.out) - v(xdut.e2)
 let vbe_output = v(xdut.vb2) - v(xdut.e2)
-wrdata idle.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output
+let vce_core_unit = v(xdut.xbias.a)
+let vbe_core_unit = v(xdut.xbias.a)
+let vce_core_eight = v(xdut.xbias.g) - v(xdut.xbias.e0)
+let vbe_core_eight = v(xdut.xbias.a) - v(xdut.xbias.e0)
+let vce_reference = v(xdut.xbias.x1)
+let vbe_reference = v(xdut.xbias.rb)
+let vce_vbe_over_r = v(xdut.xbias.k)
+let vbe_vbe_over_r = v(xdut.xbias.p)
+let vce_replica = v(xdut.xbias.x2) - v(xdut.xbias.e2r)
+let vbe_replica = v(xdut.vb2) - v(xdut.xbias.e2r)
+wrdata idle.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output vce_core_unit vbe_core_unit
++ vce_core_eight vbe_core_eight vce_reference vbe_reference vce_vbe_over_r vbe_vbe_over_r vce_replica vbe_replica
 echo "settled_from = 5e-6" > idle_window.txt
 .endc
 .end

@@ -54,8 +54,8 @@ Below about 0.5 GHz the stage-1 collector swing, Ic1/(w Ctot), clips first, so c
 | array current, tt | 12.0 mA, PTAT (9.4 mA at -40 C, 14.4 mA at 85 C at 2.2 V, from the bias cell's own bench) |
 | stage-2 current | 8.1 to 9.9 mA over the corners, flat in temperature |
 | stage-1 collector | 0.7 vb2, about 0.88 V at tt, at every supply |
-| largest npn13G2 VCE at 2.2 V, from the start of the ramp | 1.46 V (ss_cold, -40 C) |
-| with a -35 dBm carrier at 150 MHz | 1.49 V (ff_cold, -40 C) |
+| largest npn13G2 VCE at 2.2 V, from the start of the ramp | 2.20 V (bias cell reference, ss_cold, -40 C, during start-up; this misses the 1.5 V row); array and output stage 1.46 V |
+| with a -35 dBm carrier at 150 MHz | array and output stage 1.49 V (ff_cold, -40 C) |
 | servo phase margin | 60 deg (ff_cold) to 70 deg (ss_hot), unity gain 1.4 to 2.3 MHz |
 | array NFmin and Ropt at 1 GHz, tt (budget) | 0.28 dB, 102 ohm |
 
