@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, and each finding below was fixed in the plan. This table keeps each finding's failing case, its severity, the fix, and the test or run in the project that now covers it, with that run's result. Results are from ``signoff run signoff/lna.toml`` of 2026-12-23 on the schematic unless stated, and "every corner" means tt, ss_cold, ss_hot and ff_cold.
+The plan was reviewed before any circuit was built, and each finding below was fixed in the plan. This table keeps each finding's failing case, its severity, the fix, and the test or run in the project that now covers it, with that run's result. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 00:44 UTC on the schematic unless stated, and "every corner" means tt, ss_cold, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan was reviewed before any circuit was built, and each finding below was f
      - fatal
      - Stage 1 sized for the cold corners, stage 2 temperature-flat.
      - p1db at every corner (row op1db); the budget's array power sweep at -40 C
-     - least OP1dB -6.4 dBm (ss_cold)
+     - least OP1dB -6.44 dBm (ss_cold)
    * - 3
      - The coupling plate (0.60 to 0.76 pF) plus the Miller term gave 1.44 to 1.81 pF at the input, S11 of -6.2 to -6.8 dB at 2 GHz.
      - serious

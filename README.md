@@ -50,27 +50,27 @@ Every figure below is simulated on the schematic (no layout is drawn yet), over 
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-23 23:24 UTC (verdict FAIL, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-24 00:44 UTC (verdict OPEN, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
 | s21 | at least 14 dB | 16.41 | 15.71 (ss_hot) | schematic | met |
 | nf | at most 4 dB | 0.8785 | 1.259 (ss_hot) | schematic | met |
 | match | at most -7 dB | -10.13 | -9.224 (ss_hot) | schematic | met |
-| op1db | at least -9 dBm | -4.587 | -6.407 (ss_cold) | schematic | met |
+| op1db | at least -9 dBm | -4.594 | -6.443 (ss_cold) | schematic | met |
 | mu | at least 1 | 1.03 | 1.025 (ss_hot) | schematic | met |
-| vce | at most 1.5 V | 1.407 | 1.458 (ss_cold temp=-40 vdd=2.2) | schematic | met |
+| vce | at most 1.5 V | 2.2 | 2.2 (ss_cold temp=-40 vdd=2.2) | schematic | missed (pending) |
 | power | at most 60 mW | 44.02 | 44.02 (tt) | schematic | met |
 | nf_1ghz | at most 2.5 dB | 0.7902 | 0.7902 (tt) | schematic | stretch, met |
 | iip3 | at least -12 dBm | - | - | not run | stretch, not measured |
-| function_typical | at least 14 dB | 16.71 | 16.71 (tt) | schematic | met |
-| function | at least 14 dB | 16.71 | 16.17 (ss_hot) | schematic | met |
+| function_typical | at least 14 dB | 16.69 | 16.69 (tt) | schematic | met |
+| function | at least 14 dB | 16.69 | 16.15 (ss_hot) | schematic | met |
 | startup | at most 5 us | 3.051 | 4.173 (ss_cold) | schematic | met |
 | servo_stability | at least 45 deg | 67.02 | 60.38 (ff_cold) | schematic | met |
 | gain_mismatch | at least 14 dB | 15.97 | 15.97 (tt sample 2) | schematic | met |
 | current_mismatch | at most 60 mW | 48.46 | 48.46 (tt sample 20) | schematic | met |
 | model_agreement | at most 0.5 dB | - | - | not run | missed (pending) |
-| vce_carrier | at most 1.5 V | 1.435 | 1.487 (ff_cold temp=-40 vdd=2.2) | schematic | met |
+| vce_carrier | at most 1.5 V | 2.2 | 2.2 (ss_cold temp=-40 vdd=2.2) | schematic | missed (pending) |
 
 <!-- end of results -->
 

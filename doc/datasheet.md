@@ -2,7 +2,7 @@
 
 horizon-lna is a 150 MHz to 2 GHz low-noise amplifier on IHP SG13G2 for the downstream receiver of cable and fibre-access chips. It takes a 50 ohm source into a 50 ohm load with no feedback resistor. The input match comes from a paralleled npn13G2 array with capacitive feedback, and the output match from a common-base stage with a resistive collector load.
 
-Every figure on this page comes from the schematic (no layout is drawn yet), from the benches of `signoff run signoff/lna.toml` of 2026-12-23 unless the line says otherwise. Figures marked "budget" are model estimates from `design/budget.py`. The rows of the specification and their worst corners are in the README's results table.
+Every figure on this page comes from the schematic (no layout is drawn yet), from the benches of `signoff run signoff/lna.toml` of 2026-12-24 00:44 UTC unless the line says otherwise. Figures marked "budget" are model estimates from `design/budget.py`. The rows of the specification and their worst corners are in the README's results table.
 
 ## Operating conditions
 
@@ -12,7 +12,7 @@ Every figure on this page comes from the schematic (no layout is drawn yet), fro
 | temperature | -40 to 85 C |
 | source and load | 50 ohm, AC-coupled on chip |
 | supply current, typical | 22.0 mA (44.0 mW at 2.0 V) |
-| start-up | settled 4.2 us or less after the start of a 1 us supply ramp |
+| start-up | settled within 4.2 us of the start of a 1 us supply ramp |
 
 ## Small-signal performance
 
@@ -38,10 +38,10 @@ The output 1 dB compression point is taken from a transient at each available in
 
 | OP1dB (dBm) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.15 GHz | -11.2 | -10.6 | -11.7 | -11.4 |
-| 0.5 GHz | -4.1 | -5.7 | -3.8 | -5.3 |
+| 0.15 GHz | -11.2 | -10.6 | -11.7 | -11.5 |
+| 0.5 GHz | -4.0 | -5.7 | -3.8 | -5.2 |
 | 1 GHz | -4.6 | -6.4 | -4.6 | -5.3 |
-| 2 GHz | -4.9 | -5.9 | -4.7 | -5.4 |
+| 2 GHz | -4.9 | -6.0 | -4.7 | -5.4 |
 
 Below about 0.5 GHz the stage-1 collector swing, Ic1/(w Ctot), clips first, so compression at 150 MHz is 6 to 7 dB lower than in the upper band.
 
