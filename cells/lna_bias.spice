@@ -56,7 +56,7 @@ xmi2p x2 g vdd vdd sg13_hv_pmos w=140u l=1u ng=14 as=29.6p ad=26.6p ps=165.9u pd
 xmi2c x2 y3 vdd vdd sg13_hv_pmos w=220u l=1u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u   ; VBE/R share, 11 units, 310 uA, the split that keeps stage 2 flat
 xq2r x2 vb2 e2r vss npn13G2 Nx=1             ; 450 uA, the stage-2 density
 xre2r e2r vss vss rppd w=2u l=7.0u       ; 940 ohm, 20 times the stage-2 emitter resistor
-xcc2 x2 vb2 cap_cmim w=63u l=63u         ; 6 pF Miller compensation against the 10 pF on vb2
+xcc2 x2 vb2 cap_cmim w=63u l=63u         ; 6 pF Miller compensation against the 17 pF on vb2
 xmn2 y2 x2 s2 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; VGS about 0.75 V at 10 uA
 xrs2 s2 vss vss rhigh w=0.5u l=9.16u     ; 30k, sets x2 near 1.1 V
 xmpd2 y2 y2 vdd vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; mirror input, W/L 10 for a low VSG

@@ -88,7 +88,7 @@ xq80 col in vss vss npn13G2 Nx=1
 * feedback and interstage capacitors
 * Cf' = Cf + 80 Cmu sets Rin = Ctot / (y21 Cf') near 50 ohm
 xcf in col cap_cmim w=9.6u l=9.6u
-* C1 near 4 pF keeps k = C1/Ctot near 0.75 while its Miller term C1 Ze2/Rin stays below 0.35 pF
+* C1 near 4 pF keeps k = C1/Ctot near 0.72 against the load's 0.6 pF, while its Miller term C1 Ze2/Rin stays near 0.4 pF
 xc1 col e2 cap_cmim w=51.6u l=51.6u
 
 * active load

@@ -31,7 +31,7 @@ xre e2 vss vss rppd w=20u l=3.35u
 * Rc = 68 ohm: S21 from Rc || 50 and S22 still near -10 dB with Rc at its high corner
 xrc vdd out vss rppd w=20u l=4.97u
 
-* base decoupling, two 75 um MIMs: about 106 ohm at 150 MHz, small against beta(f) Ze2
+* base decoupling, two 75 um MIMs: about 62 ohm at 150 MHz, which beta(f) divides to well under Ze2
 xcb1 vb2 vss cap_cmim w=75u l=75u
 xcb2 vb2 vss cap_cmim w=75u l=75u
 
