@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, and each finding below was fixed in the plan. This table keeps each finding's failing case, its severity, the fix, and the test or run in the project that now covers it, with that run's result. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 00:44 UTC on the schematic unless stated, and "every corner" means tt, ss_cold, ss_hot and ff_cold.
+The plan was reviewed before any circuit was built, and each finding below was fixed in the plan. This table keeps each finding's failing case, its severity, the fix, and the test or run in the project that now covers it, with that run's result. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 01:05 UTC on the schematic unless stated, and "every corner" means tt, ss_cold, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 horizon-lna is a 150 MHz to 2 GHz low-noise amplifier on IHP SG13G2 for the downstream receiver of cable and fibre-access chips. It takes a 50 ohm source into a 50 ohm load with no feedback resistor. The input match comes from a paralleled npn13G2 array with capacitive feedback, and the output match from a common-base stage with a resistive collector load.
 
-Every figure on this page comes from the schematic (no layout is drawn yet), from the benches of `signoff run signoff/lna.toml` of 2026-12-24 00:44 UTC unless the line says otherwise. Figures marked "budget" are model estimates from `design/budget.py`. The rows of the specification and their worst corners are in the README's results table.
+Every figure on this page comes from the schematic (no layout is drawn yet), from the benches of `signoff run signoff/lna.toml` of 2026-12-24 01:05 UTC unless the line says otherwise. Figures marked "budget" are model estimates from `design/budget.py`. The rows of the specification and their worst corners are in the README's results table.
 
 ## Operating conditions
 
