@@ -40,7 +40,7 @@ At ff_cold the loop bench's post script stopped with the loop gain at -179 deg a
 
 With `method=gear` in the sign-off options, the function bench with the servo's inputs swapped crawled at about 35,000 time steps per 0.2 us once the load drove the saturated array (ngspice warned that the npn13G2 self-heating limiter received NaN), so one run would have taken about half an hour. The trapezoidal default ran the same 2 us in 2 s, and the healthy amplifier gives the same figures both ways (function at tt: 16.69 against 16.71 dB, settling 3.05 us both). Fix: the options keep `reltol=1e-4` and drop `method=gear`.
 
-## Bias cell reference at vdd during start-up (vce row, open)
+## Bias cell reference at vdd during start-up (vce row, open after four attempts)
 
 Once the idle bench also read the bias cell's five npn13G2 groups, the array reference Qr showed 2.20 V of VCE at tt and ss_cold, -40 C, 2.2 V, for about 0.3 us after the ramp. Qr is already at its final VBE, but its collector x1 sits near vdd, because the follower that drives vbb (an NMOS stage with 20 kohm degeneration into a 1:5 PMOS mirror) cannot source the 0.4 mA that the array base draws through R_B while it charges the 127 pF input coupling. Every other group stays at or below 1.46 V.
 
@@ -48,4 +48,6 @@ Once the idle bench also read the bias cell's five npn13G2 groups, the array ref
 2. Mirror 1:15 and 10 kohm degeneration, so x1 needs only about 1 V to source that current: 1.57 V at ss_cold, 1.49 V at tt. The amplifier's DC operating point then failed to converge at ss_hot (sp) and hung at ff_cold (sp and noise), and the bias bench's array current peaked at 388 mA at ff_cold, so the change was not kept.
 3. Mirror 1:25 and 7.5 kohm: 1.54 V at ss_cold, with the replica Q2r now the worst group at 1.54 V while the vb2 start-up divider holds its base low. The loop bench's operating point hung at ff_cold, so this was not kept either.
 
-The row stays open. A fix needs the array base pre-charged during start-up by a path outside the reference loop, so that the loop's gain, and with it the DC convergence, stays as it is.
+4. The original follower, with the stretched start flag also pre-charging the array base to 0.33 vdd through a switched 4.8k and 2.4k divider: 2.04 V at ss_cold and 2.15 V at ff_cold. The reference still rose with vdd near 0.8 us, before its loop engaged, and the array's collector jumped to 1.89 V when the divider let go of the base. Not kept.
+
+The row stays open. The reference's collector follows vdd twice: while the ramp outruns its loop, and while the follower charges the input coupling. A fix probably needs both a clamp on that collector and a gentler hand-over of the array base.
