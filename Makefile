@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 all: typical
 
-# every bench once at the typical corner, then the table of figures
+# every bench once at the typical corner, one line of figures each
 typical:
 	@set -e; for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep "^$$bench tt:"; \

@@ -65,14 +65,15 @@ xrpd2 vb2 vss vss rhigh w=0.5u l=12.25u  ; 40k, keeps the follower conducting
 * While start is high, and for about 0.4 us after, a 2.8k and 4k divider holds vb2 near
 * 0.59 vdd, so the output stage already carries milliamps as vdd passes 1.6 V and its VCE never
 * follows the supply ramp up. The flag falls while the replica is still coming up, so the first
-* inverter's weak pull-up and 1 pF stretch it. At 2.2 V the divider lands at or below the
-* replica's own vb2, which the replica can only raise, so the hand-over is quiet.
+* inverter's weak pull-up and 1 pF stretch it. At 2.2 V the divider lands near the replica's
+* own vb2 cold and at 27 C, which the replica can only raise; at 85 C it is about 0.08 V high
+* and relaxes through the 40k pull-down after the hand-over.
 xminvp startb start vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up for the delay
 xminvn startb start vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcdelay startb vss cap_cmim w=26u l=26u    ; 1 pF
 xminv2p startd startb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xminv2n startd startb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpreup preup startb vdd vdd sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=110u pd=110u   ; on from vdd near 1.2 V at ss_cold
+xmpreup preup startb vdd vdd sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=110u pd=110u   ; wide, so the switch conducts at a low supply
 xrpreup preup vb2 vss rppd w=1u l=10.6u     ; 2.8k, charges the 23 pF on vb2 with the ramp
 xmpredn predn startd vss vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xrpredn vb2 predn vss rppd w=1u l=15.3u     ; 4k
