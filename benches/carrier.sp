@@ -16,8 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vsup) v(xdut.col) v(xdut.in) v(xdut.out) v(xdut.e2) v(xdut.vb2)
-+ v(xdut.xbias.a) v(xdut.xbias.g) v(xdut.xbias.e0) v(xdut.xbias.x1) v(xdut.xbias.rb)
-+ v(xdut.xbias.k) v(xdut.xbias.p) v(xdut.xbias.x2) v(xdut.xbias.e2r)
++ v(xdut.xbias.a) v(xdut.xbias.c8) v(xdut.xbias.e0) v(xdut.xbias.cr) v(xdut.xbias.rb)
++ v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r)
 tran 2n 5.1u
 
 * VCE and VBE of each npn13G2 group, the bias cell's five included
@@ -29,13 +29,13 @@ let vce_output = v(xdut.out) - v(xdut.e2)
 let vbe_output = v(xdut.vb2) - v(xdut.e2)
 let vce_core_unit = v(xdut.xbias.a)
 let vbe_core_unit = v(xdut.xbias.a)
-let vce_core_eight = v(xdut.xbias.g) - v(xdut.xbias.e0)
+let vce_core_eight = v(xdut.xbias.c8) - v(xdut.xbias.e0)
 let vbe_core_eight = v(xdut.xbias.a) - v(xdut.xbias.e0)
-let vce_reference = v(xdut.xbias.x1)
+let vce_reference = v(xdut.xbias.cr)
 let vbe_reference = v(xdut.xbias.rb)
-let vce_vbe_over_r = v(xdut.xbias.k)
+let vce_vbe_over_r = v(xdut.xbias.ka)
 let vbe_vbe_over_r = v(xdut.xbias.p)
-let vce_replica = v(xdut.xbias.x2) - v(xdut.xbias.e2r)
+let vce_replica = v(xdut.xbias.c2r) - v(xdut.xbias.e2r)
 let vbe_replica = v(xdut.vb2) - v(xdut.xbias.e2r)
 wrdata idle.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output vce_core_unit vbe_core_unit
 + vce_core_eight vbe_core_eight vce_reference vbe_reference vce_vbe_over_r vbe_vbe_over_r vce_replica vbe_replica

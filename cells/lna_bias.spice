@@ -2,16 +2,21 @@
 
 .subckt lna_bias in vb2 ibias start vdd vss
 
+* cascode gates at 0.85 vdd, with no lag behind a fast supply ramp
+xrcas1 vdd vcas vss rhigh w=0.5u l=18u
+xrcas2 vcas vss vss rhigh w=0.5u l=103u
+
 * delta-VBE core, 20 uA a leg at 27 C
 xq1 a a vss vss npn13G2 Nx=1                 ; one unit
-xq2_1 g a e0 vss npn13G2 Nx=1                ; eight units, delta VBE = Vt ln 8
-xq2_2 g a e0 vss npn13G2 Nx=1
-xq2_3 g a e0 vss npn13G2 Nx=1
-xq2_4 g a e0 vss npn13G2 Nx=1
-xq2_5 g a e0 vss npn13G2 Nx=1
-xq2_6 g a e0 vss npn13G2 Nx=1
-xq2_7 g a e0 vss npn13G2 Nx=1
-xq2_8 g a e0 vss npn13G2 Nx=1
+xq2_1 c8 a e0 vss npn13G2 Nx=1                ; eight units, delta VBE = Vt ln 8
+xq2_2 c8 a e0 vss npn13G2 Nx=1
+xq2_3 c8 a e0 vss npn13G2 Nx=1
+xq2_4 c8 a e0 vss npn13G2 Nx=1
+xq2_5 c8 a e0 vss npn13G2 Nx=1
+xq2_6 c8 a e0 vss npn13G2 Nx=1
+xq2_7 c8 a e0 vss npn13G2 Nx=1
+xq2_8 c8 a e0 vss npn13G2 Nx=1
+xmcas8 g vcas c8 vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; cascode, holds the eight units' VCE a threshold below vcas
 xr1 e0 vss vss rppd w=2u l=21.34u          ; 2.79k, Vt ln 8 / R1 sets 12.0 mA in the array at 27 C
 * The PMOS diode sits on the degenerated leg, so the loop gain at the operating point is 1/(1 + gm R1).
 xmpb g g vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; mirror unit, 20 uA at about 0.9 V VSG
@@ -30,8 +35,9 @@ xmib ibias g vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=2
 * array reference, two units at 150 uA each
 * Each follower below is an NMOS stage into a PMOS mirror, because a source or emitter follower has no headroom at 1.8 V.
 xmref x1 g vdd vdd sg13_hv_pmos w=300u l=1u ng=30 as=60p ad=57p ps=332u pd=311.4u   ; 15 units, 300 uA
-xqr1 x1 rb vss vss npn13G2 Nx=1              ; 150 uA, the array's density
-xqr2 x1 rb vss vss npn13G2 Nx=1
+xqr1 cr rb vss vss npn13G2 Nx=1              ; 150 uA, the array's density
+xqr2 cr rb vss vss npn13G2 Nx=1
+xmcasr x1 vcas cr vss sg13_hv_nmos w=40u l=0.45u ng=4 as=8.5p ad=8.5p ps=45u pd=45u   ; cascode, so x1 can swing to vdd while Qr stays low
 xrref vbb rb vss rppd w=1u l=311.1u      ; 80k, 40 times R_B for the same base drop as the array
 xcc1 x1 rb cap_cmim w=14u l=14u          ; 0.3 pF Miller compensation, small so that rb keeps pace with the array base
 xmn1 y1 x1 s1 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; VGS about 0.75 V at 10 uA
@@ -43,7 +49,8 @@ xrb vbb in vss rppd w=1u l=7.512u        ; R_B, 2k
 
 * VBE/R current for the stage-2 bias
 xmqa k g vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; one unit
-xqa k p vss vss npn13G2 Nx=1                 ; one unit at 20 uA sets the VBE
+xqa ka p vss vss npn13G2 Nx=1                 ; one unit at 20 uA sets the VBE
+xmcasa k vcas ka vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; cascode
 xrc p vss vss rppd w=1u l=103.3u         ; 26.6k, about 28 uA of VBE/R
 xcc3 k p cap_cmim w=36u l=36u            ; 2 pF Miller compensation
 xmn3 y3 k s3 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; VGS about 0.8 V at 28 uA
@@ -54,7 +61,8 @@ xmp3 p y3 vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.7
 * stage-2 replica, one unit at 450 uA
 xmi2p x2 g vdd vdd sg13_hv_pmos w=140u l=1u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u   ; PTAT share, 7 units, 140 uA
 xmi2c x2 y3 vdd vdd sg13_hv_pmos w=220u l=1u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u   ; VBE/R share, 11 units, 310 uA, the split that keeps stage 2 flat
-xq2r x2 vb2 e2r vss npn13G2 Nx=1             ; 450 uA, the stage-2 density
+xq2r c2r vb2 e2r vss npn13G2 Nx=1             ; 450 uA, the stage-2 density
+xmcas2 x2 vcas c2r vss sg13_hv_nmos w=20u l=0.45u ng=2 as=5.1p ad=5.1p ps=24u pd=24u   ; cascode
 xre2r e2r vss vss rppd w=2u l=7.0u       ; 940 ohm, 20 times the stage-2 emitter resistor
 xcc2 x2 vb2 cap_cmim w=63u l=63u         ; 6 pF Miller compensation against the 17 pF on vb2
 xmn2 y2 x2 s2 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; VGS about 0.75 V at 10 uA
@@ -74,8 +82,8 @@ xcdelay startb vss cap_cmim w=26u l=26u    ; 1 pF
 xminv2p startd startb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xminv2n startd startb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpreup preup startb vdd vdd sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=110u pd=110u   ; wide, so the switch conducts at a low supply
-xrpreup preup vb2 vss rppd w=1u l=10.6u     ; 2.8k, charges the 23 pF on vb2 with the ramp
+xrpreup preup vb2 vss rppd w=2u l=10.6u     ; 1.4k, charges the 23 pF on vb2 with the ramp
 xmpredn predn startd vss vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=23.4u pd=23.4u
-xrpredn vb2 predn vss rppd w=1u l=15.3u     ; 4k
+xrpredn vb2 predn vss rppd w=2u l=15.3u     ; 2k
 
 .ends lna_bias
