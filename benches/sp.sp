@@ -1,4 +1,4 @@
-horizon-lna two-port S-parameters, 50 ohm ports, 10 MHz to 10 GHz
+horizon-lna two-port S-parameters, 50 ohm ports, 100 kHz to 20 GHz
 .include $ROOT/cells/lna.spice
 
 * supply and ports
@@ -18,13 +18,13 @@ let supply_current_ma = 1000*(-i(vsup))
 print supply_current_ma
 
 * port 1 driven
-ac dec 40 10meg 10g
+ac dec 40 100k 20g
 wrdata sp1.txt v(p1) v(p2)
 
 * port 2 driven
 alter vport1 acmag=0
 alter vport2 acmag=1
-ac dec 40 10meg 10g
+ac dec 40 100k 20g
 wrdata sp2.txt v(p1) v(p2)
 .endc
 .end

@@ -11,6 +11,7 @@ from measure import band, cli, sparam, spicedata
 GAIN_BAND = (150e6, 2e9)
 MATCH_BAND = (200e6, 2e9)
 STABILITY_BAND = (10e6, 10e9)
+WIDE_STABILITY_BAND = (100e3, 20e9)
 
 
 def measure(folder):
@@ -31,6 +32,8 @@ def measure(folder):
         "match_worst_db": max(s11_max, s22_max),
         "mu_min": min(band.within(frequency, mu, *STABILITY_BAND).min(),
                       band.within(frequency, mu_prime, *STABILITY_BAND).min()),
+        "mu_wide_min": min(band.within(frequency, mu, *WIDE_STABILITY_BAND).min(),
+                           band.within(frequency, mu_prime, *WIDE_STABILITY_BAND).min()),
         "s21_1g_db": band.at(frequency, s21_db, 1e9),
         "s11_max_db": s11_max,
         "s22_max_db": s22_max,

@@ -114,7 +114,7 @@ def swap(s):
     return s[:, ::-1, ::-1]
 
 
-FREQUENCY = np.logspace(7, 10, 61)
+FREQUENCY = np.logspace(5, np.log10(2e10), 106)
 
 
 def test_worst_picks_in_both_orders(tmp_path):
@@ -144,6 +144,26 @@ def test_band_edges_are_interpolated(tmp_path):
     assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.2), abs=0.05)
 
 
+def test_wide_mu_sees_a_dip_outside_the_mu_band(tmp_path):
+    # |S11| of 1.1 at 2 to 5 MHz, below the 10 MHz edge of mu_min but inside the wide band,
+    # and again at 15 GHz, above the 10 GHz edge; both orders of the ports
+    dip = ((FREQUENCY > 2e6) & (FREQUENCY < 5e6)) | ((FREQUENCY > 1.2e10) & (FREQUENCY < 1.8e10))
+    s11 = np.where(dip, 1.1, 0.2)
+    s = synthetic(FREQUENCY, s11, 0.01, 5, 0.3)
+    for label, network in (("forward", s), ("reverse", swap(s))):
+        write_runs(tmp_path / label, FREQUENCY, network)
+        figures, _ = post_sp.measure(tmp_path / label)
+        assert figures["mu_min"] > 1
+        assert figures["mu_wide_min"] < 0
+
+
+def test_sweep_short_of_the_wide_band_raises(tmp_path):
+    frequency = np.logspace(7, 10, 61)
+    write_runs(tmp_path, frequency, synthetic(frequency, 0.1, 0.01, 5, 0.1))
+    with pytest.raises(MeasureError, match="does not reach"):
+        post_sp.measure(tmp_path)
+
+
 def test_sweep_short_of_band_raises(tmp_path):
     frequency = np.logspace(7, np.log10(1.9e9), 40)
     write_runs(tmp_path, frequency, synthetic(frequency, 0.1, 0.01, 5, 0.1))
@@ -163,7 +183,7 @@ def test_script_prints_figures(tmp_path):
         result = run_script(tmp_path, *command)
         assert result.returncode == 0, result.stderr
         lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-        assert set(lines) == {"s21_min_db", "match_worst_db", "mu_min",
+        assert set(lines) == {"s21_min_db", "match_worst_db", "mu_min", "mu_wide_min",
                               "s21_1g_db", "s11_max_db", "s22_max_db"}
         assert float(lines["s21_min_db"]) == pytest.approx(20 * np.log10(6), abs=1e-4)
 

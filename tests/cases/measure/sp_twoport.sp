@@ -11,11 +11,11 @@ xdut p1 p2 dut
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 20 10meg 10g
+ac dec 20 100k 20g
 wrdata sp1.txt v(p1) v(p2)
 alter v1 acmag = 0
 alter v2 acmag = 1
-ac dec 20 10meg 10g
+ac dec 20 100k 20g
 wrdata sp2.txt v(p1) v(p2)
 .endc
 .end
