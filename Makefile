@@ -4,7 +4,7 @@ BENCHES := sp noise p1db idle function loop carrier
 CONFIG := signoff/lna.toml
 PYTHON ?= python3
 
-.PHONY: all typical check test signoff tables budget bias plots results clean
+.PHONY: all typical check test signoff tables budget bias plots results clean rules
 
 all: typical
 
@@ -21,6 +21,10 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# LU.b and the wide-line spacing rules, measured by our own script on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/lna_core.gds
 
 tables:
 	$(PYTHON) design/sweep.py

@@ -91,6 +91,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | `make bias` | runs the bias cell's own testbench at the four corners |
 | `make plots` | redraws the datasheet's curves from the last sign-off run |
 | `make results` | rewrites the results table above from the last sign-off run |
+| `make rules` | measures LU.b and the spacing beside wide lines (Metal1 to Metal5, TopMetal2) on the drawn core with `layout/rules.py`, and fails on any violation |
 
 `.ci/run` installs what the checks use (the Python packages in `requirements.txt`, and `make` and `patch` from Debian where missing), then runs `make check` and prints `signoff/pending`. ngspice, the IHP PDK in `$PDK_ROOT/ihp-sg13g2` and `signoff` come with the machine.
 
@@ -103,5 +104,5 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | `measure/` | Python measurement code used by the benches' post scripts (S-parameters, noise figure, mu-factor, compression, settling, phase margin, VCE and power) |
 | `design/` | device tables and their generator, the sizing budget, the bias cell's corner driver |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code and of the PDK's noise behaviour, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, of the layout rule check and of the PDK's noise behaviour, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, failures log, plot and results scripts |
