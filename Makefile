@@ -1,10 +1,10 @@
 # horizon-lna
 
-BENCHES := sp noise p1db idle function loop carrier
+BENCHES := sp noise p1db idle function loop carrier bias_loops
 CONFIG := signoff/lna.toml
 PYTHON ?= python3
 
-.PHONY: all typical check test signoff tables budget bias plots results clean
+.PHONY: all typical check test signoff tables budget bias crossings plots results clean
 
 all: typical
 
@@ -30,6 +30,10 @@ budget:
 
 bias:
 	$(PYTHON) design/bias_check.py
+
+# the short benches once at each crossing of design/crossings.toml, written to doc/crossings.md
+crossings:
+	$(PYTHON) design/crossings.py
 
 clean:
 	rm -rf build spec

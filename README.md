@@ -89,6 +89,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | `make tables` | re-runs the ngspice sweeps behind `design/tables/` |
 | `make budget` | prints the noise, gain, match, compression, headroom, power and servo budget |
 | `make bias` | runs the bias cell's own testbench at the four corners |
+| `make crossings` | runs the short benches once at the five crossings of `design/crossings.toml` and writes `doc/crossings.md` |
 | `make plots` | redraws the datasheet's curves from the last sign-off run |
 | `make results` | rewrites the results table above from the last sign-off run |
 
@@ -100,8 +101,8 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
 | `benches/` | plain ngspice testbenches: sp, noise, p1db, idle, function, loop, carrier, and the bias cell's own bench |
-| `measure/` | Python measurement code used by the benches' post scripts (S-parameters, noise figure, mu-factor, compression, settling, phase margin, VCE and power) |
-| `design/` | device tables and their generator, the sizing budget, the bias cell's corner driver |
+| `measure/` | Python measurement code used by the benches' post scripts (S-parameters, noise figure, mu-factor, compression, settling, phase margin, VCE and power), and the bias cell's loop bench, which breaks each of its three local loops at a follower's gate |
+| `design/` | device tables and their generator, the sizing budget, the bias cell's corner driver, the crossings driver and its configuration |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code and of the PDK's noise behaviour, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | datasheet, design review table, failures log, plot and results scripts |
+| `doc/` | datasheet, design review table, failures log, crossings table, plot and results scripts |
