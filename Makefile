@@ -3,8 +3,9 @@
 BENCHES := sp noise p1db idle function loop carrier
 CONFIG := signoff/lna.toml
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all typical check test signoff tables budget bias plots results clean
+.PHONY: all typical check test signoff layout layout-plot tables budget bias plots results clean
 
 all: typical
 
@@ -19,8 +20,16 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest tests -q
 
-signoff:
+# sign-off builds nothing, so the core's GDS is drawn first
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/lna_core.toml
+
+layout:
+	$(KLAYOUT) -r layout/lna_core.py
+
+layout-plot: layout
+	$(KLAYOUT) -r layout/plot.py
 
 tables:
 	$(PYTHON) design/sweep.py

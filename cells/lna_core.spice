@@ -86,18 +86,17 @@ xq79 col in vss vss npn13G2 Nx=1
 xq80 col in vss vss npn13G2 Nx=1
 
 * feedback and interstage capacitors
-* Cf' = Cf + 80 Cmu sets Rin = Ctot / (y21 Cf') near 50 ohm
-xcf in col cap_cmim w=9.6u l=9.6u
+* Cf' = Cf + 80 Cmu sets Rin = Ctot / (y21 Cf') near 50 ohm. Drawn with a 9.6 um Cf, the core's
+* 8 fF of wiring from in to col and its smaller load drain capacitance pulled Rin from 48 to 46 ohm,
+* so Cf is 9.1 um square (126 fF), which brings Rin back to 48 ohm at 1.25 GHz.
+xcf in col cap_cmim w=9.1u l=9.1u
 * C1 near 4 pF keeps k = C1/Ctot near 0.72 against the load's 0.6 pF, while its Miller term C1 Ze2/Rin stays near 0.4 pF
 xc1 col e2 cap_cmim w=51.6u l=51.6u
 
 * active load
 * 50 fingers of 20 um at L = 0.45 um: 12 to 14 mA with VSD down to 0.6 V at a VSG near 1.2 V,
-* rds about 1.5 kohm and 0.6 pF on col; longer channels cost more drain capacitance than they buy
-xmload col vg vdd vdd sg13_hv_pmos w=1000u l=0.45u ng=50 as=170p ad=170p ps=1034u pd=1034u
-
-* wire estimates
-cwire_in in vss 40f
-cwire_col col vss 60f
-cwire_e2 e2 vss 30f
+* rds about 1.5 kohm and 0.6 pF on col; longer channels cost more drain capacitance than they buy.
+* It is drawn as two halves of 25 fingers, one either side of the collector bus.
+xmload_a col vg vdd vdd sg13_hv_pmos w=500u l=0.45u ng=25 as=85p ad=85p ps=517u pd=517u
+xmload_b col vg vdd vdd sg13_hv_pmos w=500u l=0.45u ng=25 as=85p ad=85p ps=517u pd=517u
 .ends lna_core

@@ -29,7 +29,7 @@ The input stage is an array of 80 identical npn13G2 units in common emitter with
 
 | cell | file | contents |
 |---|---|---|
-| lna_core | `cells/lna_core.spice` | 80 npn13G2 Nx=1 units, Cf (138 fF), C1 (4 pF), sg13_hv PMOS load (1000/0.45 um) |
+| lna_core | `cells/lna_core.spice` | 80 npn13G2 Nx=1 units, Cf (126 fF), C1 (4 pF), sg13_hv PMOS load (1000/0.45 um in two halves), drawn by `layout/lna_core.py` |
 | lna_servo | `cells/lna_servo.spice` | weak-inversion NMOS pair, two 60 uA tails, 1 Mohm degeneration, PMOS mirror, 34 pF on the load gate |
 | lna_output | `cells/lna_output.spice` | 20 npn13G2 units in common base, rppd Re and Rc, 17 pF base decoupling |
 | lna_bias | `cells/lna_bias.spice` | delta-VBE core, start-up and flag, array reference with R_B = 2 kohm, vb2 replica, servo tail current |
@@ -46,7 +46,7 @@ The input stage is an array of 80 identical npn13G2 units in common emitter with
 
 ## Results
 
-Every figure below is simulated on the schematic (no layout is drawn yet), over the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner.
+The table below comes from the last whole sign-off run, made before the core was drawn, so every figure in it is simulated on the schematic. It covers the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner.
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
@@ -78,21 +78,23 @@ The datasheet (`doc/datasheet.md`) has the curves and the figures that no row ju
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines, and does not ship it. `signoff run signoff/lna.toml` runs every bench at every corner and holds each figure to the specification's rows. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the project's machines, and does not ship it. `signoff run signoff/lna.toml` runs every bench at every corner and holds each figure to the specification's rows, with the core simulated from its extracted netlist. `signoff run signoff/lna_core.toml` checks the drawn core alone: DRC, LVS, extraction and the amplifier's function row at every corner with the other blocks as schematics. Sign-off builds nothing, so `make layout` must draw the core first. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | runs every bench once at the typical corner and prints its figures |
-| `make check` | the test command: pytest, then `signoff run signoff/lna.toml` whole |
+| `make check` | the test command: pytest, `make layout`, then `signoff run` whole on `signoff/lna.toml` and `signoff/lna_core.toml` |
+| `make layout` | draws the core with KLayout into `build/gds/lna_core.gds` |
+| `make layout-plot` | redraws the picture of the drawn core, `doc/img/lna_core_layout.png` |
 | `make tables` | re-runs the ngspice sweeps behind `design/tables/` |
 | `make budget` | prints the noise, gain, match, compression, headroom, power and servo budget |
 | `make bias` | runs the bias cell's own testbench at the four corners |
 | `make plots` | redraws the datasheet's curves from the last sign-off run |
 | `make results` | rewrites the results table above from the last sign-off run |
 
-`.ci/run` installs what the checks use (the Python packages in `requirements.txt`, and `make` and `patch` from Debian where missing), then runs `make check` and prints `signoff/pending`. ngspice, the IHP PDK in `$PDK_ROOT/ihp-sg13g2` and `signoff` come with the machine.
+`.ci/run` installs what the checks use (the Python packages in `requirements.txt`, and `make` and `patch` from Debian where missing), then runs `make check` and prints `signoff/pending`. ngspice, KLayout, the IHP PDK in `$PDK_ROOT/ihp-sg13g2` and `signoff` come with the machine.
 
 ## Layout of the repository
 
@@ -102,6 +104,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | `benches/` | plain ngspice testbenches: sp, noise, p1db, idle, function, loop, carrier, and the bias cell's own bench |
 | `measure/` | Python measurement code used by the benches' post scripts (S-parameters, noise figure, mu-factor, compression, settling, phase margin, VCE and power) |
 | `design/` | device tables and their generator, the sizing budget, the bias cell's corner driver |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the KLayout script that draws the core, its picture script and a note on its wiring resistance |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code and of the PDK's noise behaviour, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, failures log, plot and results scripts |

@@ -1,0 +1,36 @@
+# Drawn core
+
+`lna_core.py` draws the core of horizon-lna (the input array, Cf, C1 and the load PMOS) and writes `build/gds/lna_core.gds`. Run it with `make layout`, and `make layout-plot` redraws `doc/img/lna_core_layout.png`. The GDS is never committed, so sign-off always checks the one that the script has just drawn.
+
+![lna_core layout](../doc/img/lna_core_layout.png)
+
+The 80 units are the kit's fixed npn13G2 cell on an 8 by 10 grid (6.7 by 8.4 um pitch). Each row has a Metal1 base strip along the bottom of its units, running left to the base bus, and a Metal1 collector strip along the top, running right to the collector bus. Both strips are 1.2 um wide. Every emitter drops straight down on Metal2 into the ground row below it, which is a ptap row with its own Metal1 under a 2 um Metal2 band. The ground rows end in two vss rails (Metal2 to Metal4, 8 um wide), one on each side of the array, and the base and collector strips pass under these rails on Metal1. The buses are Metal1 to Metal4, 4 um wide, outside the rails. Cf sits below the array between the two buses, with its top plate reached from the base bus on TopMetal1. C1 stands beside the collector bus with its top plate on col. The load PMOS is drawn as two halves of 25 fingers on either side of the collector bus, above the array, in one NWell inside an ntap ring on vdd. The core measures about 0.018 mm2.
+
+| pin | layer | place |
+|---|---|---|
+| in | Metal1 | middle of the base bus |
+| col | Metal1 | middle of the collector bus |
+| e2 | Metal5 | C1's bottom plate |
+| vg | Metal2 | stub above the ntap ring |
+| vdd | Metal1 | ntap ring, left side |
+| vss | Metal2 | middle of each vss rail |
+
+## Wiring resistance
+
+Magic extracts capacitance only, so the resistance that every unit shares is worked out here by hand. The sheet resistances are the PDK's typical values from its parasitic extraction data: Metal1 0.110 ohm/sq, Metal2 to Metal5 0.088 ohm/sq. We take the feed at the pin, at the middle of each bus or rail, and give every unit the same current. The shared resistance is then the mean drop at the units divided by the total current. For a line fed from one end with n equal taps one step apart this is the step resistance times the sum of min(i, j) over all pairs, divided by n squared.
+
+**Base.** A base strip is 0.092 ohm per um. From the bus to the first unit it runs 14.35 um (1.32 ohm), then 6.7 um (0.614 ohm) from unit to unit. Over the eight taps the sum of min(i, j) is 140, so a row presents 1.32 + 140/64 x 0.614 = 2.66 ohm, and the ten rows in parallel 0.266 ohm. The bus has four layers in parallel (0.0232 ohm/sq), so one row pitch of 8.4 um on 4 um is 0.049 ohm. Fed from its middle it adds 0.85 row pitches, 0.041 ohm. The base of every unit therefore shares 0.31 ohm, inside the 0.5 ohm allowed (0.04 dB of noise figure).
+
+**Emitter.** A ground row conducts as 2.0 um of Metal2 and 0.84 um of Metal1 in parallel, 0.0329 ohm per um. It is fed from both rails, so each half carries four units at 3.85, 10.55, 17.25 and 23.95 um from its rail. The mean drop is 38.85 um x 0.0329 ohm/um = 1.28 ohm times one unit's current, which is 0.016 ohm for the whole array (0.021 ohm if the Metal1 under the band carried nothing). Each rail has three layers (0.0293 ohm/sq), so one row pitch is 0.031 ohm. Ten rows enter each rail at up to five pitches below and four above the pin, which adds 0.425 pitch, 0.013 ohm. The emitter path shared by the array is 0.029 ohm, under the 0.04 ohm allowed (a tenth of re/80).
+
+## Wiring capacitance
+
+The extraction (`signoff extract signoff/lna_core.toml lna_core`) gives the following, against the wire loads that the schematic carried before the core was drawn.
+
+| net | extracted | schematic estimate |
+|---|---|---|
+| in | 151 fF to vss, 8 fF to col | 40 fF |
+| col | 149 fF to vss, 71 fF to vdd, 22 fF to vg, 8 fF to in, 6 fF to e2 | 60 fF |
+| e2 | 25 fF to vss, 6 fF to col | 30 fF |
+
+The ten base strips and ten collector strips, about 75 um each, carry most of the load on in and col. The load's finger metal adds the coupling from col to vdd and vg. On e2 it is nearly all the bottom plate of C1 facing the substrate. The extra load on col is more than offset by the load PMOS itself. In the schematic it carries the kit's pre-layout parasitic estimate and presents 454 fF at col (at 1 GHz with 1 V across it), while its extracted fingers present 222 fF, so C1/Ctot and the drive into the common-base stage did not drop. The 8 fF from in to col adds to Cf', and Ctot is lower, so with the first 9.6 um Cf the extracted core's Rin at 1.25 GHz fell from 48.0 to 45.7 ohm at tt. Cf was therefore reduced to 9.1 um square (126 fF), which brings Rin back to 47.9 ohm, and C1 is unchanged.
