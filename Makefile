@@ -3,8 +3,9 @@
 BENCHES := sp noise p1db idle function loop carrier bias_loops
 CONFIG := signoff/lna.toml
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all typical check test signoff tables budget bias crossings plots results clean rules
+.PHONY: all typical check test signoff layout layout-plot tables budget bias crossings plots results clean rules
 
 all: typical
 
@@ -14,13 +15,21 @@ typical:
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep "^$$bench tt:"; \
 	done
 
-check: test signoff
+check: test rules signoff
 
 test:
 	$(PYTHON) -m pytest tests -q
 
-signoff:
+# sign-off builds nothing, so the core's GDS is drawn first
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/lna_core.toml
+
+layout:
+	$(KLAYOUT) -r layout/lna_core.py
+
+layout-plot: layout
+	$(KLAYOUT) -r layout/plot.py
 
 # LU.b and the wide-line spacing rules, measured by our own script on the drawn core
 rules: layout
