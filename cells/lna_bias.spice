@@ -38,6 +38,7 @@ xmref x1 g vdd vdd sg13_hv_pmos w=300u l=1u ng=30 as=60p ad=57p ps=332u pd=311.4
 xqr1 cr rb vss vss npn13G2 Nx=1              ; 150 uA, the array's density
 xqr2 cr rb vss vss npn13G2 Nx=1
 xmcasr x1 vcas cr vss sg13_hv_nmos w=40u l=0.45u ng=4 as=8.5p ad=8.5p ps=45u pd=45u   ; cascode, so x1 can swing to vdd while Qr stays low
+xrbleed cr vss vss rhigh w=0.5u l=121u       ; 400k, keeps a few uA in the cascode so cr stays low before Qr conducts
 xrref vbb rb vss rppd w=1u l=311.1u      ; 80k, 40 times R_B for the same base drop as the array
 xcc1 x1 rb cap_cmim w=14u l=14u          ; 0.3 pF Miller compensation, small so that rb keeps pace with the array base
 xmn1 y1 x1 s1 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; VGS about 0.75 V at 10 uA
@@ -62,7 +63,7 @@ xmp3 p y3 vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.7
 xmi2p x2 g vdd vdd sg13_hv_pmos w=140u l=1u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u   ; PTAT share, 7 units, 140 uA
 xmi2c x2 y3 vdd vdd sg13_hv_pmos w=220u l=1u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u   ; VBE/R share, 11 units, 310 uA, the split that keeps stage 2 flat
 xq2r c2r vb2 e2r vss npn13G2 Nx=1             ; 450 uA, the stage-2 density
-xmcas2 x2 vcas c2r vss sg13_hv_nmos w=20u l=0.45u ng=2 as=5.1p ad=5.1p ps=24u pd=24u   ; cascode
+xmcas2 x2 vdd c2r vss sg13_hv_nmos w=100u l=0.45u ng=10 as=17p ad=17p ps=110u pd=110u   ; cascode, wide for 0.45 mA at 1.8 V and 85 C
 xre2r e2r vss vss rppd w=2u l=7.0u       ; 940 ohm, 20 times the stage-2 emitter resistor
 xcc2 x2 vb2 cap_cmim w=63u l=63u         ; 6 pF Miller compensation against the 17 pF on vb2
 xmn2 y2 x2 s2 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; VGS about 0.75 V at 10 uA
