@@ -89,9 +89,9 @@ xq80 col in vss vss npn13G2 Nx=1
 * Cf' = Cf + 80 Cmu sets Rin = Ctot / (y21 Cf') near 50 ohm. Drawn with a 9.6 um Cf, the core's
 * 8 fF of wiring from in to col and its smaller load drain capacitance pulled Rin from 48 to 46 ohm,
 * so Cf is 9.1 um square (126 fF), which brings Rin back to 48 ohm at 1.25 GHz.
-xcf in col cap_cmim w=9.1u l=9.1u
+xcf in col cap_cmim w=9.6u l=9.6u
 * C1 near 4 pF keeps k = C1/Ctot near 0.72 against the load's 0.6 pF, while its Miller term C1 Ze2/Rin stays near 0.4 pF
-xc1 col e2 cap_cmim w=51.6u l=51.6u
+xc1 col e2 cap_cmim w=54u l=54u
 
 * active load
 * 50 fingers of 20 um at L = 0.45 um: 12 to 14 mA with VSD down to 0.6 V at a VSG near 1.2 V,
