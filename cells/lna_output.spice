@@ -32,6 +32,8 @@ xre e2 vss vss rppd w=20u l=3.35u
 xrc vdd out vss rppd w=20u l=4.97u
 
 * base decoupling, two 75 um MIMs: about 62 ohm at 150 MHz, which beta(f) divides to well under Ze2
+* They go to vdd, so vb2 follows about 0.6 of a fast supply edge and stage 2 is on before its
+* collector can reach 1.5 V.
 xcb1 vb2 vdd cap_cmim w=75u l=75u
 xcb2 vb2 vdd cap_cmim w=75u l=75u
 

@@ -190,10 +190,6 @@ def deck(loop_case, header, cells, top):
 .include {cells}
 .include {top}
 
-* A 1 Tohm shunt on every node lets the operating point of the broken loop converge at tt,
-* where Newton's method otherwise ends in a transient operating point.
-.options rshunt=1e12
-
 * supply, 50 ohm ports
 vsup vdd 0 dc {{vdd}}
 rsrc p1 0 50

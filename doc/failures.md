@@ -40,7 +40,7 @@ At ff_cold the loop bench's post script stopped with the loop gain at -179 deg a
 
 With `method=gear` in the sign-off options, the function bench with the servo's inputs swapped crawled at about 35,000 time steps per 0.2 us once the load drove the saturated array (ngspice warned that the npn13G2 self-heating limiter received NaN), so one run would have taken about half an hour. The trapezoidal default ran the same 2 us in 2 s, and the healthy amplifier gives the same figures both ways (function at tt: 16.69 against 16.71 dB, settling 3.05 us both). Fix: the options keep `reltol=1e-4` and drop `method=gear`.
 
-## Bias cell reference at vdd during start-up (vce row, open after four attempts)
+## Bias cell reference at vdd during start-up (vce row, five attempts)
 
 Once the idle bench also read the bias cell's five npn13G2 groups, the array reference Qr showed 2.20 V of VCE at tt and ss_cold, -40 C, 2.2 V, for about 0.3 us after the ramp. Qr is already at its final VBE, but its collector x1 sits near vdd, because the follower that drives vbb (an NMOS stage with 20 kohm degeneration into a 1:5 PMOS mirror) cannot source the 0.4 mA that the array base draws through R_B while it charges the 127 pF input coupling. Every other group stays at or below 1.46 V.
 
@@ -50,4 +50,50 @@ Once the idle bench also read the bias cell's five npn13G2 groups, the array ref
 
 4. The original follower, with the stretched start flag also pre-charging the array base to 0.33 vdd through a switched 4.8k and 2.4k divider: 2.04 V at ss_cold and 2.15 V at ff_cold. The reference still rose with vdd near 0.8 us, before its loop engaged, and the array's collector jumped to 1.89 V when the divider let go of the base. Not kept.
 
-The row stays open. The reference's collector follows vdd twice: while the ramp outruns its loop, and while the follower charges the input coupling. A fix probably needs both a clamp on that collector and a gentler hand-over of the array base.
+5. An sg13_hv NMOS cascode on Qr's collectors, so that x1 can still swing to vdd while Qr's own collector (cr) stays low. With its gate on vdd the cascode's source sat a threshold below vdd, and Qr still reached 1.51 V at tt, -40 C, with a 100 ns ramp. With the gate on a 0.85 vdd divider (vcas) Qr reaches 1.43 V there. The row is met at every corner (below).
+
+The reference's collector followed vdd twice: while the ramp outran its loop, and while the follower charged the input coupling. The cascode takes care of both, because it holds cr at most a threshold below vcas whatever x1 does.
+
+## Fast supply ramp (vce_fast_ramp row)
+
+The idle bench with a 100 ns ramp at 2.2 V read, while conducting, 1.94 V on the output stage, 1.76 V on the constant-gm core's eight-unit device and 2.20 V on the reference at tt, -40 C. The vb2 divider lagged the ramp, so stage 2 conducted a few milliamps with its collector near vdd, and the core's PMOS diode node followed vdd up through its gate capacitance.
+
+1. Cascodes from vcas on the eight-unit device, the VBE/R device and the reference, and the stage-2 base decoupling moved from vss to vdd, so vb2 follows about 0.6 of any edge: the output stage still read 1.54 V at tt, -40 C. The replica saturated while its PMOS current was not up yet, and its base current pulled vb2 down to about 1.0 V against the 1.65k divider.
+2. The start-up divider halved to 1.4k and 2k: the output stage read 1.46 V, but the replica now peaked at 1.51 V with the 1 us ramp, so it got a cascode too.
+3. That cascode, 20 um wide on vcas, saturated the replica at ss_hot and 1.8 V (VCE near zero), where the bias loops bench found a loop gain of 0.02 on the reference follower. At 100 um on vcas the replica still kept only 0.13 V at ss_cold and 1.8 V. Its gate is now on vdd, and at ss_cold and 1.8 V the replica keeps 0.35 V.
+4. The reference then read 1.51 V at ff_cold, -40 C, before Qr conducted, with the cascode's source floating a threshold below vcas. A 400k bleed from cr to vss keeps a few microamps in the cascode and brings it to 1.42 V. It takes 2 uA from Qr at the operating point, 0.7% of the array's current.
+
+With these the vce, vce_carrier and vce_fast_ramp rows are met at every corner in the runs of the README's table.
+
+## Start-up order (two attempts, not kept)
+
+The array saturates (col near 20 mV) for 0.3 to 0.6 us while its base comes up through R_B and the load is still off, and col then overshoots to 1.0 to 1.2 V. Both attempts below were tried with the function bench at the four corners and the idle bench at 2.2 V.
+
+1. A preset of the load from four more units on the array's base, a diode replica of the load and a switch into vg, held for about 0.8 us after the start flag. At tt col rose once (settled 2.79 us, peak 0.94 V), but at 1.8 V the replica carried too little, because its VSD is larger than the load's, and the array stayed saturated for the whole preset at ss_hot. At ss_cold, -40 C and 2.2 V the array's VCE reached 1.51 V, above the vce row, so the preset was removed.
+2. A soft-start reference, held at zero while start is high and rising with a 0.3 us time constant: col followed ref, but the load's gate still had to travel its whole VSG after the array came up, and the settling time at ss_cold grew to 5.27 us, above the 5 us row. Removed.
+
+The startup, function and vce rows are met without either, so the start-up order is as before and listed in the pending file.
+
+## Servo offset and the carrier case (vce_carrier_mismatch row, three attempts)
+
+Twenty fixed-seed samples of the carrier bench at ff_cold read 1.449 to 1.523 V (sigma 22 mV), four of them above 1.5 V. The servo's Gm is mostly the tails' output conductance, so a tail mismatch shifts col by tens of millivolts.
+
+1. Reference 0.64 vb2 instead of 0.7 vb2: 1.428 to 1.504 V. The carrier clips the collector's lower swing, so 70 mV off the reference bought only 20 mV off the peak, and the lower sources took the servo's unity gain from 1.8 to 3.2 MHz at tt.
+2. Reference 0.6 vb2: 1.410 to 1.484 V, met, but the tails left weak inversion. The servo's unity gain rose to 5.8 MHz at tt with a 44 deg margin, mu fell to -1.5 at ss_hot, and the sp bench's operating point failed at tt. Not kept.
+3. Tails of 600/4 um, a 220k degeneration and a 48/4 um mirror, so that Gm comes from the degeneration and the offset halves: the loop bench's operating point failed at tt. Not kept.
+
+The drawn load has half the schematic's drain capacitance, which raised the carrier peak at ff_cold to 1.506 V. C1 grew from 51.6 to 54 um and Cf went back to 9.6 um, which restores the collector's capacitance and the input resistance: 1.476 V at ff_cold, -40 C. Over the 20 samples the extracted core reads 1.409 to 1.550 V (sigma 31 mV). The row stays pending with that figure.
+
+## Negative input resistance below 10 MHz (mu_wide row)
+
+With the sp sweep widened to 100 kHz to 20 GHz, mu falls to -1.1 between 1.3 and 5.3 MHz at tt, ss_cold and ff_cold. Below the servo's unity gain col looks inductive, and Cf turns that into a negative input conductance. Three changes were simulated at ff_cold and none was kept:
+
+1. Two 75 um cap_cmim (17 pF) from vbb to vss, so that R_B loads the input at these frequencies: no change.
+2. An ideal 2k and 34 pF damping network from col to vss: the region shrank to 1.2 to 3.6 MHz.
+3. An ideal 3.4 nF on the load's gate, a hundred times the integrating capacitor: the region moved to 0.14 to 0.5 MHz with S11 at +0.01 dB. No cap_cmim of that size fits.
+
+A fix needs col to stay resistive or capacitive wherever the servo has gain, and the row stays pending.
+
+## Operating points that did not converge
+
+With the cascodes in, the reference loop's deck of the bias loops bench (the whole amplifier with xmn1's gate on a break node behind 1 GH) failed its operating point at tt and fell back to a transient one, which the bench refuses. At the ss_cold crossing with bcs passives the sp bench's operating point failed the same way, and the noise and loop benches ran for over ten minutes without an answer, while the idle transient from the ramp settled normally there. A 1 Tohm shunt on every node (`rshunt=1e12` in the sign-off options, 2 pA at 2 V) lets Newton's method converge in all of these, and the bias loop margins at the four corners moved by less than 1 deg.
