@@ -96,4 +96,4 @@ A fix needs col to stay resistive or capacitive wherever the servo has gain, and
 
 ## Operating points that did not converge
 
-With the cascodes in, the reference loop's deck of the bias loops bench (the whole amplifier with xmn1's gate on a break node behind 1 GH) failed its operating point at tt and fell back to a transient one, which the bench refuses. At the ss_cold crossing with bcs passives the sp bench's operating point failed the same way, and the noise and loop benches ran for over ten minutes without an answer, while the idle transient from the ramp settled normally there. A 1 Tohm shunt on every node (`rshunt=1e12` in the sign-off options, 2 pA at 2 V) lets Newton's method converge in all of these, and the bias loop margins at the four corners moved by less than 1 deg.
+With the cascodes in, the reference loop's deck of the bias loops bench (the whole amplifier with xmn1's gate on a break node behind 1 GH) failed its operating point at tt and fell back to a transient one, which the bench refuses. At the ss_cold crossing with bcs passives the sp bench's operating point failed the same way, and the noise and loop benches ran for over ten minutes without an answer, while the idle transient from the ramp settled normally there. A 1 Tohm shunt on every node (`rshunt=1e12` in the sign-off options, 2 pA at 2 V) lets Newton's method converge in all of these.
