@@ -86,11 +86,11 @@ xq79 col in vss vss npn13G2 Nx=1
 xq80 col in vss vss npn13G2 Nx=1
 
 * feedback and interstage capacitors
-* Cf' = Cf + 80 Cmu sets Rin = Ctot / (y21 Cf') near 50 ohm. Drawn with a 9.6 um Cf, the core's
-* 8 fF of wiring from in to col and its smaller load drain capacitance pulled Rin from 48 to 46 ohm,
-* so Cf is 9.1 um square (126 fF), which brings Rin back to 48 ohm at 1.25 GHz.
+* Cf' = Cf + 80 Cmu sets Rin = Ctot / (y21 Cf') near 50 ohm
 xcf in col cap_cmim w=9.6u l=9.6u
-* C1 near 4 pF keeps k = C1/Ctot near 0.72 against the load's 0.6 pF, while its Miller term C1 Ze2/Rin stays near 0.4 pF
+* C1 near 4.4 pF keeps k = C1/Ctot near 0.72, while its Miller term C1 Ze2/Rin stays near 0.4 pF.
+* The drawn load has half the schematic's drain capacitance, and with a 51.6 um C1 a 150 MHz carrier
+* then swung col to 1.51 V at ff_cold, so C1 grew to 54 um and Cf scales with it.
 xc1 col e2 cap_cmim w=54u l=54u
 
 * active load

@@ -16,8 +16,8 @@ import kit  # noqa: E402
 SIZES = {
     "array_units": 80,
     "array_current_ma": 12.0,
-    "cf_side_um": 9.1,
-    "c1_side_um": 51.6,
+    "cf_side_um": 9.6,
+    "c1_side_um": 54.0,
     "stage2_units": 20,
     "stage2_current_ma": 9.0,
     "re_ohm": 47.0,

@@ -112,8 +112,10 @@ def applies(row, corner):
 
 def rows(limits, signoff):
     """Rows whose figure one of the benches prints, without mismatch rows or typical duplicates."""
+    # a row that sets a deck parameter of its own (the fast ramp) is not run here
     chosen = [row for row in limits.get("spec", []) + signoff.get("spec", [])
-              if row["figure"].split(".")[0] in BENCHES and "samples" not in row]
+              if row["figure"].split(".")[0] in BENCHES and "samples" not in row
+              and set(row.get("at", {})) <= {"vdd", "temp"}]
     judged = {row["figure"] for row in chosen if "corners" not in row}
     return [row for row in chosen if "corners" not in row or row["figure"] not in judged]
 
@@ -226,7 +228,8 @@ def write(corners, results, chosen, source, stamp, total_seconds):
         "",
         "The p1db bench is left out because its power sweep is long, so the op1db row has no "
         "figure at these cases. The carrier bench and the mismatch rows run only at the sign-off "
-        "corners, and the model rows have no bench yet.",
+        "corners, and so does the vce_fast_ramp row, whose 100 ns ramp these runs do not set. "
+        "The model rows have no bench yet.",
         "",
     ]
     DOC.write_text("\n".join(lines))

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was built, and each finding below was f
      - serious
      - Temperature-flat stage-2 current, Ve2 near 0.42 V. The idle bench now reads VCE from the start of the ramp for every group whose VBE is above 0.55 V, which is stricter than the settled reading, and a switched divider holds vb2 near 0.59 vdd until the replica is up.
      - idle at 2.2 V, -40 and 85 C, every corner (row vce)
-     - the output stage and the array stay at or below 1.46 V (ss_cold, -40 C), settled at most 1.18 V; the row is missed at 2.20 V by the bias cell's array reference during start-up and is pending
+     - the output stage and the array stay at or below 1.46 V (ss_cold, -40 C), settled at most 1.18 V; the row was missed at 2.20 V by the bias cell's array reference during start-up, and is met since the fix of finding 14 (1.426 V in the run of 03:55 UTC)
    * - 5
      - One 120 pF cap_cmim breaks MIM.g (5625 um2 at most, about 8.4 pF).
      - serious
@@ -106,6 +106,60 @@ A later reading of the plan raised one case, checked here by simulation.
      - serious
      - VCE is read from the start of the ramp for conducting devices. The servo reference is 0.7 vb2 (about 0.88 V at every supply) instead of vdd/2, and it stays at zero until the bias is up, so the load comes on after the array. A project row adds the 150 MHz carrier.
      - idle (row vce) and carrier (row vce_carrier) at 2.2 V, -40 and 85 C, every corner
-     - The case held before the fix: 1.50 V with the carrier at tt and 1.79 V collector overshoot at ss_cold. With the fix the array and output stage reach at most 1.46 V (idle) and 1.49 V (carrier, ff_cold, -40 C). Both rows are still missed, and pending, because the bias cell's reference device reaches 2.20 V during start-up.
+     - The case held before the fix: 1.50 V with the carrier at tt and 1.79 V collector overshoot at ss_cold. With the fix the array and output stage reach at most 1.46 V (idle) and 1.49 V (carrier, ff_cold, -40 C). Both rows were then still missed, because the bias cell's reference device reached 2.20 V during start-up. Since the fix of finding 14 both are met (1.426 and 1.476 V in the run of 03:55 UTC).
 
-No clamp was added on the stage-1 collector, because the lower reference alone keeps the carrier case under 1.5 V. The servo, its reference and the vb2 start-up divider changed from the plan while building (see the failures log). Those changes have not had an independent review of their own.
+No clamp was added on the stage-1 collector, because the lower reference alone keeps the carrier case under 1.5 V.
+
+Review of the bias cell and servo as built
+------------------------------------------
+
+The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 03:55 UTC, with the core drawn and extracted and the other blocks as schematics. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - 14
+     - The bias reference's collector follows vdd at start-up, because its follower cannot source the array base's charging current: Qr at 2.20 V VCE at 2.2 V and -40 C.
+     - serious
+     - An sg13_hv NMOS cascode on Qr's collectors with its gate on a 0.85 vdd divider, and a 400k bleed that keeps it conducting before Qr does.
+     - idle and carrier at 2.2 V, -40 and 85 C, every corner (rows vce, vce_carrier)
+     - met: vce at most 1.426 V (ss_cold, -40 C), vce_carrier at most 1.476 V (ff_cold, -40 C)
+   * - 15
+     - The servo's offset is larger than the carrier case's margin: 20 samples of the carrier bench at ff_cold read 1.449 to 1.523 V, four above 1.5 V.
+     - serious
+     - None kept. A lower reference either bought too little (0.64 vb2) or took the servo's tails out of weak inversion (0.6 vb2), and longer tails broke the operating point. C1 and Cf were resized for the drawn core, which restores the nominal case.
+     - carrier with 20 mismatch samples at ff_cold (row vce_carrier_mismatch)
+     - missed and pending: 1.409 to 1.550 V, five of 20 above 1.5 V; 1.476 V without mismatch
+   * - 16
+     - A 100 ns supply ramp to 2.2 V puts conducting devices near vdd: 1.94 V on the output stage, 1.76 V on the core's eight-unit device and 2.20 V on the reference at tt, -40 C.
+     - serious
+     - Cascodes from the 0.85 vdd divider on the core's eight-unit device, the VBE/R device and the reference, and one on vdd for the stage-2 replica. The stage-2 base decoupling goes to vdd, so vb2 follows about 0.6 of a fast edge, and the start-up divider is 1.4k and 2k.
+     - idle with a 100 ns ramp at 2.2 V, -40 and 85 C, every corner (row vce_fast_ramp)
+     - met: at most 1.486 V (output stage, ss_cold, -40 C)
+   * - 17
+     - Below the servo's unity gain col looks inductive, and Cf turns that into a negative input conductance: mu of -1.10 at tt, below 1 from about 1.3 to 5.3 MHz.
+     - serious
+     - None kept. Decoupling vbb did nothing, a damping network on col only narrowed the band, and an integrating capacitor large enough to move it below 0.5 MHz does not fit.
+     - sp from 100 kHz to 20 GHz, every corner (row mu_wide)
+     - missed and pending: -1.09 to -1.13 at every corner
+   * - 18
+     - The bias cell's three follower loops had no stability evidence.
+     - serious
+     - A loop-gain bench (bias_loops) that breaks each loop at its follower's gate in the whole amplifier. No circuit change was needed.
+     - bias_loops, every corner (rows bias_reference_stability, bias_vbe_r_stability, bias_replica_stability)
+     - met: at least 68.9, 67.2 and 62.1 deg
+   * - 19
+     - The array saturates while the load is held off, then col overshoots: settled at 4.17 us at ss_cold.
+     - serious
+     - None kept. A load preset from a replica of the array and a soft-start reference were both tried and removed (failures log).
+     - function and idle, every corner (rows startup, function, vce)
+     - rows met: settled at most 4.34 us (ss_cold), array VCE during start-up at most 1.426 V at 2.2 V; the saturation and overshoot remain and are pending
+
+The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divider came in after this review and have not had an independent review of their own.

@@ -1,4 +1,4 @@
-"""Writes the README's results table from the last `signoff run signoff/lna.toml`."""
+"""Writes the README's results tables from the last runs of signoff/lna.toml and signoff/lna_core.toml."""
 
 import csv
 import json
@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/lna"
+CORE_RUN = ROOT / "build/signoff/lna_core"
 README = ROOT / "README.md"
 BEGIN = "<!-- results: written by doc/results.py from the last sign-off run -->"
 END = "<!-- end of results -->"
@@ -32,12 +33,59 @@ def limit(spec):
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
+def core_netlist():
+    """How the run simulated lna_core, read from the netlist it used.
+
+    signoff labels every figure of this configuration "schematic", even where the core's
+    netlist is Magic's extraction, so the label comes from the netlist file itself.
+    """
+    path = RUN / "netlists/lna_core.spice"
+    if not path.exists():
+        raise SystemExit(f"results: {path} is missing; run `signoff run signoff/lna.toml` first")
+    first = path.read_text().splitlines()[:3]
+    return "extracted core" if any("extracted" in line for line in first) else "schematic"
+
+
+def core_table():
+    """Lines of the drawn core's table, from the last run of signoff/lna_core.toml."""
+    report_path = CORE_RUN / "report.json"
+    values_path = CORE_RUN / "spec/values.csv"
+    for path in (report_path, values_path):
+        if not path.exists():
+            raise SystemExit(f"results: {path} is missing; run `signoff run signoff/lna_core.toml` first")
+    report = json.loads(report_path.read_text())
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(report_path.stat().st_mtime))
+    with open(values_path, newline="") as handle:
+        found = [line for line in csv.DictReader(handle) if line["row"] == "function"]
+    if not found:
+        raise SystemExit(f"results: {values_path} has no function row")
+    checks = report["checks"]
+    lines = ["", f"From `signoff run signoff/lna_core.toml` of {stamp} (verdict {report['verdict']}), "
+             "with the core drawn and extracted and the other blocks as schematics.", "",
+             "| check | result |", "|---|---|"]
+    for name in ("drc", "lvs", "pex", "faults"):
+        items = checks[name]["items"]
+        # a caught fault's text lists the whole LVS mismatch; its first clause says enough
+        text = "; ".join(item.get("text", "").split(";")[0] for item in items if item.get("text"))
+        lines.append(f"| {name} | {checks[name]['status']}{': ' + text if text else ''} |")
+    for line in found:
+        lines.append(f"| function at {line['where']} | {float(line['value']):.4g} {line['unit']} "
+                     f"(at least 14 dB), extracted core |")
+    figures = report.get("figures", {})
+    if "lna_core.area_um2" in figures:
+        lines.append(f"| area | {figures['lna_core.area_um2']:.0f} um2 |")
+    if "lna_core.wiring_fF" in figures:
+        lines.append(f"| extracted wiring capacitance | {figures['lna_core.wiring_fF']:.0f} fF |")
+    return lines
+
+
 def main():
     report_path = RUN / "report.json"
     values_path = RUN / "spec/values.csv"
     for path in (report_path, values_path):
         if not path.exists():
             raise SystemExit(f"results: {path} is missing; run `signoff run signoff/lna.toml` first")
+    netlist = core_netlist()
     report = json.loads(report_path.read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     values = {}
@@ -63,7 +111,7 @@ def main():
             first = pick(typical) if typical else None
             shown_typical = f"{first:.4g}" if first is not None else "-"
             shown_worst = f"{worst[0]:.4g} ({worst[1]})"
-            source = ", ".join(sorted({v["netlist"] for v in found}))
+            source = netlist
         else:
             shown_typical = shown_worst = "-"
             source = "not run"
@@ -77,6 +125,7 @@ def main():
             if f"lna:spec:{name}" in pending:
                 status += " (pending)"
         lines.append(f"| {name} | {limit(spec)} | {shown_typical} | {shown_worst} | {source} | {status} |")
+    lines += core_table()
     lines += ["", END]
 
     text = README.read_text()

@@ -50,27 +50,48 @@ The table below comes from the last whole sign-off run, made before the core was
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-24 01:05 UTC (verdict OPEN, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-24 03:55 UTC (verdict FAIL, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
-| s21 | at least 14 dB | 16.41 | 15.71 (ss_hot) | schematic | met |
-| nf | at most 4 dB | 0.8785 | 1.259 (ss_hot) | schematic | met |
-| match | at most -7 dB | -10.13 | -9.224 (ss_hot) | schematic | met |
-| op1db | at least -9 dBm | -4.594 | -6.443 (ss_cold) | schematic | met |
-| mu | at least 1 | 1.03 | 1.025 (ss_hot) | schematic | met |
-| vce | at most 1.5 V | 2.2 | 2.2 (ss_cold temp=-40 vdd=2.2) | schematic | missed (pending) |
-| power | at most 60 mW | 44.02 | 44.02 (tt) | schematic | met |
-| nf_1ghz | at most 2.5 dB | 0.7902 | 0.7902 (tt) | schematic | stretch, met |
+| s21 | at least 14 dB | 16.72 | 16.02 (ss_hot) | extracted core | met |
+| nf | at most 4 dB | 0.846 | 1.219 (ss_hot) | extracted core | met |
+| match | at most -7 dB | -10.13 | -9.223 (ss_hot) | extracted core | met |
+| op1db | at least -9 dBm | -4.52 | -6.263 (ss_cold) | extracted core | met |
+| mu | at least 1 | 1.025 | 1.021 (ss_hot) | extracted core | met |
+| vce | at most 1.5 V | 1.394 | 1.426 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
+| power | at most 60 mW | 44 | 44 (tt) | extracted core | met |
+| nf_1ghz | at most 2.5 dB | 0.7407 | 0.7407 (tt) | extracted core | stretch, met |
 | iip3 | at least -12 dBm | - | - | not run | stretch, not measured |
-| function_typical | at least 14 dB | 16.69 | 16.69 (tt) | schematic | met |
-| function | at least 14 dB | 16.69 | 16.15 (ss_hot) | schematic | met |
-| startup | at most 5 us | 3.051 | 4.173 (ss_cold) | schematic | met |
-| servo_stability | at least 45 deg | 67.02 | 60.38 (ff_cold) | schematic | met |
-| gain_mismatch | at least 14 dB | 15.97 | 15.97 (tt sample 2) | schematic | met |
-| current_mismatch | at most 60 mW | 48.46 | 48.46 (tt sample 20) | schematic | met |
+| function_typical | at least 14 dB | 17.1 | 17.1 (tt) | extracted core | met |
+| function | at least 14 dB | 17.1 | 16.58 (ss_hot) | extracted core | met |
+| startup | at most 5 us | 3.031 | 4.335 (ss_cold) | extracted core | met |
+| servo_stability | at least 45 deg | 64.74 | 58.6 (ff_cold) | extracted core | met |
+| gain_mismatch | at least 14 dB | 16.11 | 16.11 (tt sample 3) | extracted core | met |
+| current_mismatch | at most 60 mW | 51.07 | 51.07 (tt sample 9) | extracted core | met |
 | model_agreement | at most 0.5 dB | - | - | not run | missed (pending) |
-| vce_carrier | at most 1.5 V | 2.2 | 2.2 (ss_cold temp=-40 vdd=2.2) | schematic | missed (pending) |
+| vce_carrier | at most 1.5 V | 1.423 | 1.476 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| vce_fast_ramp | at most 1.5 V | 1.466 | 1.486 (ss_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier_mismatch | at most 1.5 V | - | 1.55 (ff_cold sample 9) | extracted core | missed (pending) |
+| mu_wide | at least 1 | -1.103 | -1.134 (ss_hot) | extracted core | missed (pending) |
+| bias_reference_stability | at least 45 deg | 72.12 | 68.92 (ss_cold) | extracted core | met |
+| bias_vbe_r_stability | at least 45 deg | 68.52 | 67.16 (ff_cold) | extracted core | met |
+| bias_replica_stability | at least 45 deg | 64.97 | 62.15 (ff_cold) | extracted core | met |
+
+From `signoff run signoff/lna_core.toml` of 2026-12-24 03:56 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
+
+| check | result |
+|---|---|
+| drc | pass: no violation |
+| lvs | pass: 84 devices and 6 ports match |
+| pex | pass: 505.4 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice |
+| faults | pass: caught by lvs:lna_core: npn13g2: 11 in the layout, 1 in the schematic (parallel ones as one) |
+| function at tt | 17.1 dB (at least 14 dB), extracted core |
+| function at ss_cold | 17.01 dB (at least 14 dB), extracted core |
+| function at ss_hot | 16.58 dB (at least 14 dB), extracted core |
+| function at ff_cold | 17.48 dB (at least 14 dB), extracted core |
+| area | 18157 um2 |
+| extracted wiring capacitance | 505 fF |
 
 <!-- end of results -->
 

@@ -82,7 +82,7 @@ Twenty fixed-seed samples of the carrier bench at ff_cold read 1.449 to 1.523 V 
 2. Reference 0.6 vb2: 1.410 to 1.484 V, met, but the tails left weak inversion. The servo's unity gain rose to 5.8 MHz at tt with a 44 deg margin, mu fell to -1.5 at ss_hot, and the sp bench's operating point failed at tt. Not kept.
 3. Tails of 600/4 um, a 220k degeneration and a 48/4 um mirror, so that Gm comes from the degeneration and the offset halves: the loop bench's operating point failed at tt. Not kept.
 
-The drawn load has half the schematic's drain capacitance, which raised the carrier peak at ff_cold to 1.506 V. C1 grew from 51.6 to 54 um and Cf went back to 9.6 um, which restores the collector's capacitance and the input resistance: 1.476 V at ff_cold, -40 C. Over the 20 samples the extracted core reads 1.409 to 1.550 V (sigma 31 mV). The row stays pending with that figure.
+The drawn load has half the schematic's drain capacitance, which raised the carrier peak at ff_cold to 1.506 V. C1 grew from 51.6 to 54 um, which restores the collector's capacitance, and Cf went back to 9.6 um to scale with it: 1.476 V at ff_cold, -40 C. Over the 20 samples the extracted core reads 1.409 to 1.550 V (sigma 31 mV). The row stays pending with that figure.
 
 ## Negative input resistance below 10 MHz (mu_wide row)
 

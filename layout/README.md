@@ -33,4 +33,4 @@ The extraction (`signoff extract signoff/lna_core.toml lna_core`) gives the foll
 | col | 149 fF to vss, 71 fF to vdd, 22 fF to vg, 8 fF to in, 6 fF to e2 | 60 fF |
 | e2 | 25 fF to vss, 6 fF to col | 30 fF |
 
-The ten base strips and ten collector strips, about 75 um each, carry most of the load on in and col. The load's finger metal adds the coupling from col to vdd and vg. On e2 it is nearly all the bottom plate of C1 facing the substrate. The extra load on col is more than offset by the load PMOS itself. In the schematic it carries the kit's pre-layout parasitic estimate and presents 454 fF at col (at 1 GHz with 1 V across it), while its extracted fingers present 222 fF, so C1/Ctot and the drive into the common-base stage did not drop. The 8 fF from in to col adds to Cf', and Ctot is lower, so with the first 9.6 um Cf the extracted core's Rin at 1.25 GHz fell from 48.0 to 45.7 ohm at tt. Cf was therefore reduced to 9.1 um square (126 fF), which brings Rin back to 47.9 ohm, and C1 is unchanged.
+The ten base strips and ten collector strips, about 75 um each, carry most of the load on in and col. The load's finger metal adds the coupling from col to vdd and vg. On e2 it is nearly all the bottom plate of C1 facing the substrate. The extra load on col is more than offset by the load PMOS itself. In the schematic it carries the kit's pre-layout parasitic estimate and presents 454 fF at col (at 1 GHz with 1 V across it), while its extracted fingers present 222 fF, so C1/Ctot and the drive into the common-base stage did not drop. The 8 fF from in to col adds to Cf', and Ctot is lower, so with the first 9.6 um Cf the extracted core's Rin at 1.25 GHz fell from 48.0 to 45.7 ohm at tt. Cf was first reduced to 9.1 um square (126 fF), which brought Rin back to 47.9 ohm. The carrier case then read 1.506 V at ff_cold, -40 C, because the lower collector capacitance lets a 150 MHz carrier swing col further. C1 is now 54 um square, which restores the collector capacitance, and Cf is back at 9.6 um to scale with it. The carrier case then reads 1.476 V. Rin was not measured again after this change; S11 stays at most -11.1 dB from 0.2 to 2 GHz at tt.
