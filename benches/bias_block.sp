@@ -47,7 +47,7 @@ xcstart start 0 cap_cmim w=7u l=7u
 .control
 set num_threads=1
 save i(vsup) i(varr) i(vout) i(vib) v(start) v(in) v(vb2) v(eout) v(vdd)
-+ v(xdut.a) v(xdut.g) v(xdut.e0) v(xdut.x1) v(xdut.rb) v(xdut.k) v(xdut.p) v(xdut.x2) v(xdut.e2r)
++ v(xdut.a) v(xdut.c8) v(xdut.e0) v(xdut.cr) v(xdut.rb) v(xdut.ka) v(xdut.p) v(xdut.c2r) v(xdut.e2r)
 tran 2n 4u uic
 
 * currents after settling
@@ -80,12 +80,12 @@ let array_settle_us = t_array_settle*1e6
 let stage2_settle_us = t_stage2_settle*1e6
 
 * internal npn13G2 VCE after settling
-let vq2 = v(xdut.g) - v(xdut.e0)
-let vq2r = v(xdut.x2) - v(xdut.e2r)
+let vq2 = v(xdut.c8) - v(xdut.e0)
+let vq2r = v(xdut.c2r) - v(xdut.e2r)
 meas tran vce_q1 avg v(xdut.a) from=3.6u to=4u
 meas tran vce_q2 avg vq2 from=3.6u to=4u
-meas tran vce_qr avg v(xdut.x1) from=3.6u to=4u
-meas tran vce_qa avg v(xdut.k) from=3.6u to=4u
+meas tran vce_qr avg v(xdut.cr) from=3.6u to=4u
+meas tran vce_qa avg v(xdut.ka) from=3.6u to=4u
 meas tran vce_q2r avg vq2r from=3.6u to=4u
 
 print array_ma array_peak_ma stage2_ma ibias_ua supply_ma
