@@ -29,10 +29,10 @@ The input stage is an array of 80 identical npn13G2 units in common emitter with
 
 | cell | file | contents |
 |---|---|---|
-| lna_core | `cells/lna_core.spice` | 80 npn13G2 Nx=1 units, Cf (126 fF), C1 (4 pF), sg13_hv PMOS load (1000/0.45 um in two halves), drawn by `layout/lna_core.py` |
+| lna_core | `cells/lna_core.spice` | 80 npn13G2 Nx=1 units, Cf (9.6 um square), C1 (54 um square, 4.4 pF), sg13_hv PMOS load (1000/0.45 um in two halves), drawn by `layout/lna_core.py` |
 | lna_servo | `cells/lna_servo.spice` | weak-inversion NMOS pair, two 60 uA tails, 1 Mohm degeneration, PMOS mirror, 34 pF on the load gate |
-| lna_output | `cells/lna_output.spice` | 20 npn13G2 units in common base, rppd Re and Rc, 17 pF base decoupling |
-| lna_bias | `cells/lna_bias.spice` | delta-VBE core, start-up and flag, array reference with R_B = 2 kohm, vb2 replica, servo tail current |
+| lna_output | `cells/lna_output.spice` | 20 npn13G2 units in common base, rppd Re and Rc, 17 pF base decoupling to vdd |
+| lna_bias | `cells/lna_bias.spice` | delta-VBE core, start-up and flag, array reference with R_B = 2 kohm, vb2 replica, servo tail current, NMOS cascodes on the four reference devices |
 | lna_coupling | `cells/lna_coupling.spice` | 15 cap_cmim of 75 by 75 um and the bottom plate's 0.669 pF to the substrate |
 | lna_inductor | `cells/lna_inductor.spice` | 1.6 nH with a loss resistor for Q = 10 at 1 GHz (the PDK has no inductor model) |
 | lna | `cells/lna.spice` | top level, wiring only |
@@ -46,7 +46,7 @@ The input stage is an array of 80 identical npn13G2 units in common emitter with
 
 ## Results
 
-The table below comes from the last whole sign-off run, made before the core was drawn, so every figure in it is simulated on the schematic. It covers the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples at tt where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner.
+The tables below are written by `doc/results.py` from the last whole sign-off runs. In `signoff/lna.toml` the core is simulated from its extracted netlist and the other blocks from their schematics ("extracted core"), over the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner. The second table is the drawn core's own configuration.
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
@@ -106,7 +106,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | command | what it does |
 |---|---|
 | `make` | runs every bench once at the typical corner and prints its figures |
-| `make check` | the test command: pytest, `make layout`, then `signoff run` whole on `signoff/lna.toml` and `signoff/lna_core.toml` |
+| `make check` | the test command: pytest, `make layout` and `make rules`, then `signoff run` whole on `signoff/lna.toml` and `signoff/lna_core.toml` |
 | `make layout` | draws the core with KLayout into `build/gds/lna_core.gds` |
 | `make layout-plot` | redraws the picture of the drawn core, `doc/img/lna_core_layout.png` |
 | `make tables` | re-runs the ngspice sweeps behind `design/tables/` |
