@@ -76,10 +76,10 @@ xrpd2 vb2 vss vss rhigh w=0.5u l=12.25u  ; 40k, keeps the follower conducting
 * While start is high, and for about 0.4 us after, a 1.4k and 2k divider holds vb2 near
 * 0.59 vdd, so the output stage already carries milliamps as vdd passes 1.6 V and its VCE never
 * follows the supply ramp up. It is stiff because the replica saturates until its PMOS current
-* is up, and its base current would otherwise pull vb2 down. The flag falls while the replica is still coming up, so the first
-* inverter's weak pull-up and 1 pF stretch it. At 2.2 V the divider lands near the replica's
-* own vb2 cold and at 27 C, which the replica can only raise; at 85 C it is about 0.08 V high
-* and relaxes through the 40k pull-down after the hand-over.
+* is up, and its base current would otherwise pull vb2 down. The flag falls while the replica is
+* still coming up, so the first inverter's weak pull-up and 1 pF stretch it. At 2.2 V the divider
+* lands near the replica's own vb2 cold and at 27 C, which the replica can only raise. At 85 C it
+* is about 0.08 V high and relaxes through the 40k pull-down after the hand-over.
 xminvp startb start vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up for the delay
 xminvn startb start vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcdelay startb vss cap_cmim w=26u l=26u    ; 1 pF
