@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was built, and each finding below was f
      - serious
      - Temperature-flat stage-2 current, Ve2 near 0.42 V. The idle bench now reads VCE from the start of the ramp for every group whose VBE is above 0.55 V, which is stricter than the settled reading, and a switched divider holds vb2 near 0.59 vdd until the replica is up.
      - idle at 2.2 V, -40 and 85 C, every corner (row vce)
-     - the output stage and the array stay at or below 1.46 V (ss_cold, -40 C), settled at most 1.18 V; the row was missed at 2.20 V by the bias cell's array reference during start-up, and is met since the fix of finding 14 (1.426 V in the run of 03:55 UTC)
+     - the output stage and the array stay at or below 1.46 V (ss_cold, -40 C), settled at most 1.18 V; the row was missed at 2.20 V by the bias cell's array reference during start-up, and is met since the fix of finding 14 (1.426 V in the run of 04:21 UTC)
    * - 5
      - One 120 pF cap_cmim breaks MIM.g (5625 um2 at most, about 8.4 pF).
      - serious
@@ -106,14 +106,14 @@ A later reading of the plan raised one case, checked here by simulation.
      - serious
      - VCE is read from the start of the ramp for conducting devices. The servo reference is 0.7 vb2 (about 0.88 V at every supply) instead of vdd/2, and it stays at zero until the bias is up, so the load comes on after the array. A project row adds the 150 MHz carrier.
      - idle (row vce) and carrier (row vce_carrier) at 2.2 V, -40 and 85 C, every corner
-     - The case held before the fix: 1.50 V with the carrier at tt and 1.79 V collector overshoot at ss_cold. With the fix the array and output stage reach at most 1.46 V (idle) and 1.49 V (carrier, ff_cold, -40 C). Both rows were then still missed, because the bias cell's reference device reached 2.20 V during start-up. Since the fix of finding 14 both are met (1.426 and 1.476 V in the run of 03:55 UTC).
+     - The case held before the fix: 1.50 V with the carrier at tt and 1.79 V collector overshoot at ss_cold. With the fix the array and output stage reach at most 1.46 V (idle) and 1.49 V (carrier, ff_cold, -40 C). Both rows were then still missed, because the bias cell's reference device reached 2.20 V during start-up. Since the fix of finding 14 both are met (1.426 and 1.476 V in the run of 04:21 UTC).
 
 No clamp was added on the stage-1 collector, because the lower reference alone keeps the carrier case under 1.5 V.
 
 Review of the bias cell and servo as built
 ------------------------------------------
 
-The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 03:55 UTC, with the core drawn and extracted and the other blocks as schematics. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
+The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 04:21 UTC (the fresh-clone CI run), with the core drawn and extracted and the other blocks as schematics. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
 
 .. list-table::
    :header-rows: 1

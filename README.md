@@ -50,7 +50,7 @@ The tables below are written by `doc/results.py` from the last whole sign-off ru
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-24 03:55 UTC (verdict FAIL, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-24 04:21 UTC (verdict OPEN, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ From `signoff run signoff/lna.toml` of 2026-12-24 03:55 UTC (verdict FAIL, signo
 | bias_vbe_r_stability | at least 45 deg | 68.52 | 67.16 (ff_cold) | extracted core | met |
 | bias_replica_stability | at least 45 deg | 64.97 | 62.15 (ff_cold) | extracted core | met |
 
-From `signoff run signoff/lna_core.toml` of 2026-12-24 03:56 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
+From `signoff run signoff/lna_core.toml` of 2026-12-24 04:21 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
 
 | check | result |
 |---|---|

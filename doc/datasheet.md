@@ -2,7 +2,7 @@
 
 horizon-lna is a 150 MHz to 2 GHz low-noise amplifier on IHP SG13G2 for the downstream receiver of cable and fibre-access chips. It takes a 50 ohm source into a 50 ohm load with no feedback resistor. The input match comes from a paralleled npn13G2 array with capacitive feedback, and the output match from a common-base stage with a resistive collector load.
 
-Every figure on this page comes from the benches of `signoff run signoff/lna.toml` of 2026-12-24 03:55 UTC unless the line says otherwise. In that run the core (the input array, Cf, C1 and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "budget" are estimates from `design/budget.py`. The rows of the specification and their worst corners are in the README's results table.
+Every figure on this page comes from the benches of `signoff run signoff/lna.toml` of 2026-12-24 04:21 UTC (the fresh-clone CI run) unless the line says otherwise. In that run the core (the input array, Cf, C1 and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "budget" are estimates from `design/budget.py`. The rows of the specification and their worst corners are in the README's results table.
 
 ## Operating conditions
 
@@ -69,7 +69,7 @@ Note that the array's VCE is judged on the nominal circuit only. In two of the 2
 
 ## Drawn core
 
-The core is drawn by `layout/lna_core.py` and checked on its own by `signoff run signoff/lna_core.toml` of 2026-12-24 03:56 UTC: zero DRC errors in the PDK's deck, an LVS match of 84 devices and 6 ports, and the amplifier's function row at every corner with the extracted core among the other blocks' schematics (16.58 dB at least, ss_hot). The project's own check of LU.b and the spacing beside wide lines (`make rules`) finds no violation. The core measures 18157 um2 and its extracted wiring is 505 fF in all. The wiring resistance shared by the bases (0.31 ohm) and by the emitters (0.029 ohm) is worked by hand in `layout/README.md`.
+The core is drawn by `layout/lna_core.py` and checked on its own by `signoff run signoff/lna_core.toml` of 2026-12-24 04:21 UTC: zero DRC errors in the PDK's deck, an LVS match of 84 devices and 6 ports, and the amplifier's function row at every corner with the extracted core among the other blocks' schematics (16.58 dB at least, ss_hot). The project's own check of LU.b and the spacing beside wide lines (`make rules`) finds no violation. The core measures 18157 um2 and its extracted wiring is 505 fF in all. The wiring resistance shared by the bases (0.31 ohm) and by the emitters (0.029 ohm) is worked by hand in `layout/README.md`.
 
 ![Drawn core](img/lna_core_layout.png)
 
