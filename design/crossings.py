@@ -9,6 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from doc.results import limit  # noqa: E402  the README's wording of a limit
+
 CONFIG = "design/crossings.toml"
 SIGNOFF = "signoff/lna.toml"
 LIMITS = "signoff/lna.limits.toml"
@@ -118,16 +122,6 @@ def rows(limits, signoff):
               and set(row.get("at", {})) <= {"vdd", "temp"}]
     judged = {row["figure"] for row in chosen if "corners" not in row}
     return [row for row in chosen if "corners" not in row or row["figure"] not in judged]
-
-
-def limit(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    unit = row.get("unit", "")
-    return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
 def missed(row, value):

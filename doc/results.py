@@ -33,6 +33,12 @@ def limit(spec):
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
+def require(paths, config):
+    for path in paths:
+        if not path.exists():
+            raise SystemExit(f"results: {path} is missing; run `signoff run {config}` first")
+
+
 def core_netlist():
     """How the run simulated lna_core, read from the netlist it used.
 
@@ -40,8 +46,7 @@ def core_netlist():
     netlist is Magic's extraction, so the label comes from the netlist file itself.
     """
     path = RUN / "netlists/lna_core.spice"
-    if not path.exists():
-        raise SystemExit(f"results: {path} is missing; run `signoff run signoff/lna.toml` first")
+    require([path], "signoff/lna.toml")
     first = path.read_text().splitlines()[:3]
     return "extracted core" if any("extracted" in line for line in first) else "schematic"
 
@@ -50,9 +55,7 @@ def core_table():
     """Lines of the drawn core's table, from the last run of signoff/lna_core.toml."""
     report_path = CORE_RUN / "report.json"
     values_path = CORE_RUN / "spec/values.csv"
-    for path in (report_path, values_path):
-        if not path.exists():
-            raise SystemExit(f"results: {path} is missing; run `signoff run signoff/lna_core.toml` first")
+    require([report_path, values_path], "signoff/lna_core.toml")
     report = json.loads(report_path.read_text())
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(report_path.stat().st_mtime))
     with open(values_path, newline="") as handle:
@@ -82,9 +85,7 @@ def core_table():
 def main():
     report_path = RUN / "report.json"
     values_path = RUN / "spec/values.csv"
-    for path in (report_path, values_path):
-        if not path.exists():
-            raise SystemExit(f"results: {path} is missing; run `signoff run signoff/lna.toml` first")
+    require([report_path, values_path], "signoff/lna.toml")
     netlist = core_netlist()
     report = json.loads(report_path.read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}

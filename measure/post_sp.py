@@ -14,6 +14,10 @@ STABILITY_BAND = (10e6, 10e9)
 WIDE_STABILITY_BAND = (100e3, 20e9)
 
 
+def least_mu(frequency, mu, mu_prime, edges):
+    return min(band.within(frequency, mu, *edges).min(), band.within(frequency, mu_prime, *edges).min())
+
+
 def measure(folder):
     run1 = spicedata.read(folder / "sp1.txt", ["v(p1)", "v(p2)"])
     run2 = spicedata.read(folder / "sp2.txt", ["v(p1)", "v(p2)"])
@@ -30,10 +34,8 @@ def measure(folder):
     figures = {
         "s21_min_db": band.within(frequency, s21_db, *GAIN_BAND).min(),
         "match_worst_db": max(s11_max, s22_max),
-        "mu_min": min(band.within(frequency, mu, *STABILITY_BAND).min(),
-                      band.within(frequency, mu_prime, *STABILITY_BAND).min()),
-        "mu_wide_min": min(band.within(frequency, mu, *WIDE_STABILITY_BAND).min(),
-                           band.within(frequency, mu_prime, *WIDE_STABILITY_BAND).min()),
+        "mu_min": least_mu(frequency, mu, mu_prime, STABILITY_BAND),
+        "mu_wide_min": least_mu(frequency, mu, mu_prime, WIDE_STABILITY_BAND),
         "s21_1g_db": band.at(frequency, s21_db, 1e9),
         "s11_max_db": s11_max,
         "s22_max_db": s22_max,
