@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all typical check test signoff layout layout-plot tables budget bias crossings plots results clean rules
+.PHONY: all typical check test signoff layout layout-plot tables budget bias crossings plots s2p results clean rules
 
 all: typical
 
@@ -53,6 +53,10 @@ clean:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# Touchstone files of the sp bench at the four corners, in build/s2p
+s2p: layout
+	$(PYTHON) design/s2p.py
 
 results:
 	$(PYTHON) doc/results.py

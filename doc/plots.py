@@ -1,78 +1,151 @@
-"""Datasheet curves from a sign-off run's typical-corner benches (schematic)."""
+"""Datasheet curves from a whole sign-off run's bench folders."""
 
+import argparse
 import sys
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import compression, noise, sparam, spicedata  # noqa: E402
+from measure import MeasureError, compression, noise, sparam, spicedata  # noqa: E402
 
 RUN = ROOT / "build/signoff/lna/spec"
 OUT = ROOT / "doc/img"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+COLORS = {corner: f"C{index}" for index, corner in enumerate(CORNERS)}
+BAND_GHZ = (0.15, 2)
+P1DB_MHZ = (150, 500, 1000, 2000)
+STARTUP_CORNERS = ["tt", "ss_cold"]
+TONE_START = 6e-6
+STARTUP_POINTS = 2000
 
 
-def folder(bench, corner):
-    path = RUN / bench / corner
+def folder(run, bench, corner):
+    path = run / bench / corner
     if not path.is_dir():
         raise SystemExit(f"plots: {path} is missing; run `signoff run signoff/lna.toml` first")
     return path
 
 
-def s_parameters():
-    figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    for corner in CORNERS:
-        path = folder("sp", corner)
-        frequency, s = sparam.from_runs(spicedata.read(path / "sp1.txt"), spicedata.read(path / "sp2.txt"))
-        style = "-" if corner == "tt" else ":"
-        axis.semilogx(frequency / 1e9, sparam.db(s[:, 1, 0]), style, label=f"S21 {corner}")
-        if corner == "tt":
-            axis.semilogx(frequency / 1e9, sparam.db(s[:, 0, 0]), label="S11 tt")
-            axis.semilogx(frequency / 1e9, sparam.db(s[:, 1, 1]), label="S22 tt")
-    axis.axvspan(0.15, 2, color="0.93")
-    axis.set(xlabel="frequency (GHz)", ylabel="dB", xlim=(0.01, 10), ylim=(-30, 20))
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7, ncol=2)
+def save(figure, name):
     figure.tight_layout()
-    figure.savefig(OUT / "s_parameters.png", dpi=100)
+    figure.savefig(OUT / name, dpi=100)
+    plt.close(figure)
 
 
-def noise_figure():
+def s_parameters(run):
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.2), sharex=True)
+    panels = [("S11", (0, 0), (-30, 0)), ("S21", (1, 0), (-10, 25)), ("S22", (1, 1), (-30, 0))]
+    for corner in CORNERS:
+        path = folder(run, "sp", corner)
+        frequency, s = sparam.from_runs(spicedata.read(path / "sp1.txt", ["v(p1)", "v(p2)"]),
+                                        spicedata.read(path / "sp2.txt", ["v(p1)", "v(p2)"]))
+        for axis, (_, (row, column), _) in zip(axes, panels):
+            axis.semilogx(frequency / 1e9, sparam.db(s[:, row, column]), color=COLORS[corner],
+                          linewidth=1, label=corner)
+    for axis, (title, _, limits) in zip(axes, panels):
+        axis.axvspan(*BAND_GHZ, color="0.93")
+        axis.set(title=title, xlabel="frequency (GHz)", xlim=(0.01, 10), ylim=limits)
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("dB")
+    axes[1].legend(fontsize=7)
+    save(figure, "s_parameters.png")
+
+
+def noise_figure(run):
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
     for corner in CORNERS:
-        data = spicedata.read(folder("noise", corner) / "noise.txt", ["inoise_spectrum"])
+        data = spicedata.read(folder(run, "noise", corner) / "noise.txt", ["inoise_spectrum"])
         frequency = spicedata.scale(data)
-        band = (frequency >= 0.15e9) & (frequency <= 2e9)
+        band = (frequency >= BAND_GHZ[0] * 1e9) & (frequency <= BAND_GHZ[1] * 1e9)
         value = noise.figure_db(noise.noise_factor(data["inoise_spectrum"]))
-        axis.plot(frequency[band] / 1e9, value[band], label=corner)
+        axis.plot(frequency[band] / 1e9, value[band], color=COLORS[corner], label=corner)
     axis.set(xlabel="frequency (GHz)", ylabel="noise figure (dB)", ylim=(0, 2))
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "noise_figure.png", dpi=100)
+    save(figure, "noise_figure.png")
 
 
-def compression_curves():
+def sweep(run, corner, mhz):
+    return spicedata.read(folder(run, "p1db", corner) / f"p1db_{mhz}.txt", ["pavs_dbm", "vout_peak"])
+
+
+def compression_curves(run):
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
-    for mhz in (150, 500, 1000, 2000):
-        data = spicedata.read(folder("p1db", "tt") / f"p1db_{mhz}.txt", ["pavs_dbm", "vout_peak"])
+    for mhz in P1DB_MHZ:
+        data = sweep(run, "tt", mhz)
         output = compression.output_dbm(data["vout_peak"])
         _, op1db, _ = compression.one_db_point(data["pavs_dbm"], data["vout_peak"])
         axis.plot(data["pavs_dbm"], output, marker=".", label=f"{mhz} MHz, OP1dB {op1db:.1f} dBm")
     axis.set(xlabel="available input power (dBm)", ylabel="output power (dBm)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "compression.png", dpi=100)
+    save(figure, "compression.png")
+
+
+def op1db_frequency(run):
+    figure, axis = plt.subplots(figsize=(6.4, 3.2))
+    for corner in CORNERS:
+        points = []
+        for mhz in P1DB_MHZ:
+            data = sweep(run, corner, mhz)
+            points.append(compression.one_db_point(data["pavs_dbm"], data["vout_peak"])[1])
+        axis.plot(np.array(P1DB_MHZ) / 1e3, points, marker="o", color=COLORS[corner], label=corner)
+    axis.axvspan(*BAND_GHZ, color="0.93")
+    axis.set(xlabel="frequency (GHz)", ylabel="OP1dB (dBm)", xlim=(0, 2.1))
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, "op1db_frequency.png")
+
+
+def startup(run):
+    figure, axes = plt.subplots(2, len(STARTUP_CORNERS), figsize=(8, 4.8), sharex=True, sharey="row")
+    for column, corner in enumerate(STARTUP_CORNERS):
+        data = spicedata.read(folder(run, "function", corner) / "function.txt",
+                              ["i(vsup)", "v(col)", "v(e2)", "v(in)"])
+        time = spicedata.scale(data)
+        spicedata.increasing(time, f"{corner} function.txt time", strict=False)
+        before_tone = np.nonzero(time <= TONE_START)[0]
+        if len(before_tone) < 2:
+            raise MeasureError(f"{corner} function.txt ends before {TONE_START * 1e6:g} us")
+        # thin the ramp to about STARTUP_POINTS points to keep the picture small
+        keep = before_tone[::max(1, len(before_tone) // STARTUP_POINTS)]
+        microseconds = time[keep] * 1e6
+
+        current, voltages = axes[0, column], axes[1, column]
+        current.plot(microseconds, -1e3 * data["i(vsup)"][keep], color="k", linewidth=1)
+        for name in ("v(col)", "v(e2)", "v(in)"):
+            voltages.plot(microseconds, data[name][keep], linewidth=1, label=name)
+        current.set_title(corner)
+        current.grid(True, linewidth=0.3)
+        voltages.grid(True, linewidth=0.3)
+        voltages.set(xlabel="time (us)", xlim=(0, TONE_START * 1e6))
+    axes[0, 0].set_ylabel("supply current (mA)")
+    axes[1, 0].set_ylabel("V")
+    axes[1, 0].legend(fontsize=7)
+    save(figure, "startup.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", type=Path, default=RUN,
+                        help="a sign-off run's spec folder (default build/signoff/lna/spec)")
+    run = parser.parse_args().run.resolve()
+    OUT.mkdir(parents=True, exist_ok=True)
+    try:
+        s_parameters(run)
+        noise_figure(run)
+        compression_curves(run)
+        op1db_frequency(run)
+        startup(run)
+    except MeasureError as error:
+        raise SystemExit(f"plots: {error}") from None
 
 
 if __name__ == "__main__":
-    OUT.mkdir(parents=True, exist_ok=True)
-    s_parameters()
-    noise_figure()
-    compression_curves()
+    main()
