@@ -4,9 +4,7 @@ This is a short script that types a netlist. It copies the cells that sign-off s
 the gate of one follower NMOS in lna_bias onto a break node, and runs ngspice on the result.
 """
 
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,7 +12,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, cli, loop, spicedata
+from measure import MeasureError, cli, loop, ngspice, spicedata
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells/lna.spice"
@@ -33,15 +31,6 @@ LOOPS = [
     Loop("vbe_r", "xmn3", "k"),
     Loop("replica", "xmn2", "x2"),
 ]
-
-# ngspice lines that void a run even when it exits with 0
-# A fall-back to a transient operating point counts too, because it can leave the bias core's
-# start-up in its off state.
-FAILURES = re.compile(
-    r"^\s*error\b|\berror:|timestep too small|aborted|iteration limit|no convergence"
-    r"|no such vector|transient op|cannot open",
-    re.IGNORECASE | re.MULTILINE)
-
 
 # netlist reading
 
@@ -209,24 +198,6 @@ wrdata {loop_case.name}.txt loop_gain
 """
 
 
-def check_log(text, returncode, name):
-    """Raise unless ngspice exited with 0 and printed no failure line."""
-    if returncode != 0:
-        raise MeasureError(f"ngspice exited with {returncode} on {name}")
-    found = FAILURES.search(text)
-    if found:
-        line = text[found.start():].splitlines()[0].strip()
-        raise MeasureError(f"ngspice on {name}: '{line}'")
-
-
-def run_ngspice(deck_path, folder):
-    log_path = folder / (deck_path.stem + ".log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    check_log(log_path.read_text(errors="replace"), result.returncode, deck_path.name)
-
-
 def margins(folder, loop_case):
     """Figures of one loop from its loop gain file."""
     data = spicedata.read(folder / f"{loop_case.name}.txt", ["loop_gain"])
@@ -246,19 +217,10 @@ def margins(folder, loop_case):
     return figures, notes
 
 
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} not set; run this bench through signoff")
-    return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-
-
 def measure(folder):
-    header, netlist = environment()
-    for path in (header, netlist, TOP):
-        if not path.is_file():
-            raise MeasureError(f"{path}: no such file")
+    header, netlist = ngspice.signoff_inputs()
+    if not TOP.is_file():
+        raise MeasureError(f"{TOP}: no such file")
     cells = netlist.read_text()
 
     figures, notes = {}, []
@@ -272,7 +234,7 @@ def measure(folder):
         deck_path = folder / f"{loop_case.name}.sp"
         deck_path.write_text(deck(loop_case, header, cells_path, TOP))
 
-        run_ngspice(deck_path, folder)
+        ngspice.run(deck_path, folder)
         loop_figures, loop_notes = margins(folder, loop_case)
         figures.update(loop_figures)
         notes += loop_notes

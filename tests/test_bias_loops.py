@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, bias_loops, spicedata  # noqa: E402
+from measure import MeasureError, bias_loops, ngspice, spicedata  # noqa: E402
 
 CASES = ROOT / "tests/cases/bias_loops"
 FOLLOWER = (CASES / "follower.spice").read_text()
@@ -151,11 +151,11 @@ def test_loop_without_a_crossing_fails(tmp_path):
 ])
 def test_failed_run_is_caught(text, returncode, message):
     with pytest.raises(MeasureError, match=message):
-        bias_loops.check_log(text, returncode, "vbe_r.sp")
+        ngspice.check_log(text, returncode, "vbe_r.sp")
 
 
 def test_run_that_needed_true_gmin_stepping_passes():
-    bias_loops.check_log("Note: Starting dynamic gmin stepping\n"
+    ngspice.check_log("Note: Starting dynamic gmin stepping\n"
                          "Warning: Dynamic gmin stepping failed\n"
                          "Note: Starting true gmin stepping\n"
                          "Note: True gmin stepping completed\n"
