@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all typical check test signoff layout layout-plot tables budget bias crossings plots s2p results clean rules
+.PHONY: model-records all typical check test signoff layout layout-plot tables budget bias crossings plots s2p results clean rules
 
 all: typical
 
@@ -60,3 +60,7 @@ s2p: layout
 
 results:
 	$(PYTHON) doc/results.py
+
+# model IIP3 and OP1dB from 0.15 to 2 GHz at every corner, written to doc/model_records.md
+model-records: layout
+	$(PYTHON) design/model_records.py

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, compression, noise, sparam, spicedata  # noqa: E402
+from measure import MeasureError, compression, model, noise, sparam, spicedata, two_tone  # noqa: E402
 
 RUN = ROOT / "build/signoff/lna/spec"
 OUT = ROOT / "doc/img"
@@ -131,6 +131,46 @@ def startup(run):
     save(figure, "startup.png")
 
 
+def model_s21(run):
+    """The fitted model's S21 beside the transistors' at every corner."""
+    figure, axis = plt.subplots(figsize=(6.4, 3.2))
+    for corner in CORNERS:
+        base = folder(run, "model", corner)
+        for part, style, label in (("transistors", "-", f"{corner} transistors"),
+                                   ("model", "--", f"{corner} model")):
+            frequency, s = model.read_s(base / part)
+            axis.semilogx(frequency / 1e9, sparam.db(s[:, 1, 0]), style, color=COLORS[corner],
+                          linewidth=1, label=label)
+    axis.axvspan(*BAND_GHZ, color="0.93")
+    axis.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", xlim=(0.01, 10), ylim=(0, 20))
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    save(figure, "model_s21.png")
+
+
+def model_two_tone(run, corner="tt"):
+    """Spectrum of the model's output for two tones at the higher test power."""
+    index = len(model.TONE_DBM) - 1
+    data = spicedata.read(folder(run, "model", corner) / "model" / f"two_tone_{index}.txt", ["v(p2)"])
+    time = spicedata.scale(data)
+    step = model.TONE_STEP
+    first = int(round((model.TONE_SETTLE - time[0]) / step))
+    count = int(round(model.TONE_WINDOW / step))
+    window = data["v(p2)"][first:first + count]
+    if len(window) != count:
+        raise MeasureError(f"{corner} two-tone output is shorter than its window")
+    spectrum = 2 * np.abs(np.fft.rfft(window)) / count
+    frequency = np.fft.rfftfreq(count, step)
+    near = (frequency >= 0.98e9) & (frequency <= 1.02e9)
+    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    level = two_tone.dbm(np.maximum(spectrum[near], 1e-12))
+    axis.vlines(frequency[near] / 1e6, -200, level, linewidth=1)
+    axis.set(xlabel="frequency (MHz)", ylabel="output power (dBm)", ylim=(-160, 0),
+             title=f"model at {corner}, two tones of {model.TONE_DBM[index]} dBm each")
+    axis.grid(True, linewidth=0.3)
+    save(figure, "model_two_tone.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", type=Path, default=RUN,
@@ -143,6 +183,8 @@ def main():
         compression_curves(run)
         op1db_frequency(run)
         startup(run)
+        model_s21(run)
+        model_two_tone(run)
     except MeasureError as error:
         raise SystemExit(f"plots: {error}") from None
 

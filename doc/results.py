@@ -33,6 +33,10 @@ def limit(spec):
     return " and ".join(parts) + (f" {unit}" if unit else "")
 
 
+def holds(spec, value):
+    return spec.get("min", value) <= value <= spec.get("max", value)
+
+
 def require(paths, config):
     for path in paths:
         if not path.exists():
@@ -112,13 +116,14 @@ def main():
             first = pick(typical) if typical else None
             shown_typical = f"{first:.4g}" if first is not None else "-"
             shown_worst = f"{worst[0]:.4g} ({worst[1]})"
-            source = netlist
+            source = "model" if spec["figure"].startswith("model.") else netlist
         else:
             shown_typical = shown_worst = "-"
             source = "not run"
         item = items.get(name)
         if spec.get("stretch"):
-            status = "stretch, " + ("met" if numbers else "not measured")
+            status = "stretch, " + (("met" if holds(spec, worst[0]) else "missed") if numbers
+                                    else "not measured")
         elif item is None:
             status = "not judged"
         else:

@@ -40,7 +40,7 @@ def transistor_lines(header, cells):
 
 
 def model_lines(card):
-    return [".control", "pre_osdi lna.osdi", ".endc", f".include {card}",
+    return [".control", "pre_osdi lna.osdi", ".endc", f".include {Path(card).resolve()}",
             f"ndut p1 p2 0 {MODEL_NAME}"]
 
 
@@ -145,6 +145,7 @@ def model_card(parameters):
 
 
 def compile_model(folder):
+    folder = Path(folder).resolve()
     target = folder / "lna.osdi"
     target.unlink(missing_ok=True)
     log_path = folder / "openvaf.log"

@@ -15,11 +15,13 @@ FIT_HIGH = 2.5e9
 # worst relative error of a fitted admittance over FIT_LOW to FIT_HIGH
 FIT_TOLERANCE = 0.1
 NOISE_TOLERANCE = 0.01
+SMALL_SIGNAL_SPAN_DB = 10
 ONE_DB = 10 ** (-1 / 20)
 
 
 @dataclass
 class InputNetwork:
+    c_in_pad: float
     c_in_series: float
     l_in: float
     r_in: float
@@ -29,7 +31,8 @@ class InputNetwork:
     def admittance(self, frequency):
         s = 2j * np.pi * np.asarray(frequency)
         shunt = self.g_in + s * self.c_in
-        return 1 / (1 / (s * self.c_in_series) + s * self.l_in + self.r_in + 1 / shunt)
+        return s * self.c_in_pad + 1 / (1 / (s * self.c_in_series) + s * self.l_in + self.r_in
+                                        + 1 / shunt)
 
 
 @dataclass
@@ -141,20 +144,19 @@ def _band(frequency, values):
     return frequency[inside], np.asarray(values)[inside]
 
 
-def _fit(function, start, low, high, frequency, target, name):
-    """Least squares on the relative complex error, parameters in log scale."""
-    start, low, high = (np.log(np.asarray(value, dtype=float)) for value in (start, low, high))
+def _fit(function, starts, low, high, frequency, target, name):
+    """Least squares on the relative complex error, parameters in log scale, best of starts."""
+    low, high = np.log(np.asarray(low, dtype=float)), np.log(np.asarray(high, dtype=float))
 
     def residual(logs):
         error = (function(np.exp(logs), frequency) - target) / np.abs(target)
         return np.concatenate([error.real, error.imag])
 
     best = None
-    for spread in (0.0, -1.0, 1.0):
-        guess = np.clip(start + spread, low + 1e-9, high - 1e-9)
+    for start in starts:
+        guess = np.clip(np.log(np.asarray(start, dtype=float)), low + 1e-9, high - 1e-9)
         with np.errstate(all="ignore"):
-            result = least_squares(residual, guess, bounds=(low, high), x_scale=1.0,
-                                   max_nfev=4000)
+            result = least_squares(residual, guess, bounds=(low, high), max_nfev=4000)
         if best is None or result.cost < best.cost:
             best = result
     values = np.exp(best.x)
@@ -177,45 +179,58 @@ def fit_input(frequency, y11):
     y_1g = _at(frequency, y11, 1e9)
     g_start = max(y_1g.real, 1e-4)
     c_start = max(y_1g.imag, 1e-4) / (2 * np.pi * 1e9)
-    start = [100e-12, 1e-9, 10.0, g_start, c_start]
-    low = [1e-13, 1e-12, 1e-3, 1e-5, 1e-15]
-    high = [1e-8, 1e-7, 1e3, 10.0, 1e-10]
+    starts = [[0.5e-12, c_series, inductance, 10.0, g_start, c_start]
+              for c_series in (30e-12, 100e-12, 300e-12)
+              for inductance in (0.3e-9, 1e-9, 3e-9, 10e-9, 30e-9)]
+    low = [1e-16, 1e-13, 1e-12, 1e-3, 1e-5, 1e-15]
+    high = [1e-10, 1e-8, 1e-7, 1e3, 10.0, 1e-10]
 
     def admittance(values, points):
         return InputNetwork(*values).admittance(points)
 
-    values, worst = _fit(admittance, start, low, high, frequency, y11, "input admittance")
+    values, worst = _fit(admittance, starts, low, high, frequency, y11, "input admittance")
     return InputNetwork(*values), worst
 
 
 def fit_output(frequency, y22):
     frequency, y22 = _band(frequency, y22)
     y_1g = _at(frequency, y22, 1e9)
-    start = [100e-12, max(y_1g.real, 1e-4), max(y_1g.imag, 1e-4) / (2 * np.pi * 1e9)]
+    starts = [[c_series, max(y_1g.real, 1e-4), max(y_1g.imag, 1e-4) / (2 * np.pi * 1e9)]
+              for c_series in (30e-12, 100e-12, 300e-12)]
     low = [1e-13, 1e-5, 1e-15]
     high = [1e-8, 10.0, 1e-10]
 
     def admittance(values, points):
         return OutputNetwork(*values).admittance(points)
 
-    values, worst = _fit(admittance, start, low, high, frequency, y22, "output admittance")
+    values, worst = _fit(admittance, starts, low, high, frequency, y22, "output admittance")
     return OutputNetwork(*values), worst
 
 
 def fit_transfer(frequency, y21, output):
-    """gm takes the sign of y21 at 1 GHz, and the fit runs on its magnitude."""
+    """Both signs of gm are tried, because the pole pair can turn y21 past 90 degrees in band."""
     frequency, y21 = _band(frequency, y21)
     y_1g = _at(frequency, y21, 1e9)
-    sign = 1.0 if y_1g.real >= 0 else -1.0
-    start = [max(abs(y_1g), 1e-4), 30e6, 4e9, 1.0]
+    starts = [[max(abs(y_1g), 1e-4), f_high_pass, f_pole, q_pole]
+              for f_high_pass in (10e6, 40e6) for f_pole in (2e9, 4e9, 8e9) for q_pole in (0.7, 1.5)]
     low = [1e-5, 1e5, 0.3e9, 0.1]
     high = [100.0, 1e9, 100e9, 20.0]
 
-    def admittance(values, points):
-        return sign * Transfer(*values).y21(points, output)
+    best = None
+    for sign in (1.0, -1.0):
+        def admittance(values, points):
+            return sign * Transfer(*values).y21(points, output)
 
-    values, worst = _fit(admittance, start, low, high, frequency, y21, "transconductance")
-    return Transfer(sign * values[0], *values[1:]), worst
+        try:
+            values, worst = _fit(admittance, starts, low, high, frequency, y21, "transconductance")
+        except MeasureError as error:
+            failure = error
+            continue
+        if best is None or worst < best[1]:
+            best = Transfer(sign * values[0], *values[1:]), worst
+    if best is None:
+        raise failure
+    return best
 
 
 def y_from_s(s, z0=Z0):
@@ -262,8 +277,9 @@ def fit_noise(resistances, voltage_squared):
 def gain_change_db(emf, vout):
     """Gain at each step in dB, and the small-signal cubic term k, gain = g0 + k emf^2 + ...
 
-    k comes from a fit of g0 + k emf^2 + k4 emf^4 over the steps that lie within 0.2 dB of
-    the first.
+    k comes from a fit of g0 + k emf^2 + k4 emf^4 over the first SMALL_SIGNAL_SPAN_DB of drive,
+    where the gain must stay within 0.2 dB of the first step. A window set by flatness alone
+    would reach far into a curve whose gain rises before it falls.
     """
     emf = np.asarray(emf, dtype=float)
     vout = np.asarray(vout, dtype=float)
@@ -272,8 +288,8 @@ def gain_change_db(emf, vout):
     if np.any(np.diff(emf) <= 0) or np.any(emf <= 0) or np.any(vout <= 0):
         raise MeasureError("a power sweep needs rising positive drive and positive output")
     gain = 20 * np.log10(vout / emf)
-    small = np.nonzero(np.abs(gain - gain[0]) <= 0.2)[0]
-    count = small[-1] + 1 if len(small) and np.all(np.diff(small) == 1) else 0
+    inside = (emf <= emf[0] * 10 ** (SMALL_SIGNAL_SPAN_DB / 20)) & (np.abs(gain - gain[0]) <= 0.2)
+    count = int(np.argmin(inside)) if not np.all(inside) else len(inside)
     if count < 4:
         raise MeasureError("fewer than four steps in the small-signal region of the sweep")
     matrix = np.stack([np.ones(count), emf[:count] ** 2, emf[:count] ** 4], axis=1)

@@ -12,6 +12,7 @@ module lna_model(rfin, rfout, vss);
     electrical unit_noise_1, unit_noise_2;
 
     // input network
+    parameter real c_in_pad = 0.5e-12 from [0:inf);
     parameter real c_in_series = 100e-12 from (0:inf);
     parameter real l_in = 1e-9 from (0:inf);
     parameter real r_in = 10 from [0:inf);
@@ -57,7 +58,8 @@ module lna_model(rfin, rfout, vss);
         I(x, vss) <+ sqrt(noise_i) * (noise_rho * V(unit_noise_1, vss)
                      + sqrt(1 - noise_rho * noise_rho) * V(unit_noise_2, vss));
 
-        // Yin = 1 / (1/(s c_in_series) + s l_in + r_in + 1/(g_in + s c_in))
+        // Yin = s c_in_pad + 1 / (1/(s c_in_series) + s l_in + r_in + 1/(g_in + s c_in))
+        I(x, vss) <+ c_in_pad * ddt(V(x, vss));
         I(x, series) <+ c_in_series * ddt(V(x, series));
         I(series, shunt) <+ V(inductor_current, vss);
         I(inductor_current, vss) <+ V(series, shunt) - r_in * V(inductor_current, vss)

@@ -15,10 +15,10 @@ from measure.model_fit import (  # noqa: E402
 
 Z0 = 50.0
 FREQUENCY = np.logspace(6, 10, 161)
-INPUT = InputNetwork(c_in_series=22e-12, l_in=2.5e-9, r_in=12.0, g_in=21e-3, c_in=0.9e-12)
+INPUT = InputNetwork(c_in_pad=0.5e-12, c_in_series=22e-12, l_in=2.5e-9, r_in=12.0, g_in=21e-3, c_in=0.9e-12)
 TRANSFER = Transfer(gm=0.27, f_high_pass=30e6, f_pole=5e9, q_pole=0.8)
 OUTPUT = OutputNetwork(c_out_series=35e-12, g_out=17e-3, c_out=0.7e-12)
-OTHER_INPUT = InputNetwork(c_in_series=60e-12, l_in=0.8e-9, r_in=30.0, g_in=8e-3, c_in=2.5e-12)
+OTHER_INPUT = InputNetwork(c_in_pad=0.2e-12, c_in_series=60e-12, l_in=0.8e-9, r_in=30.0, g_in=8e-3, c_in=2.5e-12)
 OTHER_TRANSFER = Transfer(gm=-0.12, f_high_pass=80e6, f_pole=3e9, q_pole=1.4)
 OTHER_OUTPUT = OutputNetwork(c_out_series=12e-12, g_out=25e-3, c_out=1.6e-12)
 
@@ -114,10 +114,6 @@ def test_known_two_port_fits_back(input_network, transfer, output):
     assert np.angle(fitted.s21(1e9) / expected.s21(1e9)) == pytest.approx(0, abs=1e-3)
 
 
-@pytest.mark.xfail(strict=True, raises=MeasureError, reason=(
-    "fit_transfer takes the sign of gm from the real part of y21 at 1 GHz, which is wrong once "
-    "the pole pair turns y21 by more than 90 degrees there (f_pole 0.9 GHz is inside the fit's "
-    "bounds), so the fit raises instead of returning gm"))
 def test_gm_sign_when_the_pole_pair_turns_y21_past_90_degrees():
     transfer = Transfer(gm=0.27, f_high_pass=30e6, f_pole=0.9e9, q_pole=1.0)
     y21 = transfer.y21(FREQUENCY, OUTPUT)
@@ -274,11 +270,6 @@ def test_compression_fits_back(v_limit, knee, scale):
     assert compression.describing_function(amplitude) == pytest.approx(model_fit.ONE_DB, abs=1e-4)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "gain_change_db fits g0 + k emf^2 + k4 emf^4 over every step within 0.2 dB of the first; "
-    "when the gain rises before it falls (knee above 1/3) that window reaches about 0.7 v_limit "
-    "and k comes out about 27% low, so the fitted cubic term and the model's IIP3 "
-    "(about 1.4 dB too high) are off"))
 def test_cubic_term_of_a_sweep_that_expands_first():
     compression = Compression(0.07, 0.5)
     emf, vout = sweep(compression, FINE_DBM)
