@@ -1,4 +1,4 @@
-"""Writes the README's results tables from the last runs of signoff/lna.toml and signoff/lna_core.toml."""
+"""Writes the results tables of the README and the datasheet from the last sign-off runs."""
 
 import csv
 import json
@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/lna"
 CORE_RUN = ROOT / "build/signoff/lna_core"
 README = ROOT / "README.md"
+DATASHEET = ROOT / "doc/datasheet.md"
 BEGIN = "<!-- results: written by doc/results.py from the last sign-off run -->"
 END = "<!-- end of results -->"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
 def rows():
@@ -86,22 +88,18 @@ def core_table():
     return lines
 
 
-def main():
-    report_path = RUN / "report.json"
-    values_path = RUN / "spec/values.csv"
-    require([report_path, values_path], "signoff/lna.toml")
+def rows_table(report, stamp):
     netlist = core_netlist()
-    report = json.loads(report_path.read_text())
+    values_path = RUN / "spec/values.csv"
+    require([values_path], "signoff/lna.toml")
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     values = {}
     with open(values_path, newline="") as handle:
         for line in csv.DictReader(handle):
             values.setdefault(line["row"], []).append(line)
     pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()}
-    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(report_path.stat().st_mtime))
 
-    lines = [BEGIN, "",
-             f"From `signoff run signoff/lna.toml` of {stamp} (verdict {report['verdict']}, "
+    lines = [f"From `signoff run signoff/lna.toml` of {stamp} (verdict {report['verdict']}, "
              f"signoff {report['version']}).", "",
              "| row | limit | typical | worst (where) | from | status |",
              "|---|---|---|---|---|---|"]
@@ -131,15 +129,112 @@ def main():
             if f"lna:spec:{name}" in pending:
                 status += " (pending)"
         lines.append(f"| {name} | {limit(spec)} | {shown_typical} | {shown_worst} | {source} | {status} |")
-    lines += core_table()
-    lines += ["", END]
+    return lines
 
-    text = README.read_text()
+
+def printed(bench, corner):
+    """Every 'name = number' line that a bench's post script or command printed at a corner."""
+    folder = RUN / "spec" / bench / corner
+    path = folder / ("command.log" if (folder / "command.log").exists() else "post.log")
+    require([path], "signoff/lna.toml")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.isidentifier():
+            figures[name] = float(value)
+    return figures
+
+
+def corner_table(title, entries):
+    """A table with a row per (label, bench, figure, format) and a column per corner."""
+    lines = [f"| {title} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, bench, name, form in entries:
+        cells = []
+        for corner in CORNERS:
+            figures = printed(bench, corner)
+            if name not in figures:
+                raise SystemExit(f"results: {bench} printed no {name} at {corner}")
+            cells.append(format(figures[name], form))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def model_parameters():
+    """The fitted .model card of each corner, as {corner: {name: value}}."""
+    cards = {}
+    for corner in CORNERS:
+        path = RUN / "spec/model" / corner / "model/lna_fit.model"
+        require([path], "signoff/lna.toml")
+        words = [line for line in path.read_text().splitlines() if line.startswith(".model")]
+        if len(words) != 1:
+            raise SystemExit(f"results: {path} holds {len(words)} .model lines")
+        pairs = [word.split("=") for word in words[0].split()[3:]]
+        cards[corner] = {name: float(value) for name, value in pairs}
+    return cards
+
+
+def parameter_table():
+    cards = model_parameters()
+    lines = ["| model parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for name in cards["tt"]:
+        lines.append(f"| {name} | " + " | ".join(f"{cards[corner][name]:.4g}" for corner in CORNERS)
+                     + " |")
+    return lines + [""]
+
+
+def datasheet_tables(report, stamp):
+    lines = rows_table(report, stamp) + [""]
+    lines += corner_table("small-signal, extracted core", [
+        ("S21, least from 0.15 to 2 GHz (dB)", "sp", "s21_min_db", ".2f"),
+        ("S21 at 1 GHz (dB)", "sp", "s21_1g_db", ".2f"),
+        ("S11, largest from 0.2 to 2 GHz (dB)", "sp", "s11_max_db", ".2f"),
+        ("S22, largest from 0.2 to 2 GHz (dB)", "sp", "s22_max_db", ".2f"),
+        ("mu-factor, least from 10 MHz to 10 GHz", "sp", "mu_min", ".3f"),
+        ("least of mu and mu' from 100 kHz to 20 GHz", "sp", "mu_wide_min", ".2f"),
+        ("noise figure, largest from 0.15 to 2 GHz (dB)", "noise", "nf_max_db", ".2f"),
+        ("noise figure at 1 GHz (dB)", "noise", "nf_1g_db", ".2f"),
+        ("supply current (mA)", "sp", "supply_current_ma", ".1f"),
+    ])
+    lines += corner_table("OP1dB (dBm), extracted core", [
+        ("0.15 GHz", "p1db", "op1db_150mhz_dbm", ".1f"),
+        ("0.5 GHz", "p1db", "op1db_500mhz_dbm", ".1f"),
+        ("1 GHz", "p1db", "op1db_dbm", ".1f"),
+        ("2 GHz", "p1db", "op1db_2000mhz_dbm", ".1f"),
+    ])
+    lines += corner_table("at 1 GHz, model against extracted core", [
+        ("S21, extracted core (dB)", "model", "transistor_s21_db", ".2f"),
+        ("S21, model (dB)", "model", "s21_db", ".2f"),
+        ("S21 error, magnitude (dB)", "model", "s21_error_db", ".3f"),
+        ("S21 error, phase (deg)", "model", "s21_phase_error_deg", ".2f"),
+        ("S11, extracted core (dB)", "model", "transistor_s11_db", ".2f"),
+        ("S11, model (dB)", "model", "s11_db", ".2f"),
+        ("noise figure, extracted core (dB)", "model", "transistor_nf_db", ".2f"),
+        ("noise figure, model (dB)", "model", "nf_db", ".2f"),
+        ("OP1dB, extracted core (dBm)", "model", "transistor_op1db_dbm", ".2f"),
+        ("OP1dB, model (dBm)", "model", "op1db_dbm", ".2f"),
+        ("IIP3, model (dBm)", "model", "iip3_dbm", ".2f"),
+        ("OIP3, model (dBm)", "model", "oip3_dbm", ".2f"),
+    ])
+    lines += parameter_table()
+    return lines
+
+
+def replace(path, lines):
+    text = path.read_text()
     if BEGIN not in text or END not in text:
-        raise SystemExit("results: README.md has no results markers")
+        raise SystemExit(f"results: {path.name} has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    README.write_text(head + "\n".join(lines) + tail)
+    path.write_text(head + "\n".join([BEGIN, ""] + lines + ["", END]) + tail)
+
+
+def main():
+    report_path = RUN / "report.json"
+    require([report_path], "signoff/lna.toml")
+    report = json.loads(report_path.read_text())
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(report_path.stat().st_mtime))
+    replace(README, rows_table(report, stamp) + core_table())
+    replace(DATASHEET, datasheet_tables(report, stamp))
 
 
 if __name__ == "__main__":

@@ -46,7 +46,7 @@ The input stage is an array of 80 identical npn13G2 units in common emitter with
 
 ## Results
 
-The tables below are written by `doc/results.py` from the last whole sign-off runs. In `signoff/lna.toml` the core is simulated from its extracted netlist and the other blocks from their schematics ("extracted core"), over the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner. The second table is the drawn core's own configuration.
+The tables below are written by `doc/results.py` from the last whole sign-off runs. In `signoff/lna.toml` the core is simulated from its extracted netlist and the other blocks from their schematics ("extracted core"), over the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner. The rows iip3 and model_* come from the Verilog-A model, which the model bench fits at each corner to the same extracted amplifier ("model"). The second table is the drawn core's own configuration.
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
@@ -99,7 +99,7 @@ The datasheet (`doc/datasheet.md`) has the curves and the figures that no row ju
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines, and does not ship it. `signoff run signoff/lna.toml` runs every bench at every corner and holds each figure to the specification's rows, with the core simulated from its extracted netlist. `signoff run signoff/lna_core.toml` checks the drawn core alone: DRC, LVS, extraction and the amplifier's function row at every corner with the other blocks as schematics. Sign-off builds nothing, so `make layout` must draw the core first. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the project's machines, and does not ship it. `signoff run signoff/lna.toml` runs every bench at every corner and holds each figure to the specification's rows, with the core simulated from its extracted netlist. `signoff run signoff/lna_core.toml` checks the drawn core alone: DRC, LVS, extraction and the amplifier's function row at every corner with the other blocks as schematics. The model bench in `signoff/lna.toml` compiles `model/lna.va` with OpenVAF in each run, so nothing of the model is kept between runs. Sign-off builds nothing, so `make layout` must draw the core first. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Commands
 
@@ -113,11 +113,13 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | `make budget` | prints the noise, gain, match, compression, headroom, power and servo budget |
 | `make bias` | runs the bias cell's own testbench at the four corners |
 | `make crossings` | runs the short benches once at the five crossings of `design/crossings.toml` and writes `doc/crossings.md` |
-| `make plots` | redraws the datasheet's curves from the last sign-off run |
-| `make results` | rewrites the results table above from the last sign-off run |
+| `make plots` | redraws the datasheet's curves from the last sign-off run, the model's among them |
+| `make results` | rewrites the results tables above and in the datasheet from the last sign-off run |
+| `make s2p` | runs the sp bench at the four corners and writes Touchstone files of the amplifier into `build/s2p/` |
+| `make model-records` | fits the model at the four corners and runs its IIP3 and OP1dB from 0.15 to 2 GHz, written to `doc/model_records.md` |
 | `make rules` | measures LU.b and the spacing beside wide lines (Metal1 to Metal5, TopMetal2) on the drawn core with `layout/rules.py`, and fails on any violation |
 
-`.ci/run` installs what the checks use (the Python packages in `requirements.txt`, and `make` and `patch` from Debian where missing), then runs `make check` and prints `signoff/pending`. ngspice, KLayout, the IHP PDK in `$PDK_ROOT/ihp-sg13g2` and `signoff` come with the machine.
+`.ci/run` installs what the checks use (the Python packages in `requirements.txt`, and `make` and `patch` from Debian where missing), then runs `make check` and prints `signoff/pending`. ngspice, OpenVAF, KLayout, the IHP PDK in `$PDK_ROOT/ihp-sg13g2` and `signoff` come with the machine.
 
 ## Layout of the repository
 
@@ -125,9 +127,10 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
 | `benches/` | plain ngspice testbenches: sp, noise, p1db, idle, function, loop, carrier, and the bias cell's own bench |
-| `measure/` | Python measurement code used by the benches' post scripts (S-parameters, noise figure, mu-factor, compression, settling, phase margin, VCE and power), and the bias cell's loop bench, which breaks each of its three local loops at a follower's gate |
-| `design/` | device tables and their generator, the sizing budget, the bias cell's corner driver, the crossings driver and its configuration |
+| `measure/` | Python measurement code used by the benches' post scripts (S-parameters, noise figure, mu-factor, compression, settling, phase margin, VCE and power), the bias cell's loop bench, which breaks each of its three local loops at a follower's gate, and the model bench with its fit and two-tone intercept |
+| `model/` | the Verilog-A model of the amplifier, `lna.va`, compiled by OpenVAF in the model bench |
+| `design/` | device tables and their generator, the sizing budget, the bias cell's corner driver, the crossings driver and its configuration, the Touchstone writer and the model records driver |
 | `layout/` | the KLayout script that draws the core, its picture script, the project's own check of LU.b and the wide-line spacing, and a note on the core's wiring resistance |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, of the layout rule check and of the PDK's noise behaviour, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, of the model's fit, compiled model and two-tone intercept, of the Touchstone writer, of the layout rule check and of the PDK's noise behaviour, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, failures log, crossings table, plot and results scripts |

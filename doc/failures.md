@@ -97,3 +97,19 @@ A fix needs col to stay resistive or capacitive wherever the servo has gain, and
 ## Operating points that did not converge
 
 With the cascodes in, the reference loop's deck of the bias loops bench (the whole amplifier with xmn1's gate on a break node behind 1 GH) failed its operating point at tt and fell back to a transient one, which the bench refuses. At the ss_cold crossing with bcs passives the sp bench's operating point failed the same way, and the noise and loop benches ran for over ten minutes without an answer, while the idle transient from the ramp settled normally there. A 1 Tohm shunt on every node (`rshunt=1e12` in the sign-off options, 2 pA at 2 V) lets Newton's method converge in all of these.
+
+## Model input fit without the pad capacitance
+
+The model's input network first had the coupling capacitor, the series inductor with its loss and the array's conductance and capacitance, but nothing at the pin. On the nominal amplifier it fitted Y11 within 3.5% from 0.1 to 2.5 GHz. With the input inductor typed as 16 nH (the planted fault) the fit missed by 95%, because Y11 turned capacitive again above 2 GHz, which only a shunt capacitance at rfin can give.
+
+Cause: the coupling capacitor's bottom plate faces the pad and adds 0.669 pF there. Fix: the model gained c_in_pad, which the fit puts at 0.56 to 0.67 pF, and the nominal input fit improved to about 1.5%. The fit now also starts from a grid of coupling capacitances (30 to 300 pF) and inductances (0.3 to 30 nH) and keeps the best result.
+
+## Two-tone intercept outside the small-signal region
+
+At -40 and -30 dBm per tone the model's IIP3 at tt came out -9.90 and -11.27 dBm, so the bench refused it (the two must agree within 1 dB). The third-order product at -30 dBm already holds fifth-order terms. Lower powers were limited by ngspice's own error: a linear model gave products near -136 dBm at the default tolerances.
+
+Fix: the model's two-tone deck runs with reltol=1e-9, which puts that floor near -166 dBm, and takes -50 and -40 dBm per tone. IIP3 at tt is then -9.44 dBm, and the two powers agree within 0.3 dB.
+
+## Model fault that did not reach its row
+
+The first model fault drew the bias cell's R1 half as wide, which halves the array current. S21 at 1 GHz fell only to 14.1 dB at tt, so a row on the model's S21 (at least 14 dB) would not catch it. With R1 typed ten times too long the gain fell to 5.2 dB, but the faulted amplifier's power sweep took about 40 s a step instead of 5, about 12 minutes a corner, which the fault's rerun at every corner cannot afford in CI. The fault kept is the input inductor typed as 16 nH, caught on model_match (S11 at 1 GHz rises to -4.6 dB at tt in both the model and the transistors), with the amplifier's operating point unchanged.
