@@ -66,6 +66,8 @@ The model bench (`measure/model.py`) simulates the whole amplifier at the corner
 
 The model is fitted from 0.1 to 2.5 GHz. Above about 3 GHz it rolls off earlier than the transistors, and it holds no S12 and none of the servo's behaviour below 10 MHz, so stability out of band must be judged on the Touchstone files or the transistors. The compression is fitted at 1 GHz and is memoryless, so away from 1 GHz the model's OP1dB follows only its gain shape. It does not show the stage-1 collector clipping that lowers the transistors' OP1dB at 150 MHz. `make model-records` runs the model's IIP3 and OP1dB from 0.15 to 2 GHz at every corner and writes `doc/model_records.md`, failures included. `make s2p` writes Touchstone files of the amplifier at the four corners into `build/s2p/` for board and system simulators.
 
+![IIP3 and OP1dB of the model from 0.15 to 2 GHz at every corner, from make model-records](img/model_records.png)
+
 ![S21 of the model and of the extracted core](img/model_s21.png)
 
 ![Output spectrum of the model for two tones at tt](img/model_two_tone.png)
