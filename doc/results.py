@@ -132,6 +132,16 @@ def rows_table(report, stamp):
     return lines
 
 
+def fault_table(report):
+    """The planted circuit faults of signoff/lna.toml and how the run caught them."""
+    lines = ["", "| planted fault | patch | result |", "|---|---|---|"]
+    for item in report["checks"]["faults"]["items"]:
+        patch = f"tests/faults/{item['name']}.patch"
+        require([ROOT / patch], "signoff/lna.toml")
+        lines.append(f"| {item['name']} | `{patch}` | {item['status']}: {item.get('text', '')} |")
+    return lines
+
+
 def printed(bench, corner):
     """Every 'name = number' line that a bench's post script or command printed at a corner."""
     folder = RUN / "spec" / bench / corner
@@ -193,7 +203,6 @@ def datasheet_tables(report, stamp):
         ("least of mu and mu' from 100 kHz to 20 GHz", "sp", "mu_wide_min", ".2f"),
         ("noise figure, largest from 0.15 to 2 GHz (dB)", "noise", "nf_max_db", ".2f"),
         ("noise figure at 1 GHz (dB)", "noise", "nf_1g_db", ".2f"),
-        ("supply current (mA)", "sp", "supply_current_ma", ".1f"),
     ])
     lines += corner_table("OP1dB (dBm), extracted core", [
         ("0.15 GHz", "p1db", "op1db_150mhz_dbm", ".1f"),
@@ -233,7 +242,7 @@ def main():
     require([report_path], "signoff/lna.toml")
     report = json.loads(report_path.read_text())
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(report_path.stat().st_mtime))
-    replace(README, rows_table(report, stamp) + core_table())
+    replace(README, rows_table(report, stamp) + fault_table(report) + core_table())
     replace(DATASHEET, datasheet_tables(report, stamp))
 
 

@@ -46,11 +46,11 @@ The input stage is an array of 80 identical npn13G2 units in common emitter with
 
 ## Results
 
-The tables below are written by `doc/results.py` from the last whole sign-off runs. In `signoff/lna.toml` the core is simulated from its extracted netlist and the other blocks from their schematics ("extracted core"), over the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner. The rows iip3 and model_* come from the Verilog-A model, which the model bench fits at each corner to the same extracted amplifier ("model"). The second table is the drawn core's own configuration.
+The tables below are written by `doc/results.py` from the last whole sign-off runs. In `signoff/lna.toml` the core is simulated from its extracted netlist and the other blocks from their schematics ("extracted core"), over the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner. The rows iip3 and model_* come from the Verilog-A model, which the model bench fits at each corner to the same extracted amplifier ("model"). The planted circuit faults follow, each caught on the row it names. The last table is the drawn core's own configuration.
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-24 04:21 UTC (verdict OPEN, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-24 06:25 UTC (verdict OPEN, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
@@ -62,14 +62,14 @@ From `signoff run signoff/lna.toml` of 2026-12-24 04:21 UTC (verdict OPEN, signo
 | vce | at most 1.5 V | 1.394 | 1.426 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
 | power | at most 60 mW | 44 | 44 (tt) | extracted core | met |
 | nf_1ghz | at most 2.5 dB | 0.7407 | 0.7407 (tt) | extracted core | stretch, met |
-| iip3 | at least -12 dBm | - | - | not run | stretch, not measured |
+| iip3 | at least -12 dBm | -9.438 | -11.12 (ss_cold) | model | stretch, met |
 | function_typical | at least 14 dB | 17.1 | 17.1 (tt) | extracted core | met |
 | function | at least 14 dB | 17.1 | 16.58 (ss_hot) | extracted core | met |
 | startup | at most 5 us | 3.031 | 4.335 (ss_cold) | extracted core | met |
 | servo_stability | at least 45 deg | 64.74 | 58.6 (ff_cold) | extracted core | met |
 | gain_mismatch | at least 14 dB | 16.11 | 16.11 (tt sample 3) | extracted core | met |
 | current_mismatch | at most 60 mW | 51.07 | 51.07 (tt sample 9) | extracted core | met |
-| model_agreement | at most 0.5 dB | - | - | not run | missed (pending) |
+| model_agreement | at most 0.5 dB | 0.01121 | 0.01556 (ff_cold) | model | met |
 | vce_carrier | at most 1.5 V | 1.423 | 1.476 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
 | vce_fast_ramp | at most 1.5 V | 1.466 | 1.486 (ss_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
 | vce_carrier_mismatch | at most 1.5 V | - | 1.55 (ff_cold sample 9) | extracted core | missed (pending) |
@@ -77,8 +77,16 @@ From `signoff run signoff/lna.toml` of 2026-12-24 04:21 UTC (verdict OPEN, signo
 | bias_reference_stability | at least 45 deg | 72.12 | 68.92 (ss_cold) | extracted core | met |
 | bias_vbe_r_stability | at least 45 deg | 68.52 | 67.16 (ff_cold) | extracted core | met |
 | bias_replica_stability | at least 45 deg | 64.97 | 62.15 (ff_cold) | extracted core | met |
+| model_s21 | at least 14 dB | 17.25 | 16.72 (ss_hot) | model | met |
+| model_match | at most -7 dB | -14.86 | -13.28 (ss_hot) | model | met |
+| model_op1db | at least -9 dBm | -4.649 | -6.322 (ss_cold) | model | met |
 
-From `signoff run signoff/lna_core.toml` of 2026-12-24 04:21 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
+| planted fault | patch | result |
+|---|---|---|
+| servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -35.1968 dB (at least 14) at tt |
+| input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:model_match: -4.15331 dB (at most -7) at ff_cold; 4 values from -5.0178 to -4.1533, 4 outside |
+
+From `signoff run signoff/lna_core.toml` of 2026-12-24 06:25 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
 
 | check | result |
 |---|---|

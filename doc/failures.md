@@ -102,7 +102,7 @@ With the cascodes in, the reference loop's deck of the bias loops bench (the who
 
 The model's input network first had the coupling capacitor, the series inductor with its loss and the array's conductance and capacitance, but nothing at the pin. On the nominal amplifier it fitted Y11 within 3.5% from 0.1 to 2.5 GHz. With the input inductor typed as 16 nH (the planted fault) the fit missed by 95%, because Y11 turned capacitive again above 2 GHz, which only a shunt capacitance at rfin can give.
 
-Cause: the coupling capacitor's bottom plate faces the pad and adds 0.669 pF there. Fix: the model gained c_in_pad, which the fit puts at 0.56 to 0.67 pF, and the nominal input fit improved to about 1.5%. The fit now also starts from a grid of coupling capacitances (30 to 300 pF) and inductances (0.3 to 30 nH) and keeps the best result.
+Cause: the coupling capacitor's bottom plate faces the pad and adds 0.669 pF there. Fix: the model gained c_in_pad, which the fit puts at 0.56 to 0.60 pF at the four corners (0.67 pF with the faulted inductor), and on the nominal amplifier the input fit now misses by 0.9 to 1.6% at the four corners. The fit now also starts from a grid of coupling capacitances (30 to 300 pF) and inductances (0.3 to 30 nH) and keeps the best result.
 
 ## Two-tone intercept outside the small-signal region
 
