@@ -133,7 +133,7 @@ Below about 0.5 GHz the stage-1 collector swing, Ic1/(w Ctot), clips first, so O
 
 ![Start-up from a 1 us supply ramp at tt and ss_cold](img/startup.png)
 
-## Stability
+## Out-of-band stability
 
 The mu-factor stays just above 1 from 10 MHz to 10 GHz at every corner (the mu row). It is close to 1/|S22| at both ends of that sweep because the amplifier is almost unilateral (S12 below -67 dB). Below 10 MHz the input is not stable. From about 1.3 to 5.3 MHz the servo makes the collector look inductive, Cf turns that into a negative input conductance, and S11 reaches about +0.6 dB. A source that is reactive at a few megahertz can make the amplifier oscillate there. This is the mu_wide row, which is open (see the failures log).
 
