@@ -69,8 +69,7 @@ def intercepts(folder, dut):
     for mhz in MEGAHERTZ:
         tones = (mhz * 1e6 - SPACING / 2, mhz * 1e6 + SPACING / 2)
         name = f"records_two_tone_{mhz}"
-        text = model.two_tone_deck("model records", dut, tones, model.TONE_DBM)
-        text = text.replace("wrdata two_tone_", f"wrdata {name}_")
+        text = model.two_tone_deck("model records", dut, tones, model.TONE_DBM, name)
         try:
             model.simulate(folder, name, text)
             points = [two_tone.point(power, model.read_two_tone(folder / f"{name}_{index}.txt", tones))

@@ -13,7 +13,7 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, sparam, spicedata  # noqa: E402
+from measure import MeasureError, sparam  # noqa: E402
 
 CONFIG = "signoff/lna.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -45,10 +45,7 @@ def comment(corner):
 def write(folder, corner, path):
     """Read one sp run's sp1.txt and sp2.txt and write its Touchstone file; return the network."""
     folder = Path(folder)
-    run1 = spicedata.read(folder / "sp1.txt", ["v(p1)", "v(p2)"])
-    run2 = spicedata.read(folder / "sp2.txt", ["v(p1)", "v(p2)"])
-    frequency, s = sparam.from_runs(run1, run2)
-    spicedata.increasing(frequency, f"{folder / 'sp1.txt'}: frequency")
+    frequency, s = sparam.read_runs(folder)
     if frequency[0] <= 0:
         raise MeasureError(f"{folder / 'sp1.txt'}: frequency starts at {frequency[0]:g} Hz")
 

@@ -43,8 +43,7 @@ def s_parameters(run):
     panels = [("S11", (0, 0), (-30, 0)), ("S21", (1, 0), (-10, 25)), ("S22", (1, 1), (-30, 0))]
     for corner in CORNERS:
         path = folder(run, "sp", corner)
-        frequency, s = sparam.from_runs(spicedata.read(path / "sp1.txt", ["v(p1)", "v(p2)"]),
-                                        spicedata.read(path / "sp2.txt", ["v(p1)", "v(p2)"]))
+        frequency, s = sparam.read_runs(path)
         for axis, (_, (row, column), _) in zip(axes, panels):
             axis.semilogx(frequency / 1e9, sparam.db(s[:, row, column]), color=COLORS[corner],
                           linewidth=1, label=corner)
@@ -138,7 +137,7 @@ def model_s21(run):
         base = folder(run, "model", corner)
         for part, style, label in (("transistors", "-", f"{corner} transistors"),
                                    ("model", "--", f"{corner} model")):
-            frequency, s = model.read_s(base / part)
+            frequency, s = sparam.read_runs(base / part)
             axis.semilogx(frequency / 1e9, sparam.db(s[:, 1, 0]), style, color=COLORS[corner],
                           linewidth=1, label=label)
     axis.axvspan(*BAND_GHZ, color="0.93")
@@ -152,15 +151,10 @@ def model_two_tone(run, corner="tt"):
     """Spectrum of the model's output for two tones at the higher test power."""
     index = len(model.TONE_DBM) - 1
     data = spicedata.read(folder(run, "model", corner) / "model" / f"two_tone_{index}.txt", ["v(p2)"])
-    time = spicedata.scale(data)
-    step = model.TONE_STEP
-    first = int(round((model.TONE_SETTLE - time[0]) / step))
-    count = int(round(model.TONE_WINDOW / step))
-    window = data["v(p2)"][first:first + count]
-    if len(window) != count:
-        raise MeasureError(f"{corner} two-tone output is shorter than its window")
-    spectrum = 2 * np.abs(np.fft.rfft(window)) / count
-    frequency = np.fft.rfftfreq(count, step)
+    samples, step = two_tone.window(spicedata.scale(data), data["v(p2)"], model.TONE_SETTLE,
+                                    model.TONE_WINDOW)
+    spectrum = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
+    frequency = np.fft.rfftfreq(len(samples), step)
     near = (frequency >= 0.98e9) & (frequency <= 1.02e9)
     figure, axis = plt.subplots(figsize=(6.4, 3.0))
     level = two_tone.dbm(np.maximum(spectrum[near], 1e-12))

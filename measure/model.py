@@ -116,18 +116,18 @@ def sweep_deck(title, dut, megahertz):
     ]) + "\n"
 
 
-def two_tone_deck(title, dut, tones, powers_dbm):
+def two_tone_deck(title, dut, tones, powers_dbm, output="two_tone"):
     """Two equal tones from 50 ohm, written on a uniform time grid for the tone DFT."""
     low, high = tones
     lines = []
     for index, power in enumerate(powers_dbm):
-        emf = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (power / 10))
+        emf = emf_of(power)
         lines += [
             f"alter @vtone1[sin] = [ 0 {emf:.9g} {low:.9g} ]",
             f"alter @vtone2[sin] = [ 0 {emf:.9g} {high:.9g} ]",
             f"tran {TONE_STEP:g} {TONE_SETTLE + TONE_WINDOW:g} 0 {TONE_STEP:g}",
             "linearize v(p2)",
-            f"wrdata two_tone_{index}.txt v(p2)",
+            f"wrdata {output}_{index}.txt v(p2)",
         ]
     return "\n".join([
         f"horizon-lna {title}: two tones at {low / 1e6:g} and {high / 1e6:g} MHz",
@@ -165,13 +165,6 @@ def simulate(folder, name, text):
 
 # readers
 
-def read_s(folder):
-    frequency, s = sparam.from_runs(spicedata.read(folder / "sp1.txt", ["v(p1)", "v(p2)"]),
-                                    spicedata.read(folder / "sp2.txt", ["v(p1)", "v(p2)"]))
-    spicedata.increasing(frequency, "S-parameter frequency")
-    return frequency, s
-
-
 def read_input_noise(path, frequency=FREQUENCY):
     data = spicedata.read(path, ["inoise_spectrum"])
     points = spicedata.scale(data)
@@ -200,18 +193,11 @@ def emf_of(pavs_dbm):
     return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (np.asarray(pavs_dbm) / 10))
 
 
-def at_frequency(frequency, values, point=FREQUENCY):
-    index = int(np.argmin(np.abs(frequency - point)))
-    if abs(frequency[index] / point - 1) > 1e-6:
-        raise MeasureError(f"no point at {point:.6g} Hz in the sweep")
-    return values[index]
-
-
 # bench
 
 def fit(transistors):
     """Model from the transistor runs' folder."""
-    frequency, s = read_s(transistors)
+    frequency, s = sparam.read_runs(transistors)
     y = model_fit.y_from_s(s)
     input_network, input_miss = model_fit.fit_input(frequency, y[:, 0, 0])
     output_network, output_miss = model_fit.fit_output(frequency, y[:, 1, 1])
@@ -272,11 +258,11 @@ def measure(folder):
     # comparison at 1 GHz
     results = {}
     for name, place in (("transistor", transistors), ("model", behavioural)):
-        frequency, s = read_s(place)
-        s21 = at_frequency(frequency, s[:, 1, 0])
+        frequency, s = sparam.read_runs(place)
+        s21 = model_fit.at(frequency, s[:, 1, 0], FREQUENCY)
         nf = noise.figure_db(noise.noise_factor(read_input_noise(place / "noise_50.txt")))
         _, op1db, _ = one_db_point(*read_sweep(place / "sweep_1000.txt"))
-        results[name] = {"s21": s21, "s11_db": float(sparam.db(at_frequency(frequency, s[:, 0, 0]))),
+        results[name] = {"s21": s21, "s11_db": float(sparam.db(model_fit.at(frequency, s[:, 0, 0], FREQUENCY))),
                          "nf_db": float(nf), "op1db_dbm": float(op1db)}
 
     points = [two_tone.point(power, read_two_tone(behavioural / f"two_tone_{index}.txt"))

@@ -167,7 +167,9 @@ def _fit(function, starts, low, high, frequency, target, name):
     return values, worst
 
 
-def _at(frequency, values, point):
+def at(frequency, values, point):
+    """The value at a frequency that the sweep holds, to within 1 ppm."""
+    frequency = np.asarray(frequency, dtype=float)
     index = int(np.argmin(np.abs(np.log(frequency / point))))
     if abs(frequency[index] / point - 1) > 1e-6:
         raise MeasureError(f"the sweep has no point at {point:.6g} Hz")
@@ -176,7 +178,7 @@ def _at(frequency, values, point):
 
 def fit_input(frequency, y11):
     frequency, y11 = _band(frequency, y11)
-    y_1g = _at(frequency, y11, 1e9)
+    y_1g = at(frequency, y11, 1e9)
     g_start = max(y_1g.real, 1e-4)
     c_start = max(y_1g.imag, 1e-4) / (2 * np.pi * 1e9)
     starts = [[0.5e-12, c_series, inductance, 10.0, g_start, c_start]
@@ -194,7 +196,7 @@ def fit_input(frequency, y11):
 
 def fit_output(frequency, y22):
     frequency, y22 = _band(frequency, y22)
-    y_1g = _at(frequency, y22, 1e9)
+    y_1g = at(frequency, y22, 1e9)
     starts = [[c_series, max(y_1g.real, 1e-4), max(y_1g.imag, 1e-4) / (2 * np.pi * 1e9)]
               for c_series in (30e-12, 100e-12, 300e-12)]
     low = [1e-13, 1e-5, 1e-15]
@@ -210,7 +212,7 @@ def fit_output(frequency, y22):
 def fit_transfer(frequency, y21, output):
     """Both signs of gm are tried, because the pole pair can turn y21 past 90 degrees in band."""
     frequency, y21 = _band(frequency, y21)
-    y_1g = _at(frequency, y21, 1e9)
+    y_1g = at(frequency, y21, 1e9)
     starts = [[max(abs(y_1g), 1e-4), f_high_pass, f_pole, q_pole]
               for f_high_pass in (10e6, 40e6) for f_pole in (2e9, 4e9, 8e9) for q_pole in (0.7, 1.5)]
     low = [1e-5, 1e5, 0.3e9, 0.1]

@@ -6,7 +6,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import band, cli, sparam, spicedata
+from measure import band, cli, sparam
 
 GAIN_BAND = (150e6, 2e9)
 MATCH_BAND = (200e6, 2e9)
@@ -19,9 +19,7 @@ def least_mu(frequency, mu, mu_prime, edges):
 
 
 def measure(folder):
-    run1 = spicedata.read(folder / "sp1.txt", ["v(p1)", "v(p2)"])
-    run2 = spicedata.read(folder / "sp2.txt", ["v(p1)", "v(p2)"])
-    frequency, s = sparam.from_runs(run1, run2)
+    frequency, s = sparam.read_runs(folder)
     dut = sparam.network(frequency, s)
 
     s21_db = sparam.db(dut.s[:, 1, 0])

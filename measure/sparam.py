@@ -1,5 +1,7 @@
 """Two-port S-parameters from two driven AC runs, and the mu-factor."""
 
+from pathlib import Path
+
 import numpy as np
 import skrf
 
@@ -27,6 +29,15 @@ def from_runs(run1, run2, emf=1.0):
     s[:, 1, 0] = 2 * run1["v(p2)"] / emf
     s[:, 0, 1] = 2 * run2["v(p1)"] / emf
     s[:, 1, 1] = 2 * run2["v(p2)"] / emf - 1
+    return frequency, s
+
+
+def read_runs(folder):
+    """Frequency and S-matrices of an sp run's sp1.txt and sp2.txt in folder."""
+    folder = Path(folder)
+    frequency, s = from_runs(spicedata.read(folder / "sp1.txt", ["v(p1)", "v(p2)"]),
+                             spicedata.read(folder / "sp2.txt", ["v(p1)", "v(p2)"]))
+    spicedata.increasing(frequency, f"{folder / 'sp1.txt'}: frequency")
     return frequency, s
 
 

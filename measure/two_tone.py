@@ -15,12 +15,8 @@ INTERMOD_SLOPE = (2.7, 3.3)
 AGREEMENT_DB = 1.0
 
 
-def tone_amplitudes(time, values, frequencies, start, length):
-    """Peak amplitude at each frequency over [start, start + length).
-
-    The samples must be uniform and every frequency must fit a whole number of cycles in
-    the window, so each tone falls on one bin and no window is needed.
-    """
+def window(time, values, start, length):
+    """The uniform samples over [start, start + length), and their time step."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if len(time) != len(values) or len(time) < 3:
@@ -33,7 +29,17 @@ def tone_amplitudes(time, values, frequencies, start, length):
     count = int(round(length / step))
     if first < 0 or first + count > len(time) or abs(time[first] - start) > 0.01 * step:
         raise MeasureError(f"the window {start:.6g} s + {length:.6g} s is not in the samples")
-    window = values[first:first + count]
+    return values[first:first + count], step
+
+
+def tone_amplitudes(time, values, frequencies, start, length):
+    """Peak amplitude at each frequency over [start, start + length).
+
+    The samples must be uniform and every frequency must fit a whole number of cycles in
+    the window, so each tone falls on one bin and no window function is needed.
+    """
+    samples, step = window(time, values, start, length)
+    count = len(samples)
     sample_time = np.arange(count) * step
 
     amplitudes = []
@@ -45,7 +51,7 @@ def tone_amplitudes(time, values, frequencies, start, length):
         if frequency >= 0.5 / step:
             raise MeasureError(f"{frequency:.6g} Hz is above half the sample rate")
         product = np.exp(-2j * np.pi * frequency * sample_time)
-        amplitudes.append(2 * abs(np.dot(window, product)) / count)
+        amplitudes.append(2 * abs(np.dot(samples, product)) / count)
     return np.array(amplitudes)
 
 

@@ -14,7 +14,7 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, compression, model, model_fit, ngspice, spicedata, two_tone  # noqa: E402
+from measure import MeasureError, compression, model, model_fit, ngspice, sparam, spicedata, two_tone  # noqa: E402
 from measure.model_fit import (  # noqa: E402
     Compression, InputNetwork, Model, Noise, OutputNetwork, Transfer)
 
@@ -100,7 +100,7 @@ def test_read_s_gives_the_written_matrix(tmp_path):
     s = unilateral_s(MODEL)
     s[:, 0, 1] = 0.01j
     write_sp(tmp_path, s)
-    frequency, result = model.read_s(tmp_path)
+    frequency, result = sparam.read_runs(tmp_path)
     assert np.allclose(frequency, FREQUENCY, rtol=1e-8, atol=0)
     assert np.allclose(result, s, rtol=1e-7, atol=1e-8)
 
@@ -151,7 +151,7 @@ def small_time():
 
 
 READERS = {
-    "read_s": (model.read_s,
+    "read_s": (sparam.read_runs,
                lambda folder: write_sp(folder, unilateral_s(MODEL, FREQUENCY[:8]), FREQUENCY[:8]),
                "sp2.txt", "v(p2)"),
     "read_input_noise": (lambda folder: model.read_input_noise(folder / "noise.txt"),
@@ -205,7 +205,7 @@ def test_frequencies_of_the_sp_runs_must_rise(tmp_path):
     frequency = FREQUENCY[:8][::-1]
     write_sp(tmp_path, unilateral_s(MODEL, frequency), frequency)
     with pytest.raises(MeasureError, match="does not rise"):
-        model.read_s(tmp_path)
+        sparam.read_runs(tmp_path)
 
 
 # bench
@@ -306,7 +306,7 @@ def test_compiled_model_s21_at_1ghz(tmp_path):
 
 def test_compiled_model_s_parameters_over_the_band(tmp_path):
     model.simulate(tmp_path, "sp", model.sp_deck("model", compiled(tmp_path, MODEL)))
-    frequency, s = model.read_s(tmp_path)
+    frequency, s = sparam.read_runs(tmp_path)
     band = (frequency >= model_fit.FIT_LOW) & (frequency <= model_fit.FIT_HIGH)
     expected = unilateral_s(MODEL, frequency[band])
     assert np.max(np.abs(s[band] - expected)) < 1e-6
