@@ -106,10 +106,10 @@ Cause: the coupling capacitor's bottom plate faces the pad and adds 0.669 pF the
 
 ## Two-tone intercept outside the small-signal region
 
-At -40 and -30 dBm per tone the model's IIP3 at tt came out -9.90 and -11.27 dBm, so the bench refused it (the two must agree within 1 dB). The third-order product at -30 dBm already holds fifth-order terms. Lower powers were limited by ngspice's own error: a linear model gave products near -136 dBm at the default tolerances.
+At -40 and -30 dBm per tone the model's IIP3 at tt came out -9.90 and -11.27 dBm, so the bench refused it (the two must agree within 1 dB). The third-order product at -30 dBm already holds fifth-order terms. Lower powers were limited by ngspice's own error: a linear model gave products near -136 dBm with reltol=1e-7.
 
 Fix: the model's two-tone deck runs with reltol=1e-9, which puts that floor near -166 dBm, and takes -50 and -40 dBm per tone. IIP3 at tt is then -9.44 dBm, and the two powers agree within 0.3 dB.
 
 ## Model fault that did not reach its row
 
-The first model fault drew the bias cell's R1 half as wide, which halves the array current. S21 at 1 GHz fell only to 14.1 dB at tt, so a row on the model's S21 (at least 14 dB) would not catch it. With R1 typed ten times too long the gain fell to 5.2 dB, but the faulted amplifier's power sweep took about 40 s a step instead of 5, about 12 minutes a corner, which the fault's rerun at every corner cannot afford in CI. The fault kept is the input inductor typed as 16 nH, caught on model_match (S11 at 1 GHz rises to -4.6 dB at tt in both the model and the transistors), with the amplifier's operating point unchanged.
+The first model fault drew the bias cell's R1 half as wide, which doubles its resistance. In the sp bench at tt (extracted core) the supply current fell from 22.0 to 14.1 mA but S21 at 1 GHz only to 14.1 dB, so a row on the model's S21 (at least 14 dB) would not catch it. With R1 typed ten times too long S21 at 1 GHz fell to 5.2 dB, but the faulted amplifier's power sweep in the model bench took about 40 s a step instead of 5 (stopped after 12 of 18 steps, so about 12 minutes for the sweep at one corner), which the fault's rerun at every corner cannot afford in CI. The fault kept is the input inductor typed as 16 nH, caught on model_match (S11 at 1 GHz rises to -4.6 dB at tt in both the model and the transistors), with the amplifier's operating point unchanged.
