@@ -127,7 +127,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | `make model-records` | fits the model at the four corners and runs its IIP3 and OP1dB from 0.15 to 2 GHz, written to `doc/model_records.md` |
 | `make rules` | measures LU.b and the spacing beside wide lines (Metal1 to Metal5, TopMetal2) on the drawn core with `layout/rules.py`, and fails on any violation |
 
-`.ci/run` installs what the checks use (the Python packages in `requirements.txt`, and `make` and `patch` from Debian where missing), then runs `make check` and prints `signoff/pending`. ngspice, OpenVAF, KLayout, the IHP PDK in `$PDK_ROOT/ihp-sg13g2` and `signoff` come with the machine.
+`.ci/run` installs what the checks use (the Python packages in `requirements.txt`, and `make` and `patch` from Debian where missing), then runs `make check` and prints `signoff/pending`. Where `python3` is a distribution's externally managed Python, which refuses pip, the packages go into a virtual environment in `build/venv`, which then comes first on PATH for make and signoff. ngspice, OpenVAF, KLayout, the IHP PDK in `$PDK_ROOT/ihp-sg13g2` and `signoff` come with the machine.
 
 ## Layout of the repository
 
