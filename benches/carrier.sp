@@ -1,8 +1,14 @@
-horizon-lna npn13G2 VCE with a -35 dBm carrier at 150 MHz after the supply ramp
+horizon-lna carrier: npn13G2 VCE under a steady 150 MHz carrier, read once the servo and base network have settled
 .include $ROOT/cells/lna.spice
 
-* -35 dBm available from 50 ohm is 11.2 mV of EMF, peak
-.param carrier_start=5u carrier_frequency=150meg carrier_emf=11.25m
+* carrier level as available power from 50 ohm, set by the rows through at
+.param carrier_dbm=-35
+.param carrier_frequency=150meg carrier_start=5u carrier_hold=7u
+.param carrier_emf={2*sqrt(2*50*1e-3*10**(carrier_dbm/10))}
+.csparam carrier_dbm={carrier_dbm}
+.csparam carrier_frequency={carrier_frequency}
+.csparam carrier_start={carrier_start}
+.csparam run_stop={carrier_start + carrier_hold}
 
 * supply, source and load
 vsup vdd 0 pwl(0 0 1u {vdd})
@@ -15,10 +21,10 @@ rload out 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vsup) v(xdut.col) v(xdut.in) v(xdut.out) v(xdut.e2) v(xdut.vb2)
+save v(vdd) i(vsup) v(xdut.col) v(xdut.in) v(xdut.vg) v(xdut.out) v(xdut.e2) v(xdut.vb2)
 + v(xdut.xbias.a) v(xdut.xbias.c8) v(xdut.xbias.e0) v(xdut.xbias.cr) v(xdut.xbias.rb)
 + v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r)
-tran 2n 5.1u
+tran 2n $&run_stop
 
 * VCE and VBE of each npn13G2 group, the bias cell's five included
 let vdd = v(vdd)
@@ -37,8 +43,17 @@ let vce_vbe_over_r = v(xdut.xbias.ka)
 let vbe_vbe_over_r = v(xdut.xbias.p)
 let vce_replica = v(xdut.xbias.c2r) - v(xdut.xbias.e2r)
 let vbe_replica = v(xdut.vb2) - v(xdut.xbias.e2r)
-wrdata idle.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output vce_core_unit vbe_core_unit
+
+* the nodes whose mean must stop moving
+let v(col) = v(xdut.col)
+let v(base) = v(xdut.in)
+let v(vg) = v(xdut.vg)
+wrdata carrier.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output vce_core_unit vbe_core_unit
 + vce_core_eight vbe_core_eight vce_reference vbe_reference vce_vbe_over_r vbe_vbe_over_r vce_replica vbe_replica
-echo "settled_from = 5e-6" > idle_window.txt
++ v(col) v(base) v(vg)
+echo "carrier_dbm = $&carrier_dbm" > carrier_run.txt
+echo "carrier_frequency = $&carrier_frequency" >> carrier_run.txt
+echo "carrier_start = $&carrier_start" >> carrier_run.txt
+echo "temperature = $temp" >> carrier_run.txt
 .endc
 .end

@@ -37,5 +37,6 @@ let vbe_replica = v(xdut.vb2) - v(xdut.xbias.e2r)
 wrdata idle.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output vce_core_unit vbe_core_unit
 + vce_core_eight vbe_core_eight vce_reference vbe_reference vce_vbe_over_r vbe_vbe_over_r vce_replica vbe_replica
 echo "settled_from = 5e-6" > idle_window.txt
+echo "temperature = $temp" >> idle_window.txt
 .endc
 .end

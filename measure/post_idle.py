@@ -10,7 +10,7 @@ from measure import MeasureError, cli, idle, spicedata
 
 
 def measure(folder):
-    window = spicedata.read_values(folder / "idle_window.txt", ["settled_from"])
+    window = spicedata.read_values(folder / "idle_window.txt", ["settled_from", "temperature"])
     data = spicedata.read(folder / "idle.txt", ["vdd", "i(vdd)"])
     time = spicedata.scale(data)
     spicedata.increasing(time, "time", strict=False)
@@ -20,9 +20,12 @@ def measure(folder):
     if not time[0] <= settled_from < time[-1]:
         raise MeasureError(
             f"settled_from {settled_from:.6g} s is outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    temperature = idle.run_temperature(window)
 
     names = idle.groups(list(data))
-    vce_max, worst, vce_settled = idle.worst_vce(time, data, names, settled_from)
+    settled = (settled_from, time[-1])
+    vce_max, worst = idle.worst_vce(time, data, names, settled, temperature)
+    vce_settled, _ = idle.worst_vce(time, data, names, settled, temperature, window=settled)
     figures = {
         "power_mw": idle.supply_power(time, data["vdd"], data["i(vdd)"], settled_from) * 1e3,
         "vce_max_v": vce_max,

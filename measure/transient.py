@@ -89,3 +89,27 @@ def _window(time, values, start, stop):
     samples = np.concatenate(([np.interp(start, time, values)], values[inside],
                               [np.interp(stop, time, values)]))
     return grid, samples
+
+
+def period_means(time, values, period, start, stop):
+    """Mean over each whole period that fits between start and stop, ending at stop."""
+    periods = int(np.floor((stop - start) / period * (1 + 1e-9)))
+    if periods < 2:
+        raise MeasureError("the window holds fewer than two periods")
+    edges = stop - period * np.arange(periods, -1, -1)
+    if edges[0] < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the run")
+    step = np.diff(time)
+    integral = np.concatenate(([0.0], np.cumsum(step * (values[1:] + values[:-1]) / 2)))
+    index = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, len(time) - 2)
+    into = edges - time[index]
+    slope = np.divide(values[index + 1] - values[index], step[index],
+                      out=np.zeros_like(into), where=step[index] > 0)
+    at_edges = integral[index] + values[index] * into + slope * into ** 2 / 2
+    return np.diff(at_edges) / period
+
+
+def drift(time, values, period, start, stop):
+    """How far the one-period mean moves from start to stop (largest minus least)."""
+    means = period_means(time, values, period, start, stop)
+    return float(means.max() - means.min())

@@ -9,19 +9,20 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, post_idle, spicedata  # noqa: E402
+from measure import MeasureError, idle, post_idle, spicedata  # noqa: E402
 
 TIME = np.linspace(0, 4e-6, 4001)
 RAMP = np.clip(TIME / 1e-6, 0, 1)
 
 
-def write_idle(folder, groups, vdd=2.0, current=0.023, settled_from=3e-6):
+def write_idle(folder, groups, vdd=2.0, current=0.023, settled_from=3e-6, temperature=27):
     columns = {"time": TIME, "vdd": vdd * RAMP, "i(vdd)": -current * RAMP}
     for name, (vce, vbe) in groups.items():
         columns[f"vce_{name}"] = vce
         columns[f"vbe_{name}"] = vbe
     spicedata.write(folder / "idle.txt", columns)
-    (folder / "idle_window.txt").write_text(f"settled_from = {settled_from}\n")
+    (folder / "idle_window.txt").write_text(
+        f"settled_from = {settled_from}\ntemperature = {temperature}\n")
 
 
 def overshoot(peak, final):
@@ -73,9 +74,46 @@ def test_group_without_its_pair_raises(tmp_path):
         post_idle.measure(tmp_path)
 
 
-def test_no_device_ever_conducting_raises(tmp_path):
-    write_idle(tmp_path, {"array": (overshoot(1.4, 1.0), 0.4 * RAMP)})
-    with pytest.raises(MeasureError, match="ever has vbe"):
+def test_group_off_at_its_settled_point_raises(tmp_path):
+    write_idle(tmp_path, {"array": (overshoot(1.4, 1.0), CONDUCTING),
+                          "spare": (overshoot(1.9, 1.9), 0.02 * RAMP)})
+    with pytest.raises(MeasureError, match="spare is off"):
+        post_idle.measure(tmp_path)
+
+
+@pytest.mark.parametrize("temperature", [-40, 85])
+def test_conduction_edge_follows_temperature(tmp_path, temperature):
+    # VBE rises 1 mV/ns to its settled 0.8 V at 2 us, so the 1% edge lies Vt ln 100 earlier
+    vt = 8.617333262e-5 * (temperature + 273.15)
+    vbe = np.minimum(0.8, 0.8 + (TIME - 2e-6) * 1e6)
+    vce = 1.0 + 0.5 * (TIME < 2e-6) * (TIME / 2e-6)
+    write_idle(tmp_path, {"array": (vce, vbe)}, temperature=temperature)
+    figures, _ = post_idle.measure(tmp_path)
+    edge = 2e-6 - vt * np.log(100) / 1e6
+    assert figures["vce_max_v"] == pytest.approx(1.0 + 0.5 * 2e-6 / 2e-6, abs=2e-3)
+    on = idle.conducting(vbe, 0.8, temperature)
+    assert TIME[np.argmax(on)] == pytest.approx(edge, abs=2e-9)
+
+
+def test_known_exponential_share():
+    vbe = 0.75 + np.array([-0.2, -0.12, -0.118, 0.0])
+    vt = 8.617333262e-5 * 300.15
+    share = np.exp((vbe - 0.75) / vt)
+    assert list(idle.conducting(vbe, 0.75, 27)) == list(share > 0.01)
+    assert list(idle.conducting(vbe, 0.75, 27)) == [False, False, True, True]
+
+
+def test_missing_temperature_raises(tmp_path):
+    write_idle(tmp_path, {"array": (overshoot(1.4, 1.0), CONDUCTING)})
+    (tmp_path / "idle_window.txt").write_text("settled_from = 3e-6\n")
+    with pytest.raises(MeasureError, match="temperature"):
+        post_idle.measure(tmp_path)
+
+
+def test_temperature_against_signoff(tmp_path, monkeypatch):
+    write_idle(tmp_path, {"array": (overshoot(1.4, 1.0), CONDUCTING)}, temperature=85)
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    with pytest.raises(MeasureError, match="signoff asked for -40"):
         post_idle.measure(tmp_path)
 
 
