@@ -24,5 +24,6 @@ wrdata function.txt v(out) i(vsup) v(col) v(e2) v(in)
 echo "tone_start = 6e-6" > function_tone.txt
 echo "tone_frequency = 1e9" >> function_tone.txt
 echo "tone_emf = 0.02" >> function_tone.txt
+echo "temperature = $temp" >> function_tone.txt
 .endc
 .end

@@ -8,15 +8,18 @@ if __package__ in (None, ""):
 
 import numpy as np
 
-from measure import MeasureError, cli, spicedata, transient
+from measure import MeasureError, cli, idle, spicedata, transient
 
 OUTPUT = "v(out)"
+COLLECTOR = "v(col)"
+BASE = "v(in)"
+SATURATED_VCE = 0.3
 
 
 def measure(folder):
     tone = spicedata.read_values(folder / "function_tone.txt",
-                                 ["tone_start", "tone_frequency", "tone_emf"])
-    data = spicedata.read(folder / "function.txt", [OUTPUT])
+                                 ["tone_start", "tone_frequency", "tone_emf", "temperature"])
+    data = spicedata.read(folder / "function.txt", [OUTPUT, COLLECTOR, BASE])
     names = list(data)
     time = data[names[0]]
     spicedata.increasing(time, "time", strict=False)
@@ -43,11 +46,36 @@ def measure(folder):
     if peak <= 0:
         raise MeasureError("v(out) holds no tone")
 
+    saturated, overshoot = start_up(time, data, tone["tone_start"], idle.run_temperature(tone))
     figures = {
         "settle_us": times[latest] * 1e6,
         "gain_db": 20 * np.log10(2 * peak / tone["tone_emf"]),
+        "startup_saturation_us": saturated * 1e6,
+        "startup_overshoot_v": overshoot,
     }
     return figures, [f"last to settle: {latest}"]
+
+
+def start_up(time, data, tone_start, temperature):
+    """Return (time the array spends saturated while it conducts, col's overshoot).
+
+    The array conducts by the current rule against its settled point, the mean over
+    the final window before the tone, and it counts as saturated while col (its VCE)
+    is below SATURATED_VCE. The overshoot is col's highest point before the tone
+    less that settled value.
+    """
+    final = (tone_start - transient.FINAL_WINDOW, tone_start)
+    vbe_settled = transient.window_mean(time, data[BASE], *final)
+    if vbe_settled < idle.OFF_VBE:
+        raise MeasureError(f"the array is off at its settled point (VBE {vbe_settled:.3f} V)")
+    before = time <= tone_start
+    on = idle.conducting(data[BASE], vbe_settled, temperature) & before
+    low = on & (data[COLLECTOR] < SATURATED_VCE)
+    step = np.diff(time)
+    saturated = float(np.sum(step * (low[1:] & low[:-1])))
+    col_final = transient.window_mean(time, data[COLLECTOR], *final)
+    overshoot = float(data[COLLECTOR][before].max() - col_final)
+    return saturated, overshoot
 
 
 if __name__ == "__main__":

@@ -28,16 +28,18 @@ def time_grid(seed=7):
     return np.concatenate(([0.0], ramp, [TONE_START], tone, [TONE_STOP]))
 
 
-def bench_files(folder, signals, amplitude=0.1, offset=0.3):
+def bench_files(folder, signals, amplitude=0.1, offset=0.3, temperature=27):
     time = time_grid()
     output = offset + np.where(
         time > TONE_START, amplitude * np.sin(2 * np.pi * TONE_FREQUENCY * (time - TONE_START)), 0)
     columns = {"time": time, "v(out)": output}
+    signals = {"v(col)": rising(1.0, 0.1e-6), "v(in)": rising(0.85, 0.1e-6)} | signals
     for name, function in signals.items():
         columns[name] = function(time)
     spicedata.write(folder / "function.txt", columns)
     (folder / "function_tone.txt").write_text(
-        f"tone_start = {TONE_START}\ntone_frequency = {TONE_FREQUENCY}\ntone_emf = {TONE_EMF}\n")
+        f"tone_start = {TONE_START}\ntone_frequency = {TONE_FREQUENCY}\ntone_emf = {TONE_EMF}\n"
+        f"temperature = {temperature}\n")
 
 
 def rising(final, tau):
@@ -106,3 +108,51 @@ def test_script_fails_without_output(tmp_path):
     assert result.returncode != 0
     assert "v(out)" in result.stderr
     assert result.stdout == ""
+
+
+def saturating_start(hold, peak):
+    # the array's base is up from 1 us; col sits at 20 mV for hold, then rises past 0.9 V
+    # to peak and settles at 0.9 V by 3 us
+    def base(time):
+        return np.where(time < 1e-6, 0.0, 0.85)
+
+    def col(time):
+        rise = np.clip((time - 1e-6 - hold) / 0.2e-6, 0, 1)
+        bump = (peak - 0.9) * np.exp(-((time - 1.6e-6 - hold) / 0.2e-6) ** 2)
+        return 0.02 + 0.88 * rise + bump
+    return {"v(in)": base, "v(col)": col}
+
+
+@pytest.mark.parametrize("hold, peak", [(0.3e-6, 1.2), (0.6e-6, 1.0)])
+def test_start_up_saturation_and_overshoot(tmp_path, hold, peak):
+    bench_files(tmp_path, saturating_start(hold, peak))
+    figures, _ = post_function.measure(tmp_path)
+    # col crosses 0.3 V a third of the way up its 0.2 us rise
+    assert figures["startup_saturation_us"] == pytest.approx((hold + 0.2e-6 * 0.28 / 0.88) * 1e6,
+                                                             abs=0.01)
+    assert figures["startup_overshoot_v"] == pytest.approx(peak - 0.9, abs=0.01)
+
+
+@pytest.mark.parametrize("temperature", [-40, 85])
+def test_saturation_counts_only_while_conducting(tmp_path, temperature):
+    # the base creeps up 1 mV/ns to 0.85 V, so the array conducts from Vt ln 100 before
+    vt = 8.617333262e-5 * (temperature + 273.15)
+
+    def base(time):
+        return np.clip((time - 1e-6) * 1e6 + 0.85, 0, 0.85)
+
+    def col(time):
+        return np.where(time < 1.2e-6, 0.02, 0.9)
+    bench_files(tmp_path, {"v(in)": base, "v(col)": col}, temperature=temperature)
+    figures, _ = post_function.measure(tmp_path)
+    assert figures["startup_saturation_us"] == pytest.approx(0.2 + vt * np.log(100) / 1e6 * 1e6,
+                                                             abs=0.005)
+
+
+def test_missing_base_raises(tmp_path):
+    bench_files(tmp_path, {"v(col)": rising(1.0, 0.3e-6)})
+    data = spicedata.read(tmp_path / "function.txt")
+    del data["v(in)"]
+    spicedata.write(tmp_path / "function.txt", data)
+    with pytest.raises(MeasureError, match="v\\(in\\)"):
+        post_function.measure(tmp_path)

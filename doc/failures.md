@@ -113,3 +113,7 @@ Fix: the model's two-tone deck runs with reltol=1e-9, which puts that floor near
 ## Model fault that did not reach its row
 
 The first model fault drew the bias cell's R1 half as wide, which doubles its resistance. In the sp bench at tt (extracted core) the supply current fell from 22.0 to 14.1 mA but S21 at 1 GHz only to 14.1 dB, so a row on the model's S21 (at least 14 dB) would not catch it. With R1 typed ten times too long S21 at 1 GHz fell to 5.2 dB, but the faulted amplifier's power sweep in the model bench took about 40 s a step instead of 5 (stopped after 12 of 18 steps, so about 12 minutes for the sweep at one corner), which the fault's rerun at every corner cannot afford in CI. The fault kept is the input inductor typed as 16 nH, caught on model_match (S11 at 1 GHz rises to -4.6 dB at tt in both the model and the transistors), with the amplifier's operating point unchanged.
+
+## Carrier figures read before the servo settled (vce_carrier, vce_carrier_30dbm)
+
+The carrier bench held its 150 MHz carrier for 100 ns and read 1.476 V at ff_cold, -40 C, 2.2 V. Held for 20 us on the extracted core, col's one-period mean rose from 0.917 V to 1.048 V within 1 us at -35 dBm and to 1.087 V at -30 dBm, where it still moved 5.7 mV between 9 and 10 us and came within 2 mV of its end value by 12 us (signoff sim, carrier bench, ff_cold). The settled VCE is 1.518 V at -35 dBm and 1.964 V at -30 dBm. The bench now holds the carrier for 7 us and its post script refuses a run whose col, base or vg mean moves more than 5 mV over the last microsecond, so the rows read the settled figure. Both rows miss on this circuit, because the servo senses col's whole swing rather than its mean.
