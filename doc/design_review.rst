@@ -162,4 +162,4 @@ The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and th
      - function and idle, every corner (rows startup, function, vce)
      - rows met: settled at most 4.34 us (ss_cold), array VCE during start-up at most 1.426 V at 2.2 V; the saturation and overshoot remain and are pending
 
-The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divider came in after this review and have not had an independent review of their own.
+The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divider came in after this review. The third round of review read them: it found the cascodes sound and raised the decoupling and the divider as findings 22 and 23, which are still open (the failures log has the attempts).

@@ -117,3 +117,19 @@ The first model fault drew the bias cell's R1 half as wide, which doubles its re
 ## Carrier figures read before the servo settled (vce_carrier, vce_carrier_30dbm)
 
 The carrier bench held its 150 MHz carrier for 100 ns and read 1.476 V at ff_cold, -40 C, 2.2 V. Held for 20 us on the extracted core, col's one-period mean rose from 0.917 V to 1.048 V within 1 us at -35 dBm and to 1.087 V at -30 dBm, where it still moved 5.7 mV between 9 and 10 us and came within 2 mV of its end value by 12 us (signoff sim, carrier bench, ff_cold). The settled VCE is 1.518 V at -35 dBm and 1.964 V at -30 dBm. The bench now holds the carrier for 7 us and its post script refuses a run whose col, base or vg mean moves more than 5 mV over the last microsecond, so the rows read the settled figure. Both rows miss on this circuit, because the servo senses col's whole swing rather than its mean.
+
+### Damping network on col (fourth attempt, not kept)
+
+A damping network from col to vss was sized in the sp bench (extracted core). With ideal elements at tt, 500 ohm or 1 kohm into 150 to 200 pF kept mu at least 1 from 100 kHz to 20 GHz, while 100 pF (at 500 ohm) and 2 kohm (at 150 pF) did not (mu_wide -1.01 and -1.06). At ff_cold 1 kohm failed with 150 and 200 pF (-1.02), and so did 500 and 700 ohm with 150 pF (-1.006, -1.008), while 700 ohm with 200 pF and 600 ohm with 300 pF passed. In kit devices, 200 pF of cap_cmim failed at ff_cold with about 700 ohm (-1.005) and 530 ohm (-1.0045) of rppd. About 600 ohm of rppd into 36 cap_cmim of 75 um (300 pF, about 0.2 mm2) gave mu_wide of 1.0000 to 1.0001 at all four corners, S21 within 0.03 dB of before, a servo phase margin of 58.6 to 68.8 deg, and 1.431 V on the carrier bench of the time (100 ns of carrier) at ff_cold, -40 C, 2.2 V. The function bench at ss_cold then settled in 5.12 us, above the 5 us startup row (4.17 us without the network), so the network was not kept. Its margin above mu = 1 is also too thin to carry mismatch. A start-up that presets the network, or a denser capacitor that allows more capacitance at the same area, is the next step.
+
+## Release order of the vb2 start-up divider (not kept)
+
+The idle bench at the ss, -40 C crossing with bcs passives and 1.8 V read 1.799 V on the output stage while it conducted. The divider's top switch had its gate on the slow stretched flag and weakened over a few hundred nanoseconds, so vb2 sagged and stage 2 nearly turned off, and then the bottom switch opened at once and the 1.4k alone pulled vb2 up. At the same crossing at 2.2 V the vce figure held (1.410 V), but vb2 jumped at the hand-over near 1.4 us, stage 2 and the replica saturated (VCE 0.42 V and 0.05 V) and the supply current overshot to 21.9 mA.
+
+Driving both switches from two more inverters after the stretched flag, the top one first and the bottom one an inverter delay later, brought the same runs to 1.392 V at 1.8 V and 1.419 V at 2.2 V with a smooth hand-over. With the two extra inverters the bias loops bench's operating point fails at ff_cold and ss_cold (gmin stepping, then 'timestep too small'), so the three bias loop margins, which are met today, would have no figure. The change was not kept.
+
+The case could not be made a sign-off row cheaply: signoff's `at` key only sets deck parameters and cannot switch the passive or HBT corner libraries, and a project corner would run every locked row there too.
+
+## Supply steps with vb2 decoupled to vdd (not yet in the sign-off)
+
+With all 17 pF of the stage-2 base decoupling on vdd, vb2 follows nearly the whole of a supply edge once the divider is off. A supply step bench (vdd 2.2 to 1.8 V and back in 10 ns after start-up, with a -40 dBm tone at 1 GHz) read 1.464 V on the output stage at ff_cold. Split 10 pF to vdd and 7 pF to vss, in the divider's ratio, it read 1.337 V at ff_cold and 1.413 V at ss_cold, and the 1 GHz gain came back within 0.5 dB 0.02 us after either step. Those runs counted conduction by VBE above 0.55 V and were not repeated at tt and ss_hot, so neither the split nor the bench is in the sign-off yet.
