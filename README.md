@@ -103,6 +103,8 @@ From `signoff run signoff/lna_core.toml` of 2026-12-24 06:25 UTC (verdict PASS),
 
 <!-- end of results -->
 
+The tables above come from the run before the carrier bench held its carrier until settled and before the start-up rows existed. In that run vce_carrier and vce_carrier_mismatch were read after 100 ns of carrier. The settled figures and the new rows' figures, from single `signoff sim` runs on the extracted core, are in `signoff/pending` until the next whole run rewrites these tables.
+
 The datasheet (`doc/datasheet.md`) has the curves and the figures that no row judges. What is still open is listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
