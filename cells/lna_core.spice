@@ -87,14 +87,21 @@ xq80 col in vss vss npn13G2 Nx=1
 
 * feedback and interstage capacitors
 * Cf' = Cf + 80 Cmu sets Rin = Ctot / (y21 Cf') near 50 ohm
-xcf in col cap_cmim w=9.6u l=9.6u
-* C1 near 4.4 pF keeps k = C1/Ctot near 0.72, while its Miller term C1 Ze2/Rin stays near 0.4 pF.
-* The drawn load has half the schematic's drain capacitance, and with a 51.6 um C1 a 150 MHz carrier
-* then swung col to 1.51 V at ff_cold, so C1 grew to 54 um and Cf scales with it.
-xc1 col e2 cap_cmim w=54u l=54u
+xcf in col cap_cmim w=14.8u l=14.8u
+* C1 near 7.8 pF is most of Ctot, which sets col's swing i/(w Ctot) at 150 MHz: a -30 dBm carrier
+* then keeps the array under 1.5 V VCE at ff_cold. Cf grew with it to hold Rin, and k = C1/Ctot rose,
+* while the larger Miller term C1 Ze2/Rin is absorbed by the input coil.
+xc1 col e2 cap_cmim w=72u l=72u
+
+* collector damping
+* Below the servo's crossover col looks inductive, and through Cf' that gives the input a negative
+* conductance at a few MHz. A plain resistor to vss keeps col resistive from DC up: 406 ohm at 27 C,
+* at most 450 ohm at the wcs corner, for 2.3 mA. It also lowers col's DC resistance to about 0.3 kohm,
+* which sets the servo's crossover near 0.7 MHz.
+xrcol col vss vss rppd w=4u l=6u
 
 * active load
-* 50 fingers of 20 um at L = 0.45 um: 12 to 14 mA with VSD down to 0.6 V at a VSG near 1.2 V,
+* 50 fingers of 20 um at L = 0.45 um: 14 to 16 mA (the array and R_col) with VSD down to 0.6 V at a VSG near 1.2 V,
 * rds about 1.5 kohm and 0.6 pF on col; longer channels cost more drain capacitance than they buy.
 * It is drawn as two halves of 25 fingers, one either side of the collector bus.
 xmload_a col vg vdd vdd sg13_hv_pmos w=500u l=0.45u ng=25 as=85p ad=85p ps=517u pd=517u

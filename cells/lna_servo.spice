@@ -11,8 +11,14 @@ xmtail2 s2 ibias vss vss sg13_hv_nmos w=300u l=2u ng=30 as=51p ad=51p ps=330u pd
 
 * input pair in weak inversion, so VGS stays near 0.65 V (0.73 V at ss_cold) and the sources
 * sit high enough for the tails even with ref at 0.9 V
-xmin mirror col s1 vss sg13_hv_nmos w=300u l=0.5u ng=30 as=51p ad=51p ps=330u pd=330u
+xmin mirror sense s1 vss sg13_hv_nmos w=300u l=0.5u ng=30 as=51p ad=51p ps=330u pd=330u
 xmref drive ref s2 vss sg13_hv_nmos w=300u l=0.5u ng=30 as=51p ad=51p ps=330u pd=330u
+
+* RF lowpass ahead of the pair
+* Its corner near 6 MHz sits well above the loop's crossover, while a 150 MHz carrier on col reaches
+* the gate 25 times smaller, so the pair stays linear and senses col's mean.
+xrsense col sense vss rhigh w=0.5u l=6.08u
+xcsense sense vss cap_cmim w=26u l=26u
 
 * degeneration between the sources carries no DC
 * At 0.2 V the tails' own output conductance (about 12 uS) is larger than 1/Rdeg, so Gm is near
