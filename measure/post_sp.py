@@ -12,6 +12,8 @@ GAIN_BAND = (150e6, 2e9)
 MATCH_BAND = (200e6, 2e9)
 STABILITY_BAND = (10e6, 10e9)
 WIDE_STABILITY_BAND = (100e3, 20e9)
+# where the servo makes col inductive and R_col must keep the input resistive
+DAMPING_BAND = (0.5e6, 10e6)
 
 
 def least_mu(frequency, mu, mu_prime, edges):
@@ -26,6 +28,7 @@ def measure(folder):
     s11_db = sparam.db(dut.s[:, 0, 0])
     s22_db = sparam.db(dut.s[:, 1, 1])
     mu, mu_prime = sparam.mu_factors(dut.s)
+    input_resistance = (dut.z0[:, 0] * (1 + dut.s[:, 0, 0]) / (1 - dut.s[:, 0, 0])).real
 
     s11_max = band.within(frequency, s11_db, *MATCH_BAND).max()
     s22_max = band.within(frequency, s22_db, *MATCH_BAND).max()
@@ -34,6 +37,8 @@ def measure(folder):
         "match_worst_db": max(s11_max, s22_max),
         "mu_min": least_mu(frequency, mu, mu_prime, STABILITY_BAND),
         "mu_wide_min": least_mu(frequency, mu, mu_prime, WIDE_STABILITY_BAND),
+        "mu_damping_min": least_mu(frequency, mu, mu_prime, DAMPING_BAND),
+        "rin_damping_min_ohm": band.within(frequency, input_resistance, *DAMPING_BAND).min(),
         "s21_1g_db": band.at(frequency, s21_db, 1e9),
         "s11_max_db": s11_max,
         "s22_max_db": s22_max,

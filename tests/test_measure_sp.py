@@ -157,6 +157,23 @@ def test_wide_mu_sees_a_dip_outside_the_mu_band(tmp_path):
         assert figures["mu_wide_min"] < 0
 
 
+def test_input_resistance_in_the_damping_band(tmp_path):
+    # S11 of -0.2 (Rin 33.3 ohm) but 1.5 (Rin -250 ohm) from 2 to 5 MHz, and 3.0 (Rin -100 ohm)
+    # from 15 to 30 MHz, which lies above the band and must not be picked
+    s11 = np.full(FREQUENCY.shape, -0.2, dtype=complex)
+    s11[(FREQUENCY > 2e6) & (FREQUENCY < 5e6)] = 1.5
+    s11[(FREQUENCY > 15e6) & (FREQUENCY < 30e6)] = 3.0
+    write_runs(tmp_path, FREQUENCY, synthetic(FREQUENCY, s11, 0.01, 5, 0.3))
+    figures, _ = post_sp.measure(tmp_path)
+    assert figures["rin_damping_min_ohm"] == pytest.approx(Z0 * 2.5 / -0.5, rel=1e-6)
+    assert figures["mu_damping_min"] < 0
+
+    s11[(FREQUENCY > 2e6) & (FREQUENCY < 5e6)] = -0.2
+    write_runs(tmp_path, FREQUENCY, synthetic(FREQUENCY, s11, 0.01, 5, 0.3))
+    figures, _ = post_sp.measure(tmp_path)
+    assert figures["rin_damping_min_ohm"] == pytest.approx(Z0 * 0.8 / 1.2, rel=1e-6)
+
+
 def test_sweep_short_of_the_wide_band_raises(tmp_path):
     frequency = np.logspace(7, 10, 61)
     write_runs(tmp_path, frequency, synthetic(frequency, 0.1, 0.01, 5, 0.1))
@@ -184,6 +201,7 @@ def test_script_prints_figures(tmp_path):
         assert result.returncode == 0, result.stderr
         lines = dict(line.split(" = ") for line in result.stdout.splitlines())
         assert set(lines) == {"s21_min_db", "match_worst_db", "mu_min", "mu_wide_min",
+                              "mu_damping_min", "rin_damping_min_ohm",
                               "s21_1g_db", "s11_max_db", "s22_max_db"}
         assert float(lines["s21_min_db"]) == pytest.approx(20 * np.log10(6), abs=1e-4)
 
