@@ -1,4 +1,4 @@
-# lna_core: input array, Cf, C1 and the PMOS load, placed and wired for SG13G2
+# lna_core: input array, Cf, C1, R_col and the PMOS load, placed and wired for SG13G2
 
 import os
 
@@ -42,7 +42,8 @@ COLLECTOR_BUS = (RIGHT_RAIL[1] + GAP, RIGHT_RAIL[1] + GAP + BUS_WIDTH)
 GROUND_BOTTOM = -PITCH_Y + GROUND[0]
 GROUND_TOP = (ROWS - 1) * PITCH_Y + GROUND[1]
 STRAP = (-13.5, -11.0)
-CF_SIDE, C1_SIDE = 9.6, 54.0
+CF_SIDE, C1_SIDE = 14.8, 72.0
+RCOL_WIDTH, RCOL_LENGTH = 4.0, 6.0
 
 
 def snap(value):
@@ -85,9 +86,10 @@ def label(name, text, x, y):
     top.shapes(layout.layer(*TEXT[name])).insert(pya.DText(text, snap(x), snap(y)))
 
 
-def pcell(name, params, x, y, mirror=False):
+def pcell(name, params, x, y, mirror=False, rotation=None):
     cell = layout.create_cell(name, "SG13_dev", params)
-    rotation = pya.DTrans.M90 if mirror else pya.DTrans.R0
+    if rotation is None:
+        rotation = pya.DTrans.M90 if mirror else pya.DTrans.R0
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, snap(x), snap(y))))
 
 
@@ -135,8 +137,8 @@ box("Metal1", COLLECTOR_BUS[0], first_collector, COLLECTOR_BUS[1], last_collecto
 cuts("Via1", COLLECTOR_BUS[0], first_collector, COLLECTOR_BUS[1], last_collector)
 label("Metal1", "col", sum(COLLECTOR_BUS) / 2, (first_collector + last_collector) / 2)
 
-# Cf below the array between the buses, top plate on in
-cf_x, cf_y = snap((BASE_BUS[0] + COLLECTOR_BUS[1] - CF_SIDE) / 2), -17.2
+# Cf below the array between the buses, top plate on in, clear of the bottom ground row
+cf_x, cf_y = snap((BASE_BUS[0] + COLLECTOR_BUS[1] - CF_SIDE) / 2), -21.0
 pcell("cmim", {"w": f"{CF_SIDE}u", "l": f"{CF_SIDE}u"}, cf_x, cf_y)
 stack(BASE_BUS[0], STRAP[0], BASE_BUS[1], STRAP[1], "Metal4", "TopMetal1")
 box("TopMetal1", BASE_BUS[0], STRAP[0], cf_x + 5.0, STRAP[1])
@@ -144,11 +146,21 @@ stack(COLLECTOR_BUS[0], STRAP[0], COLLECTOR_BUS[1], STRAP[1], "Metal4", "Metal5"
 box("Metal5", cf_x + CF_SIDE - 0.5, STRAP[0], COLLECTOR_BUS[1], STRAP[1])
 
 # C1 beside the collector bus, top plate on col, bottom plate on e2
-c1_x, c1_y = COLLECTOR_BUS[1] + 2.85, 27.0
+c1_x, c1_y = COLLECTOR_BUS[1] + 2.85, 5.0
 pcell("cmim", {"w": f"{C1_SIDE}u", "l": f"{C1_SIDE}u"}, c1_x, c1_y)
 stack(COLLECTOR_BUS[0], 47.0, COLLECTOR_BUS[1], 53.0, "Metal4", "TopMetal1")
 box("TopMetal1", COLLECTOR_BUS[0], 47.0, c1_x + 4.0, 53.0)
 label("Metal5", "e2", c1_x + C1_SIDE - 3.0, c1_y + 3.0)
+
+# R_col across the gap between the right rail and the collector bus, level with the col pin
+# Its col head lands on the bus's own Metal1, so it adds no wire to col. The vss head's Metal1 ends
+# 0.13 um past the body, and a pad from there to the array side drops it into the rail by Via1.
+rcol_x, rcol_y = COLLECTOR_BUS[0] + 0.25, 4 * PITCH_Y + 3.6
+pcell("rppd", {"w": f"{RCOL_WIDTH}u", "l": f"{RCOL_LENGTH}u"}, rcol_x, rcol_y, rotation=pya.DTrans.R90)
+
+# vss pad
+box("Metal1", RIGHT_RAIL[0] + 1.0, rcol_y + 0.02, rcol_x - RCOL_LENGTH - 0.13, rcol_y + RCOL_WIDTH - 0.02)
+cuts("Via1", RIGHT_RAIL[0] + 1.0, rcol_y + 0.02, rcol_x - RCOL_LENGTH - 0.13, rcol_y + RCOL_WIDTH - 0.02)
 
 # load PMOS: two halves of 25 fingers either side of the collector bus
 half_a = COLLECTOR_BUS[0] - 1.0 - 21.05
