@@ -6,7 +6,7 @@ horizon-lna collector servo loop, broken in place at the servo's col input
 xcin rfin in_plate vss lna_coupling
 xlin in_plate in lna_inductor
 xcore in col e2 vg vdd vss lna_core
-xservo col_sense vg ibias start vb2 vdd vss lna_servo
+xservo col_sense in vg ibias start vb2 vdd vss lna_servo
 xout e2 vb2 out vdd vss lna_output
 xbias in vb2 ibias start vdd vss lna_bias
 xcout rfout out vss lna_coupling

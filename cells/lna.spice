@@ -4,7 +4,7 @@
 xcin rfin in_plate vss lna_coupling
 xlin in_plate in lna_inductor
 xcore in col e2 vg vdd vss lna_core
-xservo col vg ibias start vb2 vdd vss lna_servo
+xservo col in vg ibias start vb2 vdd vss lna_servo
 xout e2 vb2 out vdd vss lna_output
 xbias in vb2 ibias start vdd vss lna_bias
 xcout rfout out vss lna_coupling

@@ -1,9 +1,9 @@
-* lna_servo: integrating collector servo that holds col near 0.9 V through the load's gate
+* lna_servo: integrating collector servo that holds col's mean near 0.9 V through the load's gate
 
-.subckt lna_servo col vg ibias start vb2 vdd vss
+.subckt lna_servo col in vg ibias start vb2 vdd vss
 
 * tail mirror, 1:3 from ibias
-* 60 uA a tail slews the gate capacitor at about 3 V/us, so the load is on within 1 us of the bias;
+* 60 uA a tail slews the gate capacitor at about 1.8 V/us once the preset lets go;
 * W/L = 300/2 keeps the tails in weak inversion, so they still conduct with 0.2 V across them
 xmbias ibias ibias vss vss sg13_hv_nmos w=100u l=2u ng=10 as=17p ad=17p ps=110u pd=110u
 xmtail1 s1 ibias vss vss sg13_hv_nmos w=300u l=2u ng=30 as=51p ad=51p ps=330u pd=330u
@@ -22,8 +22,8 @@ xcsense sense vss cap_cmim w=26u l=26u
 
 * degeneration between the sources carries no DC
 * At 0.2 V the tails' own output conductance (about 12 uS) is larger than 1/Rdeg, so Gm is near
-* 15 uS. With 34 pF that puts the loop's unity gain near 1.5 MHz, so col looks inductive (and Cf
-* gives a negative input conductance) only well below 10 MHz.
+* 15 uS. With 34 pF and col's 0.3 kohm that puts the loop's crossover at 0.5 to 0.9 MHz. Raising
+* Gm or cutting the capacitor would bring back the negative input resistance that R_col removes.
 xrdeg s1 s2 vss rhigh w=0.5u l=335u
 
 * mirror load, output on the reference side
@@ -34,8 +34,7 @@ xmout drive mirror vdd vdd sg13_hv_pmos w=24u l=2u ng=2 as=4.08p ad=4.08p ps=26.
 
 * reference at 0.7 vb2, about 0.88 V at every supply
 * vb2 is VBE plus 0.42 V from the bias cell, so col stays 0.6 V below the 1.5 V VCE limit at 2.2 V
-* with room for a -35 dBm carrier at 150 MHz, and ref stays at zero, which keeps the load off,
-* until the bias is up
+* with room for a -30 dBm carrier at 150 MHz
 xrtop vb2 ref vss rhigh w=0.5u l=92u
 xrbot ref vss vss rhigh w=0.5u l=214u
 
@@ -48,7 +47,33 @@ xclp2 vg vdd cap_cmim w=75u l=75u
 xclp3 vg vdd cap_cmim w=75u l=75u
 xclp4 vg vdd cap_cmim w=75u l=75u
 
-* load held off while start is high, so the array conducts before the load
-* the NMOS can lift vg only to a threshold below vdd, which is enough to cut the load off
-xmstart vdd start vg vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* load preset at start-up
+* While preset is high the load's gate is tied to a 1:20 replica of the load, whose drain sinks
+* four array units on the array's own base and 80 uA from the tail mirror. The load then carries the
+* array's current plus 1.6 mA into R_col as both come up, so col rises once to about 0.65 V and the
+* array never sits saturated behind a load still held off. The replica's drain sits near col, so
+* its VSD matches the load's.
+xmrep rep rep vdd vdd sg13_hv_pmos w=50u l=0.45u ng=2 as=8.5p ad=8.5p ps=50.68u pd=50.68u   ; 1:20 of the load
+xqrep1 rep in vss vss npn13G2 Nx=1           ; 4 of the array's 80 units
+xqrep2 rep in vss vss npn13G2 Nx=1
+xqrep3 rep in vss vss npn13G2 Nx=1
+xqrep4 rep in vss vss npn13G2 Nx=1
+xmrepsink rep ibias vss vss sg13_hv_nmos w=400u l=2u ng=40 as=68p ad=68p ps=440u pd=440u   ; 4 x ibias, 0.65 V / (20 R_col), under col's settled value
+* the pass gate is wide, because vg's 34 pF must follow the replica within tens of ns
+xmpassn rep preset vg vss sg13_hv_nmos w=50u l=0.45u ng=5 as=8.5p ad=8.5p ps=55u pd=55u
+xmpassp rep presetb vg vdd sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=110u pd=110u
+
+* preset held about 1 us after the start flag falls, until the array's base has settled
+* The hold node is charged while start is high and then discharged by 1.5 uA from the tail mirror,
+* so the delay follows a current rather than a weak device's corner. Its capacitor goes to vdd, so
+* hold stays at vdd through the ramp and falls vdd/2 in about 1.3 us.
+xmstartnp startn start vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmstartnn startn start vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmholdup hold startn vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmholdsink hold ibias vss vss sg13_hv_nmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u   ; 1.5 uA, 0.075 of ibias
+xchold hold vdd cap_cmim w=36u l=36u          ; 2 pF, 0.75 V/us
+xmpresetbp presetb hold vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpresetbn presetb hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpresetp preset presetb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpresetn preset presetb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends lna_servo
