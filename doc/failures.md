@@ -92,7 +92,7 @@ With the sp sweep widened to 100 kHz to 20 GHz, mu falls to -1.1 between 1.3 and
 2. An ideal 2k and 34 pF damping network from col to vss: the region shrank to 1.2 to 3.6 MHz.
 3. An ideal 3.4 nF on the load's gate, a hundred times the integrating capacitor: the region moved to 0.14 to 0.5 MHz with S11 at +0.01 dB. No cap_cmim of that size fits.
 
-A fix needs col to stay resistive or capacitive wherever the servo has gain, and the row stays pending.
+A fix needs col to stay resistive or capacitive wherever the servo has gain. The fix that went in is R_col, a plain 406 ohm rppd from col to vss in the core, with no capacitor in series (see the fourth attempt below): mu_wide is met at every corner and in 20 mismatch samples at ff_cold, with the least input resistance from 0.5 to 10 MHz at 72 to 145 ohm on the extracted core.
 
 ## Operating points that did not converge
 
@@ -133,3 +133,19 @@ The case could not be made a sign-off row cheaply: signoff's `at` key only sets 
 ## Supply steps with vb2 decoupled to vdd (not yet in the sign-off)
 
 With all 17 pF of the stage-2 base decoupling on vdd, vb2 follows nearly the whole of a supply edge once the divider is off. A supply step bench (vdd 2.2 to 1.8 V and back in 10 ns after start-up, with a -40 dBm tone at 1 GHz) read 1.464 V on the output stage at ff_cold. Split 10 pF to vdd and 7 pF to vss, in the divider's ratio, it read 1.337 V at ff_cold and 1.413 V at ss_cold, and the 1 GHz gain came back within 0.5 dB 0.02 us after either step. Those runs counted conduction by VBE above 0.55 V and were not repeated at tt and ss_hot, so neither the split nor the bench is in the sign-off yet.
+
+## Load preset at start-up (startup_saturation_us, third attempt)
+
+With R_col in the core, the servo's start switch (an NMOS that lifted vg to a threshold below vdd while start was high) still left the array saturated for 1.06 us at ss_cold and col overshooting by 0.25 V, because the load came on only once the integrator had slewed vg down its whole VSG. The load is now preset from a replica: a 1:20 copy of the load PMOS whose drain sinks four array units on the array's base and a current from the tail mirror, tied to vg by a pass gate until about 1.3 us after the start flag falls. The load then follows the array's current as its base comes up. These versions were run on the function bench (extracted core) and not kept:
+
+1. A 1:40 replica with a 16.2k rppd (40 R_col) as the second sink: col followed the replica's drain, which starts high at low current, and overshot by 0.19 V at tt.
+2. The pair's inputs tied together while the preset held, so that the OTA would not load the replica: col dipped to 0.08 V as the array came up and the array sat saturated for 0.21 us at tt. The OTA's current helps the replica while vg slews, so the tie was removed.
+3. The preset stretched by a weak pull-up into 3 pF, as the bias cell stretches its flag: at ss_hot and 1.8 V the preset held until 4.8 us and the settling time rose to 4.95 us.
+4. A hold node charged while start is high and discharged by 2 uA into 2 pF to vss: it charged only to the supply of the moment when start fell (1.4 V at tt) and let go at 1.4 us, before the array's base had settled (saturated 0.29 us, overshoot 0.41 V at tt). With the capacitor to vdd and 1.5 uA it holds about 1.3 us, which is kept.
+5. A sink of five times ibias (col preset near 0.8 V): saturated 0.128 us at ss_cold and 0.1 us at ss_hot, overshoot 0.166 V at ss_hot. Four times ibias (near 0.65 V) is kept: the overshoot is at most 0.148 V, but the array still saturates for 0.188 us at ss_cold and 0.146 us at ss_hot.
+
+Cause of what is left: vg must fall about 0.6 V on its 34 pF while the array's base rises, and that charge (about 55 uA at ss_hot) is drawn through the replica, about 8% of its current, so the load lags the array by a few hundred microamps and col dips into saturation for 0.1 to 0.2 us. A larger replica costs its current and input capacitance in every state, and a smaller integrating capacitor brings back the negative input resistance, so the row stays pending.
+
+## Input coil for the larger collector capacitance
+
+C1 grew from 54 to 72 um and Cf from 9.6 to 14.8 um, so that a -30 dBm carrier at 150 MHz keeps the array under 1.5 V. The larger Miller term C1 Ze2/Rin then put S11 at 2 GHz at -7.30 dB at ss_hot with the 1.6 nH coil (sp bench, the earlier extraction with the larger plates as ideal capacitors). A 1.3 nH coil made it worse (-6.59 dB), 1.9 nH gave -8.07 dB and 2.2 nH -8.88 dB, so the coil is 2.2 nH. Its loss resistor follows the value, and the noise figure at ss_hot rose from 1.22 to 1.37 dB with R_col and the coil together.
