@@ -16,8 +16,8 @@ import kit  # noqa: E402
 SIZES = {
     "array_units": 80,
     "array_current_ma": 12.0,
-    "cf_side_um": 9.6,
-    "c1_side_um": 54.0,
+    "cf_side_um": 14.8,
+    "c1_side_um": 72.0,
     "stage2_units": 20,
     "stage2_current_ma": 9.0,
     "re_ohm": 47.0,
@@ -27,8 +27,10 @@ SIZES = {
     "coupling_side_um": 75.0,
     "coupling_count": 15,
     "coupling_plate_pf": 0.669,
-    "input_inductor_nh": 1.6,
+    "input_inductor_nh": 2.2,
     "inductor_q": 10.0,
+    "collector_damping_ohm": 406.0,
+    "preset_replica_ma": 0.68,
     "load_width_um": 1000.0,
     "load_length_um": 0.45,
     "wiring_input_ff": 40.0,
@@ -202,7 +204,9 @@ def evaluate(site, typical, sizes):
     # about a quarter more drain capacitance per um than the 10 um table device.
     length = sizes["load_length_um"]
     width = sizes["load_width_um"]
-    density = current1 / width
+    damping_scale = site.resistor("rppd", temp) / typical.resistor("rppd", 27.0)
+    damping_current = vce1 / (sizes["collector_damping_ohm"] * damping_scale)
+    density = (current1 + damping_current) / width
     load_column = lambda name: width * site.pmos_at(length, name, "id_per_um_a", density)  # noqa: E731
     gm_load = load_column("gm_per_um_s")
     gds_load = load_column("gds_per_um_s")
@@ -342,7 +346,9 @@ def evaluate(site, typical, sizes):
     ptat = kelvin / 300.15
     servo_current = ((sizes["servo_bias_ua"] + 2 * sizes["servo_tail_ua"]) * 1e-6 * ptat
                      + vb2 / (sizes["servo_divider_squares"] * rhigh_square))
-    total = current1 + current2 + sizes["bias_current_ma"] * 1e-3 + servo_current
+    servo_current += sizes["preset_replica_ma"] * 1e-3
+    figures["damping_ma"] = damping_current * 1e3
+    total = current1 + current2 + sizes["bias_current_ma"] * 1e-3 + servo_current + damping_current
     figures["servo_ma"] = servo_current * 1e3
     figures["supply_ma"] = total * 1e3
     figures["power"] = total * vdd * 1e3
@@ -356,7 +362,8 @@ def evaluate(site, typical, sizes):
     integrator = site.square_cap(sizes["servo_capacitor_side_um"], sizes["servo_capacitor_count"])
 
     # collector and base at the loop's frequencies
-    rcol = 1 / (units * site.output_conductance(per_unit) + gds_load)
+    rcol = 1 / (units * site.output_conductance(per_unit) + gds_load
+                + 1 / (sizes["collector_damping_ohm"] * damping_scale))
     gm1 = units * unit("gm_s")
     base_conductance = gm1 / unit("beta") + 1 / feed
 
