@@ -2,22 +2,24 @@
 
 horizon-lna is a wideband low-noise amplifier for 150 MHz to 2 GHz on IHP SG13G2, delivered as hard IP. It is the first gain block of a cable and fibre-access receiver, ahead of the tuner's mixer, and takes a 50 ohm source into a 50 ohm load from a 1.8 to 2.2 V supply.
 
-The input stage is an array of 80 identical npn13G2 units in common emitter with their emitters straight on ground. Paralleling brings the optimum noise resistance close to the source while keeping one device's NFmin. A cap_cmim Cf from base to collector adds to Cmu, and the collector mainly drives the interstage capacitor C1, so the input conductance is y21 (Cf + Cmu) / Ctot. It is noiseless and flat across the band, and there is no feedback resistor. C1 feeds a common-base stage whose rppd collector resistor sets the output match.
+The input stage is an array of 80 identical npn13G2 units in common emitter with their emitters straight on ground. Paralleling brings the optimum noise resistance close to the source while keeping one device's NFmin. A cap_cmim Cf from base to collector adds to Cmu, and the collector mainly drives the interstage capacitor C1, so the input conductance is y21 (Cf + Cmu) / Ctot. It is noiseless and flat across the band, and there is no feedback resistor. A 406 ohm resistor R_col from the collector to ground keeps the collector resistive where the servo would make it inductive, so the input has no negative resistance at a few megahertz. C1 feeds a common-base stage whose rppd collector resistor sets the output match.
 
 ## Block diagram
 
 ```
  rfin ──┤lna_coupling├──┤lna_inductor├──┬── in ──────────────────────────────┐
-         127 pF, plate     1.6 nH, Q 10   │                                   │
+         127 pF, plate     2.2 nH, Q 10   │                                   │
          on the pad side                  │  lna_core                         │
                                           │  80 x npn13G2 ──col──┬─ C1 ── e2 ─┤ lna_output
                                           └── Cf ────────────────┤            │ 20 x npn13G2 (CB)
                                                    PMOS load ────┤            │ Re 47, Rc 68 ohm
+                                                R_col to vss ────┤            │
                                                       │ vg       │ col        │
                                               ┌───────┴──────────┴──┐         │
                                               │ lna_servo           │   out ──┴──┤lna_coupling├── rfout
-                                              │ integrating OTA,    │
-                                              │ ref = 0.7 vb2       │
+                                              │ RF lowpass, OTA,    │
+                                              │ ref = 0.7 vb2,      │
+                                              │ load preset         │
                                               └──────┬──────────────┘
                                                      │ ibias, start, vb2
                                               ┌──────┴──────────────┐
@@ -29,12 +31,12 @@ The input stage is an array of 80 identical npn13G2 units in common emitter with
 
 | cell | file | contents |
 |---|---|---|
-| lna_core | `cells/lna_core.spice` | 80 npn13G2 Nx=1 units, Cf (9.6 um square), C1 (54 um square, 4.4 pF), sg13_hv PMOS load (1000/0.45 um in two halves), drawn by `layout/lna_core.py` |
-| lna_servo | `cells/lna_servo.spice` | weak-inversion NMOS pair, two 60 uA tails, 1 Mohm degeneration, PMOS mirror, 34 pF on the load gate |
+| lna_core | `cells/lna_core.spice` | 80 npn13G2 Nx=1 units, Cf (14.8 um square), C1 (72 um square, 7.8 pF), R_col (rppd, 406 ohm from col to vss), sg13_hv PMOS load (1000/0.45 um in two halves), drawn by `layout/lna_core.py` |
+| lna_servo | `cells/lna_servo.spice` | RF lowpass (20k, 1 pF) from col, weak-inversion NMOS pair, two 60 uA tails, 1 Mohm degeneration, PMOS mirror, 34 pF on the load gate, load preset at start-up from a 1:20 replica of the load |
 | lna_output | `cells/lna_output.spice` | 20 npn13G2 units in common base, rppd Re and Rc, 17 pF base decoupling to vdd |
 | lna_bias | `cells/lna_bias.spice` | delta-VBE core, start-up and flag, array reference with R_B = 2 kohm, vb2 replica, servo tail current, NMOS cascodes on the four reference devices |
 | lna_coupling | `cells/lna_coupling.spice` | 15 cap_cmim of 75 by 75 um and the bottom plate's 0.669 pF to the substrate |
-| lna_inductor | `cells/lna_inductor.spice` | 1.6 nH with a loss resistor for Q = 10 at 1 GHz (the PDK has no inductor model) |
+| lna_inductor | `cells/lna_inductor.spice` | 2.2 nH with a loss resistor for Q = 10 at 1 GHz (the PDK has no inductor model) |
 | lna | `cells/lna.spice` | top level, wiring only |
 
 | port | use |
