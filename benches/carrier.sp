@@ -1,17 +1,20 @@
-horizon-lna carrier: npn13G2 VCE under a steady 150 MHz carrier, read once the servo and base network have settled
+horizon-lna carrier: npn13G2 VCE under a steady 150 MHz carrier, from the DC operating point until settled
 .include $ROOT/cells/lna.spice
 
 * carrier level as available power from 50 ohm, set by the rows through at
 .param carrier_dbm=-35
-.param carrier_frequency=150meg carrier_start=5u carrier_hold=7u
+.param carrier_frequency=150meg carrier_start=1u carrier_hold=3u
 .param carrier_emf={2*sqrt(2*50*1e-3*10**(carrier_dbm/10))}
 .csparam carrier_dbm={carrier_dbm}
 .csparam carrier_frequency={carrier_frequency}
 .csparam carrier_start={carrier_start}
+.csparam carrier_hold={carrier_hold}
 .csparam run_stop={carrier_start + carrier_hold}
 
 * supply, source and load
-vsup vdd 0 pwl(0 0 1u {vdd})
+* The run starts from the DC operating point, so the carrier meets a settled amplifier at
+* every corner. The idle bench covers the supply ramp.
+vsup vdd 0 dc {vdd}
 vsrc src 0 dc 0 sin(0 {carrier_emf} {carrier_frequency} {carrier_start})
 rsrc src p1 50
 xdut p1 out vdd 0 lna
@@ -21,7 +24,7 @@ rload out 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vsup) v(xdut.col) v(xdut.in) v(xdut.vg) v(xdut.out) v(xdut.e2) v(xdut.vb2)
+save v(vdd) i(vsup) v(xdut.col) v(xdut.in) v(xdut.vg) v(xdut.start) v(xdut.out) v(xdut.e2) v(xdut.vb2)
 + v(xdut.xbias.a) v(xdut.xbias.c8) v(xdut.xbias.e0) v(xdut.xbias.cr) v(xdut.xbias.rb)
 + v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r)
 tran 2n $&run_stop
@@ -44,16 +47,18 @@ let vbe_vbe_over_r = v(xdut.xbias.p)
 let vce_replica = v(xdut.xbias.c2r) - v(xdut.xbias.e2r)
 let vbe_replica = v(xdut.vb2) - v(xdut.xbias.e2r)
 
-* the nodes whose mean must stop moving
+* the nodes whose mean must stop moving, and the state the operating point must land in
 let v(col) = v(xdut.col)
 let v(base) = v(xdut.in)
 let v(vg) = v(xdut.vg)
+let v(start) = v(xdut.start)
 wrdata carrier.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output vce_core_unit vbe_core_unit
 + vce_core_eight vbe_core_eight vce_reference vbe_reference vce_vbe_over_r vbe_vbe_over_r vce_replica vbe_replica
-+ v(col) v(base) v(vg)
++ v(col) v(base) v(vg) v(start)
 echo "carrier_dbm = $&carrier_dbm" > carrier_run.txt
 echo "carrier_frequency = $&carrier_frequency" >> carrier_run.txt
 echo "carrier_start = $&carrier_start" >> carrier_run.txt
+echo "carrier_hold = $&carrier_hold" >> carrier_run.txt
 echo "temperature = $temp" >> carrier_run.txt
 .endc
 .end

@@ -6,54 +6,44 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, cli, idle, spicedata, transient
+from measure import MeasureError, cli, idle, large_signal, spicedata, transient
 
-# The run is refused when the one-period mean of any of these nodes moves by more
-# than SETTLED_DRIFT over the last SETTLED_WINDOW, before the carrier or at the end.
-SETTLING_NODES = ("v(col)", "v(base)", "v(vg)")
-SETTLED_WINDOW = 1e-6
-SETTLED_DRIFT = 5e-3
-
-
-def require_settled(time, data, period, stop, label):
-    for name in SETTLING_NODES:
-        moved = transient.drift(time, data[name], period, stop - SETTLED_WINDOW, stop)
-        if moved > SETTLED_DRIFT:
-            raise MeasureError(
-                f"{name} moves {moved * 1e3:.3g} mV over the microsecond {label}, more than "
-                f"{SETTLED_DRIFT * 1e3:g} mV, so the run has not settled")
+WINDOW = large_signal.SETTLED_WINDOW
 
 
 def measure(folder):
     run = spicedata.read_values(folder / "carrier_run.txt",
-                                ["carrier_frequency", "carrier_start", "temperature"])
-    data = spicedata.read(folder / "carrier.txt", ["vdd", "i(vdd)", *SETTLING_NODES])
+                                ["carrier_frequency", "carrier_start", "carrier_hold", "temperature"])
+    data = spicedata.read(folder / "carrier.txt",
+                          ["vdd", "i(vdd)", *large_signal.SETTLING_NODES, "v(start)"])
     time = spicedata.scale(data)
-    spicedata.increasing(time, "time", strict=False)
-    if time[0] != 0:
-        raise MeasureError(f"the transient starts at {time[0]:.6g} s, not at 0")
-    if run["carrier_frequency"] <= 0:
-        raise MeasureError("the carrier frequency must be positive")
-    period = 1 / run["carrier_frequency"]
+    large_signal.check_time(time)
+    period = large_signal.frequency_period(run["carrier_frequency"])
     start, stop = run["carrier_start"], time[-1]
-    if not SETTLED_WINDOW <= start <= stop - 2 * SETTLED_WINDOW:
+    if abs(start + run["carrier_hold"] - stop) > period:
+        raise MeasureError(
+            f"the run ends at {stop:.6g} s, not after the carrier's "
+            f"{run['carrier_hold'] * 1e6:.4g} us hold from {start:.6g} s")
+    if not WINDOW <= start <= stop - 2 * WINDOW:
         raise MeasureError(f"carrier start {start:.6g} s leaves no settled window before or after it")
     temperature = idle.run_temperature(run)
 
-    require_settled(time, data, period, start, "before the carrier")
-    require_settled(time, data, period, stop, "at the end of the carrier")
+    large_signal.require_operating_point(folder, time, data, start)
+    large_signal.require_settled(time, data, period, start, "before the carrier")
+    large_signal.require_settled(time, data, period, stop, "at the end of the carrier")
 
     # each group's settled point is its idle one, just before the carrier
-    reference = (start - SETTLED_WINDOW / 2, start)
-    names = idle.groups(list(data))
+    reference = (start - WINDOW / 2, start)
+    names = idle.groups([name for name in data if name.startswith(("vce_", "vbe_"))])
     vce_max, worst = idle.worst_vce(time, data, names, reference, temperature)
     vce_settled, _ = idle.worst_vce(time, data, names, reference, temperature,
-                                    window=(stop - SETTLED_WINDOW, stop))
+                                    window=(stop - WINDOW, stop))
     figures = {
         "vce_max_v": vce_max,
         "vce_settled_v": vce_settled,
-        "col_mean_v": transient.window_mean(time, data["v(col)"], stop - SETTLED_WINDOW, stop),
+        "col_mean_v": transient.window_mean(time, data["v(col)"], stop - WINDOW, stop),
         "col_idle_v": transient.window_mean(time, data["v(col)"], *reference),
+        "carrier_hold_us": run["carrier_hold"] * 1e6,
     }
     return figures, [f"vce_max_group: {worst}"]
 
