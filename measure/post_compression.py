@@ -73,14 +73,20 @@ def measure(folder):
     large_signal.require_settled(time, data, period, run["quiet"], "before the carrier",
                                  window=WINDOW, limit=DRIFT)
 
-    gains = []
+    # Steps are read in turn up to the first one 1 dB down; the later ones cannot move
+    # the point, so they are neither read nor held to the settling check.
+    gains, powers = [], []
     for start, stop, power in plan:
+        # the last edge is a sum of holds and may overshoot the run's end by a rounding
+        stop = min(stop, time[-1])
         large_signal.require_settled(time, data, period, stop, f"ending the {power:g} dBm step",
                                      window=WINDOW, limit=DRIFT)
         peak = transient.fundamental(time, data["v(out)"], run["frequency"], stop - WINDOW, stop)
         gains.append(float(compression.output_dbm(peak)) - power)
-    gains = np.array(gains)
-    powers = np.array([power for _, _, power in plan])
+        powers.append(power)
+        if len(gains) > 1 and gains[-1] <= gains[0] - 1:
+            break
+    gains, powers = np.array(gains), np.array(powers)
 
     small_signal = gains[0]
     ip1db = one_db_point(powers[1:], gains[1:], small_signal)

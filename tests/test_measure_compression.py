@@ -27,14 +27,16 @@ def peak(dbm):
     return np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
-def write_run(folder, gains=GAINS, col_tau=0.1e-6, log=OP_LOG):
+def write_run(folder, gains=GAINS, col_tau=0.1e-6, log=OP_LOG, last_tau=None):
     amplitude = np.zeros_like(TIME)
     col = np.full_like(TIME, 0.9)
     for index, (power, gain) in enumerate(zip(POWERS, gains)):
         on = (TIME > EDGES[index]) & (TIME <= EDGES[index + 1])
         amplitude[on] = peak(power + gain)
         # each step walks col's mean up by 20 mV
-        col[TIME > EDGES[index]] += 0.02 * (1 - np.exp(-(TIME[TIME > EDGES[index]] - EDGES[index]) / col_tau))
+        tau = last_tau if last_tau and index == len(POWERS) - 1 else col_tau
+        later = TIME > EDGES[index]
+        col[later] += 0.02 * (1 - np.exp(-(TIME[later] - EDGES[index]) / tau))
     carrier = np.sin(2 * np.pi * FREQUENCY * TIME)
     columns = {
         "time": TIME,
@@ -60,7 +62,7 @@ def test_known_compression_point(tmp_path):
     assert figures["op1db_dbm"] == pytest.approx(-29 + 2 / 3 + 16.0, abs=0.02)
     # straight lines between 40 samples a period read the tone about 0.02 dB low
     assert notes[0].startswith("gain at -40 dBm: 16.9")
-    assert len(notes) == len(POWERS)
+    assert len(notes) == len(POWERS) - 1
 
 
 def test_gain_that_recovers_later_still_takes_the_first_crossing(tmp_path):
@@ -87,6 +89,20 @@ def test_unsettled_step_is_refused(tmp_path):
     # a 1 us walk still moves about 7 mV over the last half microsecond of a step
     write_run(tmp_path, col_tau=1e-6)
     with pytest.raises(MeasureError, match="v\\(col\\) moves .* step, .* not settled"):
+        post_compression.measure(tmp_path)
+
+
+def test_step_past_the_point_is_not_read(tmp_path):
+    # the -25 dBm step still walks, but the point lies between -29 and -27 dBm
+    write_run(tmp_path, last_tau=1e-6)
+    figures, notes = post_compression.measure(tmp_path)
+    assert figures["ip1db_dbm"] == pytest.approx(-29 + 2 / 3, abs=0.02)
+    assert len(notes) == len(POWERS) - 1
+
+
+def test_unsettled_step_before_the_point_is_refused(tmp_path):
+    write_run(tmp_path, gains=[17.0, 16.9, 16.6, 16.2, 16.1, 15.0], last_tau=1e-6)
+    with pytest.raises(MeasureError, match="-25 dBm step, .* not settled"):
         post_compression.measure(tmp_path)
 
 
