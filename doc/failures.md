@@ -133,3 +133,19 @@ The case could not be made a sign-off row cheaply: signoff's `at` key only sets 
 ## Supply steps with vb2 decoupled to vdd (not yet in the sign-off)
 
 With all 17 pF of the stage-2 base decoupling on vdd, vb2 follows nearly the whole of a supply edge once the divider is off. A supply step bench (vdd 2.2 to 1.8 V and back in 10 ns after start-up, with a -40 dBm tone at 1 GHz) read 1.464 V on the output stage at ff_cold. Split 10 pF to vdd and 7 pF to vss, in the divider's ratio, it read 1.337 V at ff_cold and 1.413 V at ss_cold, and the 1 GHz gain came back within 0.5 dB 0.02 us after either step. Those runs counted conduction by VBE above 0.55 V and were not repeated at tt and ss_hot, so neither the split nor the bench is in the sign-off yet.
+
+## Carrier bench from the supply ramp at ss_cold (vce_carrier, vce_carrier_30dbm)
+
+The carrier bench ramped the supply and started its carrier at 5 us. At ss_cold, -40 C and 2.2 V col still moved 9.5 mV in the microsecond before the carrier, so the post script refused both carrier rows there. The bench now starts from the DC operating point and the carrier starts at 1 us. The post script refuses a run whose operating point fell back to ngspice's transient one, whose start flag is above a tenth of the supply, whose col leaves 0.3 to 1.2 V or whose vg comes within 0.2 V of a rail before the carrier. At ss_cold, -40 C, 2.2 V (extracted core) the operating point agrees with the end of the idle bench's 1 us ramp within 0.01 mV on every npn13G2 node and within 0.01 mA in supply current.
+
+The hold was then cut to what the settling allows. The -35 dBm carrier settles within about 1.5 us at every corner, so those rows hold it 3 us. At -30 dBm col's mean still moves 5.9 mV a microsecond 4 us into the carrier at ff_cold, -40 C (the servo integrates the surplus with a time constant near 2 us), so those rows hold it 6 us, where it moves 4.2 mV. A run of the -35 dBm row now takes 1 to 3.5 minutes and one of the -30 dBm row 2.5 to 9 minutes, depending on the corner. Both rows keep their 1.5 V limit and the same settling rule (5 mV over the last microsecond). The figures are in the pending list.
+
+## Stepped compression at 150 MHz with 2 us steps (op1db_150mhz)
+
+The first stepped-carrier bench held a -40 dBm reference for 1 us and steps of 2 dB from -33 to -25 dBm for 2 us each. At tt (extracted core) the post script refused it, because col's one-period mean still moved 2.9 mV over the last 0.5 us of the -31 dBm step, against 2.5 mV allowed. The gain fell by 0.7 dB over the -29 dBm step as the servo walked col up. The bench now takes 3 dB steps from -33 to -24 dBm and holds each for 3 us. The post script reads the steps in turn up to the first one 1 dB down, because the later ones cannot move the point. At tt the -24 dBm step still moves 4.2 mV over its last 0.5 us, and it is not read there.
+
+The settled figure at tt is an OP1dB of -12.9 dBm (input P1dB -29.3 dBm, 17.38 dB small-signal gain), against -10.4 dBm from the p1db bench's 12-period sweep. The row misses, because the collector swing clips first at 150 MHz and the servo lifts col under the carrier. The fix is the larger collector capacitance of the servo's third version.
+
+## Carrier cut held 6 us (vce_carrier_cut, carrier_cut_recovery_us)
+
+Under a -27 dBm carrier at ff_cold, -40 C, 2.2 V, col's and vg's one-period means still moved 5.4 and 5.3 mV over the microsecond ending 7 us into the carrier, so a 6 us hold would be refused. The bench holds the carrier 8 us, where both move less than 4.5 mV. After the cut the load's surplus lifts col from 1.055 V to 1.933 V while the array still conducts, and col is back within 20 mV of its value before the carrier (0.917 V) 1.92 us after the cut. At ss_cold col rises to 1.891 V and is back after 1.49 us. Both rows miss, and a carrier cut takes 6 to 12 minutes a run, most of it under the carrier. R_col in the servo's third version bounds this step (the servo section of the architecture gives about 0.26 V).
