@@ -2,7 +2,7 @@ horizon-lna compression at 150 MHz: a stepped carrier, each step held until the 
 .include $ROOT/cells/lna.spice
 
 * available power of each step from 50 ohm: a small-signal reference, then steps around compression
-.param frequency=150meg quiet=0.5u reference_hold=1u step_hold=3u
+.param frequency=150meg quiet=0.5u reference_hold=2u step_hold=3u
 .param reference_dbm=-40 first_dbm=-33 step_db=3
 .param emf0={2*sqrt(2*50*1e-3*10**(reference_dbm/10))}
 .param emf1={2*sqrt(2*50*1e-3*10**((first_dbm + 0*step_db)/10))}

@@ -146,6 +146,10 @@ The first stepped-carrier bench held a -40 dBm reference for 1 us and steps of 2
 
 The settled figure at tt is an OP1dB of -12.9 dBm (input P1dB -29.3 dBm, 17.38 dB small-signal gain), against -10.4 dBm from the p1db bench's 12-period sweep. The row misses, because the collector swing clips first at 150 MHz and the servo lifts col under the carrier. The fix is the larger collector capacitance of the servo's third version.
 
+At ss_cold the 1 us reference was refused. Even the -40 dBm carrier lifts col's mean from 0.923 to 0.975 V there, and the mean still rang by 3.5 mV over the last 0.5 us, so the reference is now held 2 us. The steps of that run did settle, and read 17.40 dB at -40 dBm, 16.76 dB at -30 dBm and 15.23 dB at -27 dBm (an OP1dB near -12.9 dBm), but the run is refused and its figure is not used.
+
+At ff_cold the same bench (3 dB steps from -33 to -24 dBm, 3 us each) had not finished after signoff's 30 minutes, against 7.6 minutes at tt, so the row has no figure there. The run was not split to find the slow step.
+
 ## Carrier cut held 6 us (vce_carrier_cut, carrier_cut_recovery_us)
 
-Under a -27 dBm carrier at ff_cold, -40 C, 2.2 V, col's and vg's one-period means still moved 5.4 and 5.3 mV over the microsecond ending 7 us into the carrier, so a 6 us hold would be refused. The bench holds the carrier 8 us, where both move less than 4.5 mV. After the cut the load's surplus lifts col from 1.055 V to 1.933 V while the array still conducts, and col is back within 20 mV of its value before the carrier (0.917 V) 1.92 us after the cut. At ss_cold col rises to 1.891 V and is back after 1.49 us. Both rows miss, and a carrier cut takes 6 to 12 minutes a run, most of it under the carrier. R_col in the servo's third version bounds this step (the servo section of the architecture gives about 0.26 V).
+Under a -27 dBm carrier at ff_cold, -40 C, 2.2 V, col's and vg's one-period means still moved 5.4 and 5.3 mV over the microsecond ending 7 us into the carrier, so a 6 us hold would be refused. The bench holds the carrier 8 us, where both move less than 4.5 mV. After the cut the load's surplus lifts col from 1.055 V to 1.933 V while the array still conducts, and col is back within 20 mV of its value before the carrier (0.917 V) 1.92 us after the cut. At ss_cold col rises to 1.891 V and is back after 1.49 us. Both rows miss, and a carrier cut takes 6 to 12 minutes a run, most of it under the carrier. R_col in the servo's third version bounds this step to about 0.26 V (horizon-lna architecture, "The collector servo, third version").
