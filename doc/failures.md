@@ -148,7 +148,7 @@ The settled figure at tt is an OP1dB of -12.9 dBm (input P1dB -29.3 dBm, 17.38 d
 
 At ss_cold the 1 us reference was refused. Even the -40 dBm carrier lifts col's mean from 0.923 to 0.975 V there, and the mean still rang by 3.5 mV over the last 0.5 us, so the reference is now held 2 us. The steps of that run did settle, and read 17.40 dB at -40 dBm, 16.76 dB at -30 dBm and 15.23 dB at -27 dBm (an OP1dB near -12.9 dBm), but the run is refused and its figure is not used.
 
-At ff_cold the same bench (3 dB steps from -33 to -24 dBm, 3 us each) had not finished after signoff's 30 minutes, against 7.6 minutes at tt, so the row has no figure there. The run was not split to find the slow step.
+At ff_cold the same bench (3 dB steps from -33 to -24 dBm, 3 us each) had not finished after signoff's 30 minutes, against 7.6 minutes at tt, so the row has no figure there. A run at ff_cold with steps from -36 to -27 dBm and one at ss_hot were stopped unfinished after 16 and 23 minutes. The runs were not split to find the slow step, and the bench is too slow for CI at these two corners until they are.
 
 ## Carrier cut held 6 us (vce_carrier_cut, carrier_cut_recovery_us)
 
