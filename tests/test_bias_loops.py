@@ -166,3 +166,56 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_NETLIST"):
         bias_loops.measure(tmp_path)
+
+
+# operating point state
+
+def write_state(folder, **values):
+    state = {"v(vdd)": 2.2, "v(xdut.start)": 0.03, "v(xdut.xbias.startu)": 2.2,
+             "v(xdut.xbias.startn)": 0.0}
+    state.update({f"v({name.replace('__', '.')})": value for name, value in values.items()})
+    spicedata.write(folder / "vbe_r_state.txt", {"x": [0.8], **{k: [v] for k, v in state.items()}})
+
+
+def test_running_state_from_ngspice_passes(tmp_path):
+    shutil.copy(CASES / "state_running.txt", tmp_path / "vbe_r_state.txt")
+    bias_loops.running_state(tmp_path, LOOP)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"xdut__start": 1.5}, "xdut.start is 1.500 V"),
+    ({"xdut__xbias__startu": 0.02}, "xdut.xbias.startu is 0.020 V"),
+    ({"xdut__xbias__startn": 2.2}, "xdut.xbias.startn is 2.200 V"),
+    ({"xdut__xbias__startu": 0.0, "xdut__xbias__startn": 2.2}, "startu"),
+    ({"vdd": 0.0}, "vdd is 0 V"),
+])
+def test_start_up_state_is_refused(tmp_path, values, message):
+    write_state(tmp_path, **values)
+    with pytest.raises(MeasureError, match=message):
+        bias_loops.running_state(tmp_path, LOOP)
+
+
+def test_state_share_is_of_the_run_supply(tmp_path):
+    # 0.35 V on the flag is low at 2.2 V (0.44 V allowed) and not at 1.5 V (0.30 V)
+    write_state(tmp_path, **{"xdut__start": 0.35})
+    bias_loops.running_state(tmp_path, LOOP)
+    write_state(tmp_path, **{"xdut__start": 0.35, "vdd": 1.5, "xdut__xbias__startu": 1.5})
+    with pytest.raises(MeasureError, match="still in start-up"):
+        bias_loops.running_state(tmp_path, LOOP)
+
+
+def test_missing_state_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        bias_loops.running_state(tmp_path, LOOP)
+
+
+def test_state_without_a_node_fails(tmp_path):
+    spicedata.write(tmp_path / "vbe_r_state.txt", {"x": [0.8], "v(vdd)": [2.2], "v(xdut.start)": [0.0]})
+    with pytest.raises(MeasureError, match="no column"):
+        bias_loops.running_state(tmp_path, LOOP)
+
+
+def test_deck_sets_and_saves_the_running_state():
+    text = bias_loops.deck(LOOP, "header.spice", "cells.spice", "lna.spice")
+    assert ".nodeset v(xdut.xbias.startu)={vdd} v(xdut.xbias.startn)=0" in text
+    assert text.index("\nop\n") < text.index("wrdata vbe_r_state.txt") < text.index("\nac ")
