@@ -133,3 +133,11 @@ The case could not be made a sign-off row cheaply: signoff's `at` key only sets 
 ## Supply steps with vb2 decoupled to vdd (not yet in the sign-off)
 
 With all 17 pF of the stage-2 base decoupling on vdd, vb2 follows nearly the whole of a supply edge once the divider is off. A supply step bench (vdd 2.2 to 1.8 V and back in 10 ns after start-up, with a -40 dBm tone at 1 GHz) read 1.464 V on the output stage at ff_cold. Split 10 pF to vdd and 7 pF to vss, in the divider's ratio, it read 1.337 V at ff_cold and 1.413 V at ss_cold, and the 1 GHz gain came back within 0.5 dB 0.02 us after either step. Those runs counted conduction by VBE above 0.55 V and were not repeated at tt and ss_hot, so neither the split nor the bench is in the sign-off yet.
+
+## Split stage-2 base decoupling and the fast supply ramp (vce_fast_ramp row, three attempts)
+
+With the stage-2 base decoupling split 10 pF to vdd and 7 pF to vss and the start-up divider still 1.4k over 2k, the idle bench with a 100 ns ramp at ss_cold, -40 C, 2.2 V read 1.550 V on the output stage (schematic blocks, extracted core), where all 17 pF on vdd had read 1.486 V. The peak comes at the end of the ramp while the flag is still high. There the stage-2 and replica base currents load the divider, so vb2 sits near 0.51 vdd (1.13 V) instead of the unloaded 0.59, and stage 2 carries only 5.9 mA. A 12 pF and 5 pF split with the 1.4k leg read 1.508 V, and a 1.3k top leg with the 10 and 7 pF split read 1.496 V. The 1.2k top leg was kept (1.438 V, and 1.425 V with the wider replica cascode). These trials ran the sign-off deck of that case directly in ngspice with the changed cells.
+
+## Operating point of the bias loops bench with the squared release (two attempts)
+
+With the divider's legs switched from one squared edge (two more inverters), the bias loops bench again lost its operating point at ff_cold (reference loop) and ss_cold (VBE/R loop), through gmin stepping, source stepping and then 'timestep too small' in the transient operating point. A nodeset of the two switch gates at their running state (top gate at vdd, bottom gate at 0) converged at both corners while the top leg was 1.4k and the replica cascode 100 um. With the 1.2k top leg or the 600 um cascode, ss_cold failed again, and itl1=1000, more gmin and source steps, a nodeset on start and vb2, and Gear integration did not help. A gmin of 1e-10 S (10 Gohm on every junction) converged at ss_cold and moved the margins at ff_cold by at most 0.1 deg (69.56 to 69.66 deg on the reference loop). The bench now uses both the nodeset and that gmin, and refuses an operating point whose flag or switch gates are not in their running state.
