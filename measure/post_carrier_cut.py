@@ -15,6 +15,11 @@ WINDOW = large_signal.SETTLED_WINDOW
 # col is back once it stays within this band around its value before the carrier
 RECOVERY_BAND = 20e-3
 
+# The carrier's own swing on col dies in a few collector time constants (Ctot times about
+# 0.3 kohm, under 4 ns), so VCE after the cut is read from three carrier periods on. The row
+# is about the load's surplus lifting col once the carrier has left, not the carrier's last cycle.
+RINGDOWN_PERIODS = 3
+
 
 def recovery_time(time, col, idle_value, cut):
     """Time from cut until col last leaves the band around idle_value, interpolated.
@@ -61,7 +66,8 @@ def measure(folder):
     reference = (start - WINDOW / 2, start)
     col_idle = transient.window_mean(time, data["v(col)"], *reference)
     names = idle.groups([name for name in data if name.startswith(("vce_", "vbe_"))])
-    vce_max, worst = idle.worst_vce(time, data, names, reference, temperature, window=(cut, stop))
+    vce_max, worst = idle.worst_vce(time, data, names, reference, temperature,
+                                    window=(cut + RINGDOWN_PERIODS * period, stop))
     vce_carrier, _ = idle.worst_vce(time, data, names, reference, temperature,
                                     window=(cut - WINDOW, cut))
     notes = [f"vce_max_group: {worst}"]

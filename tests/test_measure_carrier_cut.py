@@ -46,12 +46,16 @@ def write_run(folder, col=None, groups=None, log=OP_LOG):
     (folder / "run.log").write_text(log)
 
 
+# VCE after the cut is read from three carrier periods on
+KICK_READ = np.exp(-post_carrier_cut.RINGDOWN_PERIODS / FREQUENCY / 0.3e-6)
+
+
 def test_known_figures(tmp_path):
     # col kicks 0.4 V above its idle 0.9 V at the cut and decays with 0.3 us,
     # so it is back within 20 mV after 0.3 us ln(20)
     write_run(tmp_path)
     figures, notes = post_carrier_cut.measure(tmp_path)
-    assert figures["vce_max_v"] == pytest.approx(1.3, abs=2e-3)
+    assert figures["vce_max_v"] == pytest.approx(0.9 + 0.4 * KICK_READ, abs=2e-3)
     assert figures["vce_carrier_v"] == pytest.approx(1.35, abs=2e-3)
     assert figures["recovery_us"] == pytest.approx(0.3 * np.log(20), abs=2e-3)
     assert figures["col_idle_v"] == pytest.approx(0.9, abs=1e-4)
@@ -73,8 +77,22 @@ def test_worst_group_in_both_orders(tmp_path, order):
     first, second = (high, low) if order == 0 else (low, high)
     write_run(tmp_path, col=col, groups={"array": first, "output": second})
     figures, notes = post_carrier_cut.measure(tmp_path)
-    assert figures["vce_max_v"] == pytest.approx(1.4, abs=2e-3)
+    assert figures["vce_max_v"] == pytest.approx(1.0 + 0.4 * KICK_READ, abs=2e-3)
     assert notes == [f"vce_max_group: {'array' if order == 0 else 'output'}"]
+
+
+def test_carrier_ringdown_is_not_read_but_a_late_rise_is(tmp_path):
+    # the carrier's swing goes on for two periods after the cut, 0.6 V above idle,
+    # and col rises to 1.2 V at 0.8 us after the cut
+    ringdown = AFTER_CUT & (TIME < CUT + 2 / FREQUENCY)
+    col = np.where(ringdown, 0.9 + 0.6 * np.abs(np.sin(2 * np.pi * FREQUENCY * (TIME - CUT))),
+                   collector(kick=0.0))
+    late = np.exp(-((TIME - CUT - 0.8e-6) / 0.1e-6) ** 2)
+    col = col + np.where(AFTER_CUT, 0.3 * late, 0)
+    write_run(tmp_path, col=col)
+    figures, _ = post_carrier_cut.measure(tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.2, abs=2e-3)
+    assert figures["col_after_cut_max_v"] == pytest.approx(1.5, abs=2e-3)
 
 
 def test_col_that_never_returns_gives_the_whole_window(tmp_path):

@@ -169,3 +169,11 @@ At ff_cold the same bench (3 dB steps from -33 to -24 dBm, 3 us each) had not fi
 ## Carrier cut held 6 us (vce_carrier_cut, carrier_cut_recovery_us)
 
 Under a -27 dBm carrier at ff_cold, -40 C, 2.2 V, col's and vg's one-period means still moved 5.4 and 5.3 mV over the microsecond ending 7 us into the carrier, so a 6 us hold would be refused. The bench holds the carrier 8 us, where both move less than 4.5 mV. After the cut the load's surplus lifts col from 1.055 V to 1.933 V while the array still conducts, and col is back within 20 mV of its value before the carrier (0.917 V) 1.92 us after the cut. At ss_cold col rises to 1.891 V and is back after 1.49 us. Both rows miss, and a carrier cut takes 6 to 12 minutes a run, most of it under the carrier. R_col in the servo's third version bounds this step to about 0.26 V (horizon-lna architecture, "The collector servo, third version").
+
+## Split stage-2 base decoupling and the fast supply ramp (vce_fast_ramp row, three attempts)
+
+With the stage-2 base decoupling split 10 pF to vdd and 7 pF to vss and the start-up divider still 1.4k over 2k, the idle bench with a 100 ns ramp at ss_cold, -40 C, 2.2 V read 1.550 V on the output stage (schematic blocks, extracted core), where all 17 pF on vdd had read 1.486 V. The peak comes at the end of the ramp while the flag is still high. There the stage-2 and replica base currents load the divider, so vb2 sits near 0.51 vdd (1.13 V) instead of the unloaded 0.59, and stage 2 carries only 5.9 mA. A 12 pF and 5 pF split with the 1.4k leg read 1.508 V, and a 1.3k top leg with the 10 and 7 pF split read 1.496 V. The 1.2k top leg was kept (1.438 V, and 1.425 V with the wider replica cascode). These trials ran the sign-off deck of that case directly in ngspice with the changed cells.
+
+## Operating point of the bias loops bench with the squared release (two attempts)
+
+With the divider's legs switched from one squared edge (two more inverters), the bias loops bench again lost its operating point at ff_cold (reference loop) and ss_cold (VBE/R loop), through gmin stepping, source stepping and then 'timestep too small' in the transient operating point. A nodeset of the two switch gates at their running state (top gate at vdd, bottom gate at 0) converged at both corners while the top leg was 1.4k and the replica cascode 100 um. With the 1.2k top leg or the 600 um cascode, ss_cold failed again, and itl1=1000, more gmin and source steps, a nodeset on start and vb2, and Gear integration did not help. A gmin of 1e-10 S (10 Gohm on every junction) converged at ss_cold and moved the margins at ff_cold by at most 0.1 deg (69.56 to 69.66 deg on the reference loop). The bench now uses both the nodeset and that gmin, and refuses an operating point whose flag or switch gates are not in their running state.
