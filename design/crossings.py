@@ -150,7 +150,7 @@ def write(corners, results, chosen, source, stamp, total_seconds):
         "slow silicon comes with a low supply and worst-case passives, fast silicon with a high "
         "supply and best-case passives. Before the corners count as closed, the specification "
         "also asks for each block's shortest bench to be run once at the crossings that its "
-        "ranges allow. We run the whole amplifier at the five cases below, with the benches and "
+        f"ranges allow. We run the whole amplifier at the {len(corners)} cases below, with the benches and "
         "cells of the sign-off configuration. These runs are not part of CI.",
         "",
         f"Every figure below was simulated on {source} by `make crossings` "
@@ -166,7 +166,7 @@ def write(corners, results, chosen, source, stamp, total_seconds):
         passives = ", ".join(corner.get(key, "typ") for key in ("res", "cap", "hbt"))
         lines.append(f"| {case} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | "
                      f"{passives} | {results[case][2]:.0f} s |")
-    lines += ["", f"The five cases took {total_seconds:.0f} s of wall time together.", ""]
+    lines += ["", f"The {len(corners)} cases took {total_seconds:.0f} s of wall time together.", ""]
 
     lines += [
         "## Results",

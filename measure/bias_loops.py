@@ -32,17 +32,6 @@ LOOPS = [
     Loop("replica", "xmn2", "x2"),
 ]
 
-# The start-up divider's switch gates are given their running state as a nodeset, because
-# Newton's gmin path through a half-on divider fails at ff_cold and ss_cold. The operating
-# point is then checked for that state, so the nodeset cannot leave the cell in start-up.
-# Each node's value is a share of vdd: at most for a low node, at least for a high one.
-RUNNING_STATE = {
-    "xdut.start": ("low", 0.2),
-    "xdut.xbias.startu": ("high", 0.9),
-    "xdut.xbias.startn": ("low", 0.1),
-}
-NODESET = {"xdut.xbias.startu": "{vdd}", "xdut.xbias.startn": "0"}
-
 # netlist reading
 
 def _strip_comment(line):
@@ -185,8 +174,6 @@ def deck(loop_case, header, cells, top):
     node = f"{loop_case.net}_break"
     gate_side = f"xdut.xbias.{node}"
     returned = f"xdut.xbias.{loop_case.net}"
-    nodeset = " ".join(f"v({name})={value}" for name, value in NODESET.items())
-    state = " ".join(f"v({name})" for name in ["vdd", *RUNNING_STATE])
     return f"""horizon-lna bias loop {loop_case.name}: {loop_case.device} gate broken in place
 .include {header}
 .include {cells}
@@ -197,40 +184,18 @@ vsup vdd 0 dc {{vdd}}
 rsrc p1 0 50
 rload out 0 50
 xdut p1 out vdd 0 lna
-.nodeset {nodeset}
-* At ss_cold Newton stalls on the HBTs' self-heating with the default gmin of 1e-12 S.
-* 1e-10 S is 10 Gohm on each junction, far above any node's own resistance here.
-.options gmin=1e-10
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v({returned}) v({gate_side}) {state}
-op
-wrdata {loop_case.name}_state.txt {state}
+save v({returned}) v({gate_side})
 ac dec 40 1 10g
 let loop_gain = -v({returned})/v({gate_side})
 wrdata {loop_case.name}.txt loop_gain
 .endc
 .end
 """
-
-
-def running_state(folder, loop_case):
-    """Refuse an operating point whose start-up flag or divider switches are not in their running state."""
-    names = ["v(vdd)", *(f"v({name})" for name in RUNNING_STATE)]
-    data = spicedata.read(folder / f"{loop_case.name}_state.txt", names)
-    vdd = float(data["v(vdd)"][-1])
-    if vdd <= 0:
-        raise MeasureError(f"{loop_case.name}: vdd is {vdd:g} V at the operating point")
-    for name, (level, share) in RUNNING_STATE.items():
-        value = float(data[f"v({name})"][-1])
-        if (level == "low" and value > share * vdd) or (level == "high" and value < share * vdd):
-            raise MeasureError(
-                f"{loop_case.name}: {name} is {value:.3f} V at the operating point, where it runs "
-                f"{level} ({'at most' if level == 'low' else 'at least'} {share:g} vdd, "
-                f"{share * vdd:.3f} V), so the bias cell is still in start-up")
 
 
 def margins(folder, loop_case):
@@ -261,7 +226,6 @@ def measure(folder):
     figures, notes = {}, []
     for loop_case in LOOPS:
         (folder / f"{loop_case.name}.txt").unlink(missing_ok=True)
-        (folder / f"{loop_case.name}_state.txt").unlink(missing_ok=True)
         node = f"{loop_case.net}_break"
         broken = break_gate(cells, CELL, loop_case.device, loop_case.net, node,
                             break_elements(loop_case.net, node))
@@ -271,7 +235,6 @@ def measure(folder):
         deck_path.write_text(deck(loop_case, header, cells_path, TOP))
 
         ngspice.run(deck_path, folder)
-        running_state(folder, loop_case)
         loop_figures, loop_notes = margins(folder, loop_case)
         figures.update(loop_figures)
         notes += loop_notes

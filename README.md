@@ -124,7 +124,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | `make tables` | re-runs the ngspice sweeps behind `design/tables/` |
 | `make budget` | prints the noise, gain, match, compression, headroom, power and servo budget |
 | `make bias` | runs the bias cell's own testbench at the four corners |
-| `make crossings` | runs the short benches once at the five crossings of `design/crossings.toml` and writes `doc/crossings.md` |
+| `make crossings` | runs the short benches once at the crossings of `design/crossings.toml` and writes `doc/crossings.md` |
 | `make plots` | redraws the datasheet's curves from the last sign-off run, the model's among them |
 | `make results` | rewrites the results tables above and in the datasheet from the last sign-off run |
 | `make s2p` | runs the sp bench at the four corners and writes Touchstone files of the amplifier into `build/s2p/` |

@@ -160,7 +160,7 @@ The hold was then cut to what the settling allows. The -35 dBm carrier settles w
 
 The first stepped-carrier bench held a -40 dBm reference for 1 us and steps of 2 dB from -33 to -25 dBm for 2 us each. At tt (extracted core) the post script refused it, because col's one-period mean still moved 2.9 mV over the last 0.5 us of the -31 dBm step, against 2.5 mV allowed. The gain fell by 0.7 dB over the -29 dBm step as the servo walked col up. The bench now takes 3 dB steps from -33 to -24 dBm and holds each for 3 us. The post script reads the steps in turn up to the first one 1 dB down, because the later ones cannot move the point. At tt the -24 dBm step still moves 4.2 mV over its last 0.5 us, and it is not read there.
 
-The settled figure at tt is an OP1dB of -12.9 dBm (input P1dB -29.3 dBm, 17.38 dB small-signal gain), against -10.4 dBm from the p1db bench's 12-period sweep. The row misses, because the collector swing clips first at 150 MHz and the servo lifts col under the carrier. The fix is the larger collector capacitance of the servo's third version.
+The settled figure at tt is an OP1dB of -12.9 dBm (input P1dB -29.3 dBm, 17.38 dB small-signal gain), against -10.4 dBm from the p1db bench's 12-period sweep. The row misses, because the collector swing clips first at 150 MHz and the servo lifts col under the carrier. The fix is the larger collector capacitance of the servo's third version. With it the same bench (steps from -27 dBm) read -6.41 dBm at ss_hot, while at tt and ff_cold the -21 dBm step still moved 9.7 and 8.0 mV over its last 0.5 us and was refused; held 4 us it still moved 4.4 mV at tt.
 
 At ss_cold the 1 us reference was refused. Even the -40 dBm carrier lifts col's mean from 0.923 to 0.975 V there, and the mean still rang by 3.5 mV over the last 0.5 us, so the reference is now held 2 us. The steps of that run did settle, and read 17.40 dB at -40 dBm, 16.76 dB at -30 dBm and 15.23 dB at -27 dBm (an OP1dB near -12.9 dBm), but the run is refused and its figure is not used.
 
@@ -168,12 +168,16 @@ At ff_cold the same bench (3 dB steps from -33 to -24 dBm, 3 us each) had not fi
 
 ## Carrier cut held 6 us (vce_carrier_cut, carrier_cut_recovery_us)
 
-Under a -27 dBm carrier at ff_cold, -40 C, 2.2 V, col's and vg's one-period means still moved 5.4 and 5.3 mV over the microsecond ending 7 us into the carrier, so a 6 us hold would be refused. The bench holds the carrier 8 us, where both move less than 4.5 mV. After the cut the load's surplus lifts col from 1.055 V to 1.933 V while the array still conducts, and col is back within 20 mV of its value before the carrier (0.917 V) 1.92 us after the cut. At ss_cold col rises to 1.891 V and is back after 1.49 us. Both rows miss, and a carrier cut takes 6 to 12 minutes a run, most of it under the carrier. R_col in the servo's third version bounds this step to about 0.26 V (horizon-lna architecture, "The collector servo, third version").
+Under a -27 dBm carrier at ff_cold, -40 C, 2.2 V, col's and vg's one-period means still moved 5.4 and 5.3 mV over the microsecond ending 7 us into the carrier, so a 6 us hold would be refused. The bench holds the carrier 8 us, where both move less than 4.5 mV. After the cut the load's surplus lifts col from 1.055 V to 1.933 V while the array still conducts, and col is back within 20 mV of its value before the carrier (0.917 V) 1.92 us after the cut. At ss_cold col rises to 1.891 V and is back after 1.49 us. Both rows miss, and a carrier cut takes 6 to 12 minutes a run, most of it under the carrier. R_col in the servo's third version bounds this step to about 0.26 V (horizon-lna architecture, "The collector servo, third version"). With R_col, the RF lowpass and the larger collector capacitance, the same bench at ff_cold read 1.173 V from three carrier periods after the cut and col back within 0.874 us (signoff sim, extracted core); the carrier's own last cycle reaches 1.57 V, which is why the figure starts three periods after the cut.
 
 ## Split stage-2 base decoupling and the fast supply ramp (vce_fast_ramp row, three attempts)
 
-With the stage-2 base decoupling split 10 pF to vdd and 7 pF to vss and the start-up divider still 1.4k over 2k, the idle bench with a 100 ns ramp at ss_cold, -40 C, 2.2 V read 1.550 V on the output stage (schematic blocks, extracted core), where all 17 pF on vdd had read 1.486 V. The peak comes at the end of the ramp while the flag is still high. There the stage-2 and replica base currents load the divider, so vb2 sits near 0.51 vdd (1.13 V) instead of the unloaded 0.59, and stage 2 carries only 5.9 mA. A 12 pF and 5 pF split with the 1.4k leg read 1.508 V, and a 1.3k top leg with the 10 and 7 pF split read 1.496 V. The 1.2k top leg was kept (1.438 V, and 1.425 V with the wider replica cascode). These trials ran the sign-off deck of that case directly in ngspice with the changed cells.
+With the stage-2 base decoupling split 10 pF to vdd and 7 pF to vss and the start-up divider still 1.4k over 2k, the idle bench with a 100 ns ramp at ss_cold, -40 C, 2.2 V read 1.550 V on the output stage (schematic blocks, extracted core), where all 17 pF on vdd had read 1.486 V. The peak comes at the end of the ramp while the flag is still high. There the stage-2 and replica base currents load the divider, so vb2 sits near 0.51 vdd (1.13 V) instead of the unloaded 0.59, and stage 2 carries only 5.9 mA. A 12 pF and 5 pF split with the 1.4k leg read 1.508 V, and a 1.3k top leg with the 10 and 7 pF split read 1.496 V. The 1.2k top leg was chosen (1.438 V, and 1.425 V with the wider replica cascode), and went out again with the rest of the repairs (below). These trials ran the sign-off deck of that case directly in ngspice with the changed cells.
 
 ## Operating point of the bias loops bench with the squared release (two attempts)
 
-With the divider's legs switched from one squared edge (two more inverters), the bias loops bench again lost its operating point at ff_cold (reference loop) and ss_cold (VBE/R loop), through gmin stepping, source stepping and then 'timestep too small' in the transient operating point. A nodeset of the two switch gates at their running state (top gate at vdd, bottom gate at 0) converged at both corners while the top leg was 1.4k and the replica cascode 100 um. With the 1.2k top leg or the 600 um cascode, ss_cold failed again, and itl1=1000, more gmin and source steps, a nodeset on start and vb2, and Gear integration did not help. A gmin of 1e-10 S (10 Gohm on every junction) converged at ss_cold and moved the margins at ff_cold by at most 0.1 deg (69.56 to 69.66 deg on the reference loop). The bench now uses both the nodeset and that gmin, and refuses an operating point whose flag or switch gates are not in their running state.
+With the divider's legs switched from one squared edge (two more inverters), the bias loops bench again lost its operating point at ff_cold (reference loop) and ss_cold (VBE/R loop), through gmin stepping, source stepping and then 'timestep too small' in the transient operating point. A nodeset of the two switch gates at their running state (top gate at vdd, bottom gate at 0) converged at both corners while the top leg was 1.4k and the replica cascode 100 um. With the 1.2k top leg or the 600 um cascode, ss_cold failed again, and itl1=1000, more gmin and source steps, a nodeset on start and vb2, and Gear integration did not help. A gmin of 1e-10 S (10 Gohm on every junction) converged at ss_cold and moved the margins at ff_cold by at most 0.1 deg (69.56 to 69.66 deg on the reference loop). The nodeset, the gmin and a check of the running state went into the bench with the repairs, and out again with them (below).
+
+## Bias cell repairs with the servo's third version (not kept)
+
+The bias repairs above (both divider legs from one squared edge, the stage-2 base decoupling split 10 pF to vdd and 7 pF to vss, a 1.2k top leg and a 600 um replica cascode) met their own rows on the circuit before R_col: the ss, -40 C, bcs crossing read 1.354 V at 1.8 V and 1.373 V at 2.2 V (1.782 and 1.410 V before), the replica kept 0.449 V of VCE at ss_cold and 1.8 V (0.354 V before), and a supply-step bench (vdd 2.2 to 1.8 V in 10 ns after start-up and back, with a -40 dBm tone at 1 GHz) read at most 1.302 V with the gain back within 0.01 us at all four corners. Together with R_col, the RF lowpass and the load preset, the DC operating point no longer converged in ngspice: the sp bench at tt and one more corner, the carrier-cut bench at ff_cold and ss_cold, and one loop or another of the bias loops bench at ss_cold and ss_hot fell back to the transient operating point and failed with 'timestep too small'. A nodeset of the flags, the divider's and the preset's switch gates and col, with a gmin of 1e-10 S, brought the carrier benches back at ff_cold and ss_cold, but the bias loops bench then failed on another loop at each corner, depending on which nodes were set, and the sp bench ran for over ten minutes at one corner. There was no time left to find the cause, so the repairs were taken out and the servo's third version went in on the bias cell as it was. The supply-step bench (21 minutes a corner with its 25 ps step) went out with them. Findings 22, 23 and the bias parts of 25 stay open.
