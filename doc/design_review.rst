@@ -134,9 +134,9 @@ The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and th
    * - 15
      - The servo's offset is larger than the carrier case's margin: 20 samples of the carrier bench at ff_cold read 1.449 to 1.523 V, four above 1.5 V.
      - serious
-     - None kept. A lower reference either bought too little (0.64 vb2) or took the servo's tails out of weak inversion (0.6 vb2), and longer tails broke the operating point. C1 and Cf were resized for the drawn core, which restores the nominal case.
-     - carrier with 20 mismatch samples at ff_cold (row vce_carrier_mismatch)
-     - missed and pending: 1.409 to 1.550 V, five of 20 above 1.5 V; 1.476 V without mismatch
+     - The offset was left as it is. The margin came back instead: the servo senses col's mean through an RF lowpass, so col no longer walks up under the carrier, and C1 of 7.8 pF lowers the carrier's swing on col (findings 20, 21 and 24).
+     - carrier from the DC operating point with 20 mismatch samples at ff_cold (row vce_carrier_mismatch)
+     - @VCM@
    * - 16
      - A 100 ns supply ramp to 2.2 V puts conducting devices near vdd: 1.94 V on the output stage, 1.76 V on the core's eight-unit device and 2.20 V on the reference at tt, -40 C.
      - serious
@@ -146,9 +146,9 @@ The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and th
    * - 17
      - Below the servo's unity gain col looks inductive, and Cf turns that into a negative input conductance: mu of -1.10 at tt, below 1 from about 1.3 to 5.3 MHz.
      - serious
-     - None kept. Decoupling vbb did nothing, a damping network on col only narrowed the band, and an integrating capacitor large enough to move it below 0.5 MHz does not fit.
-     - sp from 100 kHz to 20 GHz, every corner (row mu_wide)
-     - missed and pending: -1.09 to -1.13 at every corner
+     - R_col, a 406 ohm rppd from col to vss in the drawn core, keeps col resistive wherever the servo is inductive. Cf and C1 were resized with it and the crossover left at 0.5 to 0.9 MHz.
+     - sp from 100 kHz to 20 GHz, every corner (row mu_wide) and 20 mismatch samples at ff_cold (row mu_wide_mismatch); the sp bench also prints the least input resistance from 0.5 to 10 MHz
+     - @MUW@
    * - 18
      - The bias cell's three follower loops had no stability evidence.
      - serious
@@ -158,8 +158,132 @@ The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and th
    * - 19
      - The array saturates while the load is held off, then col overshoots: settled at 4.17 us at ss_cold.
      - serious
-     - None kept. A load preset from a replica of the array and a soft-start reference were both tried and removed (failures log).
-     - function and idle, every corner (rows startup, function, vce)
-     - rows met: settled at most 4.34 us (ss_cold), array VCE during start-up at most 1.426 V at 2.2 V; the saturation and overshoot remain and are pending
+     - The load is preset from a 1:20 replica of the load on four array units until about 1.3 us after the start flag falls, so it follows the array's current as the base comes up (third attempt; the first two are in the failures log).
+     - function and idle, every corner (rows startup, function, vce, startup_saturation_us, startup_overshoot_v)
+     - @SU@
 
 The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divider came in after this review. The third round of review read them: it found the cascodes sound and raised the decoupling and the divider as findings 22 and 23, which are still open (the failures log has the attempts).
+
+Third round: the amplifier as built, and the plan's new sections
+----------------------------------------------------------------
+
+After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of @RUN@, with the core drawn and extracted, unless a ``signoff sim`` run is named. The modes and the drawing of every block are not built yet, so findings 26 to 28, 30, 32 to 34 have no covering run, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - result
+   * - 20
+     - Under a steady 150 MHz carrier the servo's pair is hard-limited by col's swing and walks col's mean up: 1.518 V at ff_cold, -40 C, 2.2 V with a -35 dBm carrier, against 1.476 V after 100 ns.
+     - serious
+     - An RF lowpass (20k rhigh, 1 pF cap_cmim, corner near 6 MHz) ahead of the pair, so it senses col's mean. The carrier bench starts from the DC operating point and holds the carrier until col, the base and vg have settled, and refuses a run that has not.
+     - carrier, every corner, at -35 and -30 dBm (rows vce_carrier, vce_carrier_30dbm) and its mismatch row
+     - @CAR@
+   * - 21
+     - The low band compresses on col's swing, and the 12-period sweep reads it before the servo and base network settle: -12.9 dBm settled at tt against -10.4 dBm from 12 periods.
+     - serious
+     - C1 from 4.4 to 7.8 pF and Cf from 9.6 to 14.8 um, so Ctot grew by about 1.6 times with Rin held; the input coil went to 2.2 nH for the larger Miller term. A stepped-carrier bench reads the compression settled.
+     - compression, every corner (row op1db_150mhz); p1db records 0.15 to 2 GHz
+     - @COMP@
+   * - 22
+     - The vb2 start-up divider lets go in the wrong order: 1.799 V on stage 2 at ss, -40 C, bcs passives, 1.8 V.
+     - serious
+     - None kept. Both legs from one squared edge fixed the crossing (1.354 V), but together with the servo's third version the DC operating points of the sp, carrier-cut and bias loops benches no longer converged, so it was taken out (failures log).
+     - ``make crossings`` at ss, -40 C, bcs, at 1.8 and 2.2 V; no sign-off row, because signoff's ``at`` key cannot switch the passive and HBT libraries
+     - open and pending (vb2_release_order); ``make crossings`` was not run again on this circuit
+   * - 23
+     - With the stage-2 base decoupling on vdd, a 2.2 to 1.8 V supply step in 10 ns leaves stage 2 near 1.6 V VCE and the step back saturates it.
+     - serious
+     - None kept. The 17 pF split 10 pF to vdd and 7 pF to vss met a supply-step bench at every corner (at most 1.302 V, gain back within 0.01 us) on the earlier circuit, and went out with the repairs of finding 22.
+     - a supply-step bench, not in the sign-off
+     - open and pending (supply_step)
+   * - 24
+     - The array's VCE limit holds only for carriers below about -34 dBm.
+     - serious
+     - The mean-sensing servo (finding 20) and the larger collector capacitance (finding 21), with no clamp.
+     - carrier at -30 dBm, every corner (row vce_carrier_30dbm)
+     - @C30@
+   * - 25
+     - The start switch lifts vg only to a threshold below vdd, the stage-2 replica sits in soft saturation at ss_cold and 1.8 V, the VCE benches count conduction by VBE above 0.55 V, and CI stops on an externally managed Python.
+     - minor
+     - The start switch is replaced by the load preset (finding 19). Conduction is judged by current, above 1% of each group's settled current. CI installs into ``build/venv`` where pip is refused. The replica's wider cascode went out with the repairs of finding 22.
+     - function and idle (rows startup_saturation_us, vce); the fresh-clone CI run on the distribution's Python
+     - conduction rule and CI met (this run took ``/usr/bin/python3`` and ``build/venv``); the replica is open and pending (replica_headroom)
+   * - 26
+     - A gain step at or after the array cannot raise the input intercept, because the array's VBE is the port voltage.
+     - serious
+     - lg acts on the port side (a switched attenuator ahead of the input coupling).
+     - the low-gain rows and a transistor two-tone bench, not built yet
+     - not built
+   * - 27
+     - Power-down leaves 7 to 50 uA flowing through the cascode-gate divider, the start-up pull-up and floating follower gates.
+     - serious
+     - Each path switched or clamped by en.
+     - the power-down current row, not built yet
+     - not built
+   * - 28
+     - Stage 2 and the array conduct above 1.5 V VCE on en edges at 2.2 V.
+     - serious
+     - Stage 2's collector supply switched on after its base bias and off first, col held low while off.
+     - the en edge bench, not built yet
+     - not built
+   * - 29
+     - A slower servo cannot follow the array's mean current, and a -27 dBm carrier that leaves lifts col by up to a volt for microseconds.
+     - serious
+     - The servo stays fast, and R_col bounds the step.
+     - carrier cut at ff_cold and ss_cold, -40 C, 2.2 V (rows vce_carrier_cut, carrier_cut_recovery_us); mu_wide
+     - @CUT@
+   * - 30
+     - Drawing every block fails LVS on ideal elements in the schematics.
+     - serious
+     - Wire and plate estimates move into an include used only while a block is a schematic.
+     - each block's own configuration, not built yet
+     - not built
+   * - 31
+     - Restoring the servo's crossover after R_col brings the negative input resistance back.
+     - serious
+     - The crossover is left at 0.5 to 0.9 MHz (Gm and the 34 pF unchanged), and R_col is 406 ohm (at most 450 ohm at wcs).
+     - loop, every corner (row servo_stability); sp (rows mu_wide, mu_wide_mismatch, and the least input resistance from 0.5 to 10 MHz)
+     - @LOOP@
+   * - 32
+     - Power-down with R_col leaves the load on, 5.7 mA at ff_cold.
+     - serious
+     - An sg13_hv PMOS from vdd to vg, on while en is low.
+     - the power-down current row, not built yet
+     - not built
+   * - 33
+     - On en falling col passes 1.5 V while the array still conducts.
+     - serious
+     - The load off first, the array's bias a few tens of ns later.
+     - the en edge bench, not built yet
+     - not built
+   * - 34
+     - A bypass with the amplifier powered down cannot return to high gain within 1 us.
+     - serious
+     - lg acts through a switched attenuator, with the amplifier biased in both states.
+     - the lg settling row, not built yet
+     - not built
+   * - 35
+     - R_col placed at the top level would miss the loop bench, which copies the top level's wiring.
+     - minor
+     - R_col is in lna_core, and a test checks the loop bench's copy against ``cells/lna.spice`` but for the servo's input.
+     - ``tests/test_loop_bench_wiring.py``; loop, every corner
+     - test passed in the CI run's pytest; loop as in finding 31
+   * - 36
+     - The budget table was stale: R_col's current and the servo row.
+     - minor
+     - ``design/budget.py`` carries R_col, the preset's replica current and the new plate and coil sizes.
+     - ``make budget`` (run once, not in CI); power row
+     - budget 50.0 mW at typical, servo crossover 0.675 MHz; @PWR@
+   * - 37
+     - The ramp-started carrier bench refuses both carrier rows at ss_cold, and a pending reason was stale.
+     - serious
+     - The carrier bench starts from the DC operating point and refuses an operating point in the wrong state or a transient one. Every pending reason was rewritten from the runs of this circuit.
+     - carrier rows at every corner; ``signoff/pending`` read against the CI run
+     - @C37@

@@ -24,11 +24,13 @@ class Loop:
     name: str
     device: str
     net: str
+    # start Newton from the running state (NODESET and a larger gmin)
+    running_start: bool = False
 
 
 LOOPS = [
     Loop("reference", "xmn1", "x1"),
-    Loop("vbe_r", "xmn3", "k"),
+    Loop("vbe_r", "xmn3", "k", True),
     Loop("replica", "xmn2", "x2"),
 ]
 
@@ -170,7 +172,19 @@ def break_elements(net, node):
     ]
 
 
+# With the VBE/R loop broken, Newton's gmin path through the half-on preset pass gate fails at
+# ss_cold, so that deck starts the servo's preset chain, the start flag and col at their running
+# values, with a gmin of 1e-10 S for the HBTs' self-heating. The same start makes the reference
+# loop's deck fail there, so the other two loops start from nothing.
+NODESET = {"xdut.start": "0", "xdut.col": "0.9", "xdut.xservo.startn": "{vdd}",
+           "xdut.xservo.hold": "0", "xdut.xservo.presetb": "{vdd}", "xdut.xservo.preset": "0"}
+
+
 def deck(loop_case, header, cells, top):
+    start = ""
+    if loop_case.running_start:
+        nodeset = " ".join(f"v({name})={value}" for name, value in NODESET.items())
+        start = f".nodeset {nodeset}\n.options gmin=1e-10\n"
     node = f"{loop_case.net}_break"
     gate_side = f"xdut.xbias.{node}"
     returned = f"xdut.xbias.{loop_case.net}"
@@ -184,7 +198,7 @@ vsup vdd 0 dc {{vdd}}
 rsrc p1 0 50
 rload out 0 50
 xdut p1 out vdd 0 lna
-
+{start}
 .control
 set num_threads=1
 set wr_singlescale

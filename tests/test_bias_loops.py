@@ -166,3 +166,10 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_NETLIST"):
         bias_loops.measure(tmp_path)
+
+
+def test_only_the_vbe_r_deck_starts_from_the_running_state():
+    decks = {case.name: bias_loops.deck(case, "header.spice", "cells.spice", "lna.spice")
+             for case in bias_loops.LOOPS}
+    assert ".nodeset v(xdut.start)=0" in decks["vbe_r"] and ".options gmin=1e-10" in decks["vbe_r"]
+    assert ".nodeset" not in decks["reference"] and ".nodeset" not in decks["replica"]

@@ -37,4 +37,4 @@ The extraction (`signoff extract signoff/lna_core.toml lna_core`) gives the foll
 
 These figures are from the core with Cf of 14.8 um, C1 of 72 um and R_col (534.7 fF of wiring in all). Against the core with 9.6 and 54 um plates and no R_col, in is unchanged, col gained 3 fF to vss (mostly Cf's larger bottom plate) and 2 fF to e2, and e2 gained 21 fF to vss from C1's larger bottom plate. Magic also reports R_col's body as a floating net of its own, with 3.3 fF to vss and the 0.6 fF to col.
 
-The ten base strips and ten collector strips, about 75 um each, carry most of the load on in and col. The load's finger metal adds the coupling from col to vdd and vg. On e2 it is nearly all the bottom plate of C1 facing the substrate. The extra load on col is more than offset by the load PMOS itself. In the schematic it carries the kit's pre-layout parasitic estimate and presents 454 fF at col (at 1 GHz with 1 V across it), while its extracted fingers present 222 fF, so C1/Ctot and the drive into the common-base stage did not drop. The 8 fF from in to col adds to Cf', and Ctot is lower, so with the first 9.6 um Cf the extracted core's Rin at 1.25 GHz fell from 48.0 to 45.7 ohm at tt. Cf was first reduced to 9.1 um square (126 fF), which brought Rin back to 47.9 ohm. The carrier case then read 1.506 V at ff_cold, -40 C, because the lower collector capacitance lets a 150 MHz carrier swing col further. C1 then went to 54 um square, which restored the collector capacitance, and Cf went back to 9.6 um to scale with it. The carrier case then read 1.476 V and S11 stayed at most -11.1 dB from 0.2 to 2 GHz at tt. The present 72 and 14.8 um plates and R_col come from the schematic's larger collector capacitance and its collector damping. With them drawn, the function row of the lna_core sign-off reads 17.12 to 18.22 dB over its four corners. Rin, S11 and the carrier case were not run again on this extraction.
+The ten base strips and ten collector strips, about 75 um each, carry most of the load on in and col. The load's finger metal adds the coupling from col to vdd and vg. On e2 it is nearly all the bottom plate of C1 facing the substrate. The extra load on col is more than offset by the load PMOS itself. In the schematic it carries the kit's pre-layout parasitic estimate and presents 454 fF at col (at 1 GHz with 1 V across it), while its extracted fingers present 222 fF, so C1/Ctot and the drive into the common-base stage did not drop. The 8 fF from in to col adds to Cf', and Ctot is lower, so with the first 9.6 um Cf the extracted core's Rin at 1.25 GHz fell from 48.0 to 45.7 ohm at tt. Cf was first reduced to 9.1 um square (126 fF), which brought Rin back to 47.9 ohm. The carrier case then read 1.506 V at ff_cold, -40 C, because the lower collector capacitance lets a 150 MHz carrier swing col further. C1 then went to 54 um square, which restored the collector capacitance, and Cf went back to 9.6 um to scale with it. The carrier case then read 1.476 V and S11 stayed at most -11.1 dB from 0.2 to 2 GHz at tt. The present 72 and 14.8 um plates and R_col come from the schematic's larger collector capacitance and its collector damping. With them drawn, the function row of the lna_core sign-off reads 17.12 to 18.22 dB over its four corners. On this extraction the sp bench reads S11 and S22 at most -8.48 dB from 0.2 to 2 GHz (ss_hot) with the input coil at 2.2 nH, and the carrier bench reads 1.214 V at ff_cold, -40 C, 2.2 V with a -35 dBm carrier and 1.389 V with a -30 dBm one (signoff sim runs).
