@@ -113,7 +113,7 @@ No clamp was added on the stage-1 collector, because the lower reference alone k
 Review of the bias cell and servo as built
 ------------------------------------------
 
-The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 04:21 UTC (the fresh-clone CI run), with the core drawn and extracted and the other blocks as schematics. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
+The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 04:21 UTC (the fresh-clone CI run), with the core drawn and extracted and the other blocks as schematics, except findings 15, 17 and 19, whose fixes came with the servo's third version and whose results are from the fresh-clone CI run of 2026-12-24 22:37 UTC. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and th
      - serious
      - The offset was left as it is. The margin came back instead: the servo senses col's mean through an RF lowpass, so col no longer walks up under the carrier, and C1 of 7.8 pF lowers the carrier's swing on col (findings 20, 21 and 24).
      - carrier from the DC operating point with 20 mismatch samples at ff_cold (row vce_carrier_mismatch)
-     - @VCM@
+     - met: at most 1.247 V over the 20 samples (sample 13), 1.214 V without mismatch
    * - 16
      - A 100 ns supply ramp to 2.2 V puts conducting devices near vdd: 1.94 V on the output stage, 1.76 V on the core's eight-unit device and 2.20 V on the reference at tt, -40 C.
      - serious
@@ -148,7 +148,7 @@ The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and th
      - serious
      - R_col, a 406 ohm rppd from col to vss in the drawn core, keeps col resistive wherever the servo is inductive. Cf and C1 were resized with it and the crossover left at 0.5 to 0.9 MHz.
      - sp from 100 kHz to 20 GHz, every corner (row mu_wide) and 20 mismatch samples at ff_cold (row mu_wide_mismatch); the sp bench also prints the least input resistance from 0.5 to 10 MHz
-     - @MUW@
+     - met: mu_wide 1.00003 at every corner and in every sample at ff_cold; the least input resistance from 0.5 to 10 MHz is 72 ohm (ff_cold) to 145 ohm (ss_hot)
    * - 18
      - The bias cell's three follower loops had no stability evidence.
      - serious
@@ -160,14 +160,14 @@ The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and th
      - serious
      - The load is preset from a 1:20 replica of the load on four array units until about 1.3 us after the start flag falls, so it follows the array's current as the base comes up (third attempt; the first two are in the failures log).
      - function and idle, every corner (rows startup, function, vce, startup_saturation_us, startup_overshoot_v)
-     - @SU@
+     - startup met (at most 4.07 us, ss_cold) and startup_overshoot_v met (at most 0.148 V, ss_cold); startup_saturation_us missed and pending: 0.188 us at ss_cold, 0.146 us at ss_hot, 0 at tt and ff_cold
 
 The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divider came in after this review. The third round of review read them: it found the cascodes sound and raised the decoupling and the divider as findings 22 and 23, which are still open (the failures log has the attempts).
 
 Third round: the amplifier as built, and the plan's new sections
 ----------------------------------------------------------------
 
-After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of @RUN@, with the core drawn and extracted, unless a ``signoff sim`` run is named. The modes and the drawing of every block are not built yet, so findings 26 to 28, 30, 32 to 34 have no covering run, and each stands in ``signoff/pending``.
+After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-24 22:37 UTC, with the core drawn and extracted, unless a ``signoff sim`` run is named. The modes and the drawing of every block are not built yet, so findings 26 to 28, 30, 32 to 34 have no covering run, and each stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -184,13 +184,13 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - An RF lowpass (20k rhigh, 1 pF cap_cmim, corner near 6 MHz) ahead of the pair, so it senses col's mean. The carrier bench starts from the DC operating point and holds the carrier until col, the base and vg have settled, and refuses a run that has not.
      - carrier, every corner, at -35 and -30 dBm (rows vce_carrier, vce_carrier_30dbm) and its mismatch row
-     - @CAR@
+     - met: vce_carrier at most 1.214 V and vce_carrier_30dbm at most 1.389 V (both ff_cold, -40 C), with col's mean within 1 mV of its value before the carrier; vce_carrier_mismatch at most 1.247 V
    * - 21
      - The low band compresses on col's swing, and the 12-period sweep reads it before the servo and base network settle: -12.9 dBm settled at tt against -10.4 dBm from 12 periods.
      - serious
      - C1 from 4.4 to 7.8 pF and Cf from 9.6 to 14.8 um, so Ctot grew by about 1.6 times with Rin held; the input coil went to 2.2 nH for the larger Miller term. A stepped-carrier bench reads the compression settled.
      - compression, every corner (row op1db_150mhz); p1db records 0.15 to 2 GHz
-     - @COMP@
+     - -5.55 dBm at ss_cold and -6.41 dBm at ss_hot (met there); at tt and ff_cold the -21 dBm step still moves 9.7 and 8.0 mV over its last 0.5 us, so the run is refused and the row is pending; the 12-period sweep at 1 GHz gives at least -1.99 dBm (row op1db)
    * - 22
      - The vb2 start-up divider lets go in the wrong order: 1.799 V on stage 2 at ss, -40 C, bcs passives, 1.8 V.
      - serious
@@ -208,7 +208,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - The mean-sensing servo (finding 20) and the larger collector capacitance (finding 21), with no clamp.
      - carrier at -30 dBm, every corner (row vce_carrier_30dbm)
-     - @C30@
+     - met: at most 1.389 V (ff_cold, -40 C)
    * - 25
      - The start switch lifts vg only to a threshold below vdd, the stage-2 replica sits in soft saturation at ss_cold and 1.8 V, the VCE benches count conduction by VBE above 0.55 V, and CI stops on an externally managed Python.
      - minor
@@ -238,7 +238,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - The servo stays fast, and R_col bounds the step.
      - carrier cut at ff_cold and ss_cold, -40 C, 2.2 V (rows vce_carrier_cut, carrier_cut_recovery_us); mu_wide
-     - @CUT@
+     - met: VCE at most 1.174 V from three carrier periods after the cut (ss_cold), col back within 0.868 us (ff_cold)
    * - 30
      - Drawing every block fails LVS on ideal elements in the schematics.
      - serious
@@ -250,7 +250,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - The crossover is left at 0.5 to 0.9 MHz (Gm and the 34 pF unchanged), and R_col is 406 ohm (at most 450 ohm at wcs).
      - loop, every corner (row servo_stability); sp (rows mu_wide, mu_wide_mismatch, and the least input resistance from 0.5 to 10 MHz)
-     - @LOOP@
+     - met: phase margin 69.5 to 73.6 deg with the crossover at 0.53 to 0.92 MHz; mu_wide met (finding 17)
    * - 32
      - Power-down with R_col leaves the load on, 5.7 mA at ff_cold.
      - serious
@@ -280,10 +280,10 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - minor
      - ``design/budget.py`` carries R_col, the preset's replica current and the new plate and coil sizes.
      - ``make budget`` (run once, not in CI); power row
-     - budget 50.0 mW at typical, servo crossover 0.675 MHz; @PWR@
+     - budget 50.0 mW at typical, servo crossover 0.675 MHz; power 49.1 mW at tt, at most 51.4 mW over 20 mismatch samples
    * - 37
      - The ramp-started carrier bench refuses both carrier rows at ss_cold, and a pending reason was stale.
      - serious
      - The carrier bench starts from the DC operating point and refuses an operating point in the wrong state or a transient one. Every pending reason was rewritten from the runs of this circuit.
      - carrier rows at every corner; ``signoff/pending`` read against the CI run
-     - @C37@
+     - met: every carrier row has a figure at every corner, ss_cold included; every line of the pending list was read against this run

@@ -52,60 +52,65 @@ The tables below are written by `doc/results.py` from the last whole sign-off ru
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-24 06:25 UTC (verdict OPEN, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-24 22:37 UTC (verdict FAIL, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
-| s21 | at least 14 dB | 16.72 | 16.02 (ss_hot) | extracted core | met |
-| nf | at most 4 dB | 0.846 | 1.219 (ss_hot) | extracted core | met |
-| match | at most -7 dB | -10.13 | -9.223 (ss_hot) | extracted core | met |
-| op1db | at least -9 dBm | -4.52 | -6.263 (ss_cold) | extracted core | met |
-| mu | at least 1 | 1.025 | 1.021 (ss_hot) | extracted core | met |
-| vce | at most 1.5 V | 1.394 | 1.426 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
-| power | at most 60 mW | 44 | 44 (tt) | extracted core | met |
-| nf_1ghz | at most 2.5 dB | 0.7407 | 0.7407 (tt) | extracted core | stretch, met |
-| iip3 | at least -12 dBm | -9.438 | -11.12 (ss_cold) | model | stretch, met |
-| function_typical | at least 14 dB | 17.1 | 17.1 (tt) | extracted core | met |
-| function | at least 14 dB | 17.1 | 16.58 (ss_hot) | extracted core | met |
-| startup | at most 5 us | 3.031 | 4.335 (ss_cold) | extracted core | met |
-| servo_stability | at least 45 deg | 64.74 | 58.6 (ff_cold) | extracted core | met |
-| gain_mismatch | at least 14 dB | 16.11 | 16.11 (tt sample 3) | extracted core | met |
-| current_mismatch | at most 60 mW | 51.07 | 51.07 (tt sample 9) | extracted core | met |
-| model_agreement | at most 0.5 dB | 0.01121 | 0.01556 (ff_cold) | model | met |
-| vce_carrier | at most 1.5 V | 1.423 | 1.476 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
-| vce_fast_ramp | at most 1.5 V | 1.466 | 1.486 (ss_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_mismatch | at most 1.5 V | - | 1.55 (ff_cold sample 9) | extracted core | missed (pending) |
-| mu_wide | at least 1 | -1.103 | -1.134 (ss_hot) | extracted core | missed (pending) |
-| bias_reference_stability | at least 45 deg | 72.12 | 68.92 (ss_cold) | extracted core | met |
-| bias_vbe_r_stability | at least 45 deg | 68.52 | 67.16 (ff_cold) | extracted core | met |
-| bias_replica_stability | at least 45 deg | 64.97 | 62.15 (ff_cold) | extracted core | met |
-| model_s21 | at least 14 dB | 17.25 | 16.72 (ss_hot) | model | met |
-| model_match | at most -7 dB | -14.86 | -13.28 (ss_hot) | model | met |
-| model_op1db | at least -9 dBm | -4.649 | -6.322 (ss_cold) | model | met |
+| s21 | at least 14 dB | 16.98 | 16.07 (ss_hot) | extracted core | met |
+| nf | at most 4 dB | 0.933 | 1.366 (ss_hot) | extracted core | met |
+| match | at most -7 dB | -9.967 | -8.478 (ss_hot) | extracted core | met |
+| op1db | at least -9 dBm | -0.938 | -1.985 (ss_cold) | extracted core | met |
+| mu | at least 1 | 1.007 | 1.007 (ss_hot) | extracted core | met |
+| vce | at most 1.5 V | 1.372 | 1.403 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
+| power | at most 60 mW | 49.1 | 49.1 (tt) | extracted core | met |
+| nf_1ghz | at most 2.5 dB | 0.788 | 0.788 (tt) | extracted core | stretch, met |
+| iip3 | at least -12 dBm | -6.888 | -7.849 (ff_cold) | model | stretch, met |
+| function_typical | at least 14 dB | 17.6 | 17.6 (tt) | extracted core | met |
+| function | at least 14 dB | 17.6 | 16.92 (ss_hot) | extracted core | met |
+| startup | at most 5 us | 2.565 | 4.073 (ss_cold) | extracted core | met |
+| servo_stability | at least 45 deg | 73.6 | 69.51 (ss_hot) | extracted core | met |
+| gain_mismatch | at least 14 dB | 16.53 | 16.53 (tt sample 10) | extracted core | met |
+| current_mismatch | at most 60 mW | 51.39 | 51.39 (tt sample 4) | extracted core | met |
+| model_agreement | at most 0.5 dB | 0.009509 | 0.0304 (ss_hot) | model | met |
+| vce_carrier | at most 1.5 V | 1.214 | 1.214 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier_30dbm | at most 1.5 V | 1.322 | 1.389 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_fast_ramp | at most 1.5 V | 1.472 | 1.486 (ss_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier_mismatch | at most 1.5 V | - | 1.247 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 13) | extracted core | met |
+| vce_carrier_cut | at most 1.5 V | - | 1.174 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
+| carrier_cut_recovery_us | at most 1 us | - | 0.8677 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| op1db_150mhz | at least -9 dBm | - | - | not run | error (pending) |
+| startup_saturation_us | at most 0.1 us | 0 | 0.188 (ss_cold) | extracted core | missed (pending) |
+| startup_overshoot_v | at most 0.15 V | 0.02737 | 0.148 (ss_cold) | extracted core | met |
+| mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
+| mu_wide_mismatch | at least 1 | - | 1 (ff_cold sample 1) | extracted core | met |
+| bias_reference_stability | at least 45 deg | - | - | not run | error |
+| bias_vbe_r_stability | at least 45 deg | - | - | not run | error |
+| bias_replica_stability | at least 45 deg | - | - | not run | error |
+| model_s21 | at least 14 dB | 17.71 | 17.07 (ss_hot) | model | met |
+| model_match | at most -7 dB | -12.79 | -11.35 (ss_hot) | model | met |
+| model_op1db | at least -9 dBm | -0.9714 | -2.038 (ss_cold) | model | met |
 
 | planted fault | patch | result |
 |---|---|---|
-| servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -35.1968 dB (at least 14) at tt |
-| input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:model_match: -4.15331 dB (at most -7) at ff_cold; 4 values from -5.0178 to -4.1533, 4 outside |
+| servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -26.7735 dB (at least 14) at tt |
+| input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:model_match: -2.51334 dB (at most -7) at ff_cold; 4 values from -2.9454 to -2.5133, 4 outside |
 
-From `signoff run signoff/lna_core.toml` of 2026-12-24 06:25 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
+From `signoff run signoff/lna_core.toml` of 2026-12-24 22:37 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
 
 | check | result |
 |---|---|
 | drc | pass: no violation |
-| lvs | pass: 84 devices and 6 ports match |
-| pex | pass: 505.4 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice |
+| lvs | pass: 85 devices and 6 ports match |
+| pex | pass: 534.7 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice |
 | faults | pass: caught by lvs:lna_core: npn13g2: 11 in the layout, 1 in the schematic (parallel ones as one) |
-| function at tt | 17.1 dB (at least 14 dB), extracted core |
-| function at ss_cold | 17.01 dB (at least 14 dB), extracted core |
-| function at ss_hot | 16.58 dB (at least 14 dB), extracted core |
-| function at ff_cold | 17.48 dB (at least 14 dB), extracted core |
-| area | 18157 um2 |
-| extracted wiring capacitance | 505 fF |
+| function at tt | 17.74 dB (at least 14 dB), extracted core |
+| function at ss_cold | 17.64 dB (at least 14 dB), extracted core |
+| function at ss_hot | 17.12 dB (at least 14 dB), extracted core |
+| function at ff_cold | 18.22 dB (at least 14 dB), extracted core |
+| area | 21079 um2 |
+| extracted wiring capacitance | 535 fF |
 
 <!-- end of results -->
-
-The tables above come from the run before the carrier bench held its carrier until settled and before the start-up rows existed. In that run vce_carrier and vce_carrier_mismatch were read after 100 ns of carrier. The settled figures and the new rows' figures, from single `signoff sim` runs on the extracted core, are in `signoff/pending` until the next whole run rewrites these tables.
 
 The datasheet (`doc/datasheet.md`) has the curves and the figures that no row judges. What is still open is listed in `signoff/pending`, which CI prints.
 
@@ -138,7 +143,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
-| `benches/` | plain ngspice testbenches: sp, noise, p1db, idle, function, loop, carrier, and the bias cell's own bench |
+| `benches/` | plain ngspice testbenches: sp, noise, p1db, idle, function, loop, carrier, carrier cut, stepped 150 MHz compression, and the bias cell's own bench |
 | `measure/` | Python measurement code used by the benches' post scripts (S-parameters, noise figure, mu-factor, compression, settling, phase margin, VCE and power), the bias cell's loop bench, which breaks each of its three local loops at a follower's gate, and the model bench with its fit and two-tone intercept |
 | `model/` | the Verilog-A model of the amplifier, `lna.va`, compiled by OpenVAF in the model bench |
 | `design/` | device tables and their generator, the sizing budget, the bias cell's corner driver, the crossings driver and its configuration, the Touchstone writer and the model records driver |
