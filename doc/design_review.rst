@@ -113,7 +113,7 @@ No clamp was added on the stage-1 collector, because the lower reference alone k
 Review of the bias cell and servo as built
 ------------------------------------------
 
-The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 04:21 UTC (the fresh-clone CI run), with the core drawn and extracted and the other blocks as schematics, except findings 15, 17 and 19, whose fixes came with the servo's third version and whose results are from the fresh-clone CI run of 2026-12-24 22:37 UTC. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
+The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 04:21 UTC (the fresh-clone CI run), with the core drawn and extracted and the other blocks as schematics, except findings 15, 17 and 19, whose fixes came with the servo's third version and whose results are from the fresh-clone CI run of 2026-12-24 23:04 UTC. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divide
 Third round: the amplifier as built, and the plan's new sections
 ----------------------------------------------------------------
 
-After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-24 22:37 UTC, with the core drawn and extracted, unless a ``signoff sim`` run is named. The modes and the drawing of every block are not built yet, so findings 26 to 28, 30, 32 to 34 have no covering run, and each stands in ``signoff/pending``.
+After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-24 23:04 UTC, with the core drawn and extracted, unless a ``signoff sim`` run is named. The modes and the drawing of every block are not built yet, so findings 26 to 28, 30, 32 to 34 have no covering run, and each stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

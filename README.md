@@ -52,7 +52,7 @@ The tables below are written by `doc/results.py` from the last whole sign-off ru
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-24 22:37 UTC (verdict FAIL, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-24 23:04 UTC (verdict OPEN, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
@@ -83,9 +83,9 @@ From `signoff run signoff/lna.toml` of 2026-12-24 22:37 UTC (verdict FAIL, signo
 | startup_overshoot_v | at most 0.15 V | 0.02737 | 0.148 (ss_cold) | extracted core | met |
 | mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
 | mu_wide_mismatch | at least 1 | - | 1 (ff_cold sample 1) | extracted core | met |
-| bias_reference_stability | at least 45 deg | - | - | not run | error |
-| bias_vbe_r_stability | at least 45 deg | - | - | not run | error |
-| bias_replica_stability | at least 45 deg | - | - | not run | error |
+| bias_reference_stability | at least 45 deg | 76.48 | 74.3 (ss_cold) | extracted core | met |
+| bias_vbe_r_stability | at least 45 deg | 68.52 | 67.16 (ff_cold) | extracted core | met |
+| bias_replica_stability | at least 45 deg | 64.96 | 62.14 (ff_cold) | extracted core | met |
 | model_s21 | at least 14 dB | 17.71 | 17.07 (ss_hot) | model | met |
 | model_match | at most -7 dB | -12.79 | -11.35 (ss_hot) | model | met |
 | model_op1db | at least -9 dBm | -0.9714 | -2.038 (ss_cold) | model | met |
@@ -95,7 +95,7 @@ From `signoff run signoff/lna.toml` of 2026-12-24 22:37 UTC (verdict FAIL, signo
 | servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -26.7735 dB (at least 14) at tt |
 | input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:model_match: -2.51334 dB (at most -7) at ff_cold; 4 values from -2.9454 to -2.5133, 4 outside |
 
-From `signoff run signoff/lna_core.toml` of 2026-12-24 22:37 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
+From `signoff run signoff/lna_core.toml` of 2026-12-24 23:05 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
 
 | check | result |
 |---|---|
@@ -103,10 +103,10 @@ From `signoff run signoff/lna_core.toml` of 2026-12-24 22:37 UTC (verdict PASS),
 | lvs | pass: 85 devices and 6 ports match |
 | pex | pass: 534.7 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice |
 | faults | pass: caught by lvs:lna_core: npn13g2: 11 in the layout, 1 in the schematic (parallel ones as one) |
-| function at tt | 17.74 dB (at least 14 dB), extracted core |
-| function at ss_cold | 17.64 dB (at least 14 dB), extracted core |
-| function at ss_hot | 17.12 dB (at least 14 dB), extracted core |
-| function at ff_cold | 18.22 dB (at least 14 dB), extracted core |
+| function at tt | 17.6 dB (at least 14 dB), extracted core |
+| function at ss_cold | 17.49 dB (at least 14 dB), extracted core |
+| function at ss_hot | 16.92 dB (at least 14 dB), extracted core |
+| function at ff_cold | 18.14 dB (at least 14 dB), extracted core |
 | area | 21079 um2 |
 | extracted wiring capacitance | 535 fF |
 

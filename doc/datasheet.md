@@ -2,7 +2,7 @@
 
 horizon-lna is a 150 MHz to 2 GHz low-noise amplifier on IHP SG13G2 for the downstream receiver of cable and fibre-access chips. It takes a 50 ohm source into a 50 ohm load with no feedback resistor. The input match comes from a paralleled npn13G2 array with capacitive feedback, and the output match from a common-base stage with a resistive collector load. A Verilog-A model (`model/lna.va`) comes with it for system simulation.
 
-Every figure on this page comes from `signoff run signoff/lna.toml` of 2026-12-24 22:37 UTC (the fresh-clone CI run) unless the line says otherwise. In that run the core (the input array, Cf, C1, R_col and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "model" come from the Verilog-A model, fitted in the same run at the same corner to the extracted core. Figures marked "budget" are estimates from `design/budget.py`. The tables under Results are written by `doc/results.py` from that run.
+Every figure on this page comes from `signoff run signoff/lna.toml` of 2026-12-24 23:04 UTC (the fresh-clone CI run) unless the line says otherwise. In that run the core (the input array, Cf, C1, R_col and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "model" come from the Verilog-A model, fitted in the same run at the same corner to the extracted core. Figures marked "budget" are estimates from `design/budget.py`. The tables under Results are written by `doc/results.py` from that run.
 
 ## Pins
 
@@ -31,7 +31,7 @@ The first table holds every row of the specification and every row of the projec
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-24 22:37 UTC (verdict FAIL, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-24 23:04 UTC (verdict OPEN, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
@@ -62,9 +62,9 @@ From `signoff run signoff/lna.toml` of 2026-12-24 22:37 UTC (verdict FAIL, signo
 | startup_overshoot_v | at most 0.15 V | 0.02737 | 0.148 (ss_cold) | extracted core | met |
 | mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
 | mu_wide_mismatch | at least 1 | - | 1 (ff_cold sample 1) | extracted core | met |
-| bias_reference_stability | at least 45 deg | - | - | not run | error |
-| bias_vbe_r_stability | at least 45 deg | - | - | not run | error |
-| bias_replica_stability | at least 45 deg | - | - | not run | error |
+| bias_reference_stability | at least 45 deg | 76.48 | 74.3 (ss_cold) | extracted core | met |
+| bias_vbe_r_stability | at least 45 deg | 68.52 | 67.16 (ff_cold) | extracted core | met |
+| bias_replica_stability | at least 45 deg | 64.96 | 62.14 (ff_cold) | extracted core | met |
 | model_s21 | at least 14 dB | 17.71 | 17.07 (ss_hot) | model | met |
 | model_match | at most -7 dB | -12.79 | -11.35 (ss_hot) | model | met |
 | model_op1db | at least -9 dBm | -0.9714 | -2.038 (ss_cold) | model | met |
@@ -164,6 +164,8 @@ The model is fitted from 0.1 to 2.5 GHz. Above about 3 GHz it rolls off earlier 
 
 ![IIP3 and OP1dB of the model from 0.15 to 2 GHz at every corner, from make model-records](img/model_records.png)
 
+The model records above were made on the circuit before R_col, the servo's lowpass and preset and the larger C1, and `make model-records` has not been run again since.
+
 ![S21 of the model and of the extracted core](img/model_s21.png)
 
 ![Output spectrum of the model for two tones at tt](img/model_two_tone.png)
@@ -182,7 +184,7 @@ The model is fitted from 0.1 to 2.5 GHz. Above about 3 GHz it rolls off earlier 
 | start-up, settled from the start of a 1 us ramp | 2.5 us (tt) to 4.07 us (ss_cold) |
 | array during start-up | the load is preset from its replica, so col rises once; the array sits saturated for at most 0.188 us (ss_cold) and col overshoots its settled value by at most 0.148 V (ss_cold) |
 | servo phase margin | 69.5 deg (ss_hot) to 73.6 deg (tt), crossover 0.53 to 0.92 MHz |
-| bias cell loop margins | @BL@ |
+| bias cell loop margins | reference follower at least 74.3 deg (ss_cold), VBE/R loop at least 67.2 deg and stage-2 replica at least 62.1 deg (ff_cold) |
 | supply power over 20 mismatch samples at tt | at most 51.4 mW |
 | array NFmin and Ropt at 1 GHz, tt (budget) | 0.28 dB, 102 ohm |
 
@@ -190,7 +192,7 @@ Note that the array's VCE during start-up is judged on the nominal circuit only.
 
 ## Drawn core
 
-The core is drawn by `layout/lna_core.py` and checked on its own by `signoff run signoff/lna_core.toml` of @CORERUN@: zero DRC errors in the PDK's deck, an LVS match of 85 devices and 6 ports, and the amplifier's function row at every corner with the extracted core among the other blocks' schematics (@COREMIN@ dB at least, ss_hot). The project's own check of LU.b and the spacing beside wide lines (`make rules`) finds no violation. The core measures 21079 um2 and its extracted wiring is 535 fF in all. R_col sits between the collector bus and the vss rail. The wiring resistance shared by the bases (0.31 ohm) and by the emitters (0.029 ohm) is worked by hand in `layout/README.md`.
+The core is drawn by `layout/lna_core.py` and checked on its own by `signoff run signoff/lna_core.toml` of 2026-12-24 23:05 UTC: zero DRC errors in the PDK's deck, an LVS match of 85 devices and 6 ports, and the amplifier's function row at every corner with the extracted core among the other blocks' schematics (16.92 dB at least, ss_hot). The project's own check of LU.b and the spacing beside wide lines (`make rules`) finds no violation. The core measures 21079 um2 and its extracted wiring is 535 fF in all. R_col sits between the collector bus and the vss rail. The wiring resistance shared by the bases (0.31 ohm) and by the emitters (0.029 ohm) is worked by hand in `layout/README.md`.
 
 ![Drawn core](img/lna_core_layout.png)
 
