@@ -37,12 +37,21 @@ def one_db_point(pavs_dbm, vout_peak, load=LOAD):
             f"more than {FLATNESS_DB} dB, so the sweep does not start small-signal")
     small_signal = first.mean()
 
+    ip1db = gain_one_db_down(pavs_dbm, gain, small_signal)
+    return ip1db, ip1db + small_signal - 1, small_signal
+
+
+def gain_one_db_down(powers, gains, small_signal):
+    """Input power where the gain first falls 1 dB below small_signal, interpolated."""
     target = small_signal - 1
-    below = np.nonzero(gain <= target)[0]
+    below = np.nonzero(gains <= target)[0]
     if len(below) == 0:
         raise MeasureError(
-            f"gain never falls 1 dB below {small_signal:.2f} dB up to {pavs_dbm[-1]:.2f} dBm")
+            f"gain never falls 1 dB below {small_signal:.2f} dB up to {powers[-1]:.2f} dBm")
     index = below[0]
-    fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
-    ip1db = pavs_dbm[index - 1] + fraction * (pavs_dbm[index] - pavs_dbm[index - 1])
-    return ip1db, ip1db + target, small_signal
+    if index == 0:
+        raise MeasureError(
+            f"gain is already {small_signal - gains[0]:.2f} dB down at the first step "
+            f"({powers[0]:.2f} dBm), so the point lies below the steps")
+    fraction = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
+    return powers[index - 1] + fraction * (powers[index] - powers[index - 1])

@@ -36,22 +36,6 @@ def steps(run):
     return [(edges[index], edges[index + 1], powers[index]) for index in range(len(powers))]
 
 
-def one_db_point(powers, gains, small_signal):
-    """Input power where the gain first falls 1 dB below small_signal, interpolated."""
-    target = small_signal - 1
-    below = np.nonzero(gains <= target)[0]
-    if len(below) == 0:
-        raise MeasureError(
-            f"gain never falls 1 dB below {small_signal:.2f} dB up to {powers[-1]:.2f} dBm")
-    index = below[0]
-    if index == 0:
-        raise MeasureError(
-            f"gain is already {small_signal - gains[0]:.2f} dB down at the first step "
-            f"({powers[0]:.2f} dBm), so the point lies below the steps")
-    fraction = (gains[index - 1] - target) / (gains[index - 1] - gains[index])
-    return powers[index - 1] + fraction * (powers[index] - powers[index - 1])
-
-
 def measure(folder):
     run = spicedata.read_values(
         folder / "compression_run.txt",
@@ -89,7 +73,7 @@ def measure(folder):
     gains, powers = np.array(gains), np.array(powers)
 
     small_signal = gains[0]
-    ip1db = one_db_point(powers[1:], gains[1:], small_signal)
+    ip1db = compression.gain_one_db_down(powers[1:], gains[1:], small_signal)
     figures = {
         "op1db_dbm": ip1db + small_signal - 1,
         "ip1db_dbm": ip1db,
