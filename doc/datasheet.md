@@ -164,7 +164,7 @@ The model is fitted from 0.1 to 2.5 GHz. Above about 3 GHz it rolls off earlier 
 
 ![IIP3 and OP1dB of the model from 0.15 to 2 GHz at every corner, from make model-records](img/model_records.png)
 
-The model records above were made on the circuit before R_col, the servo's lowpass and preset and the larger C1, and `make model-records` has not been run again since.
+The model records above were made on commit 01a1e74 (R_col, the servo's lowpass and preset, C1 of 7.8 pF), on the extracted core.
 
 ![S21 of the model and of the extracted core](img/model_s21.png)
 
