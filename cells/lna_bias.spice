@@ -65,7 +65,7 @@ xmp3 p y3 vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.7
 xmi2p x2 g vdd vdd sg13_hv_pmos w=140u l=1u ng=14 as=29.6p ad=26.6p ps=165.9u pd=145.3u   ; PTAT share, 7 units, 140 uA
 xmi2c x2 y3 vdd vdd sg13_hv_pmos w=220u l=1u ng=22 as=44.8p ad=41.8p ps=249u pd=228.4u   ; VBE/R share, 11 units, 310 uA, the split that keeps stage 2 flat
 xq2r c2r vb2 e2r vss npn13G2 Nx=1             ; 450 uA, the stage-2 density
-xmcas2 x2 vdd c2r vss sg13_hv_nmos w=100u l=0.45u ng=10 as=17p ad=17p ps=110u pd=110u   ; cascode on vdd, since on vcas it saturated the replica at 1.8 V
+xmcas2 x2 vdd c2r vss sg13_hv_nmos w=600u l=0.45u ng=60 as=102p ad=102p ps=660u pd=660u   ; cascode on vdd, wide for a low VGS, so the replica keeps its VCE at ss_cold and 1.8 V
 xre2r e2r vss vss rppd w=2u l=7.0u       ; 940 ohm, 20 times the stage-2 emitter resistor
 xcc2 x2 vb2 cap_cmim w=63u l=63u         ; 6 pF Miller compensation against the 17 pF on vb2
 xmn2 y2 x2 s2 vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; VGS about 0.75 V at 10 uA
@@ -73,20 +73,23 @@ xrs2 s2 vss vss rhigh w=0.5u l=9.16u     ; 30k, sets x2 near 1.1 V
 xmpd2 y2 y2 vdd vdd sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; mirror input, W/L 10 for a low VSG
 xmout2 vb2 y2 vdd vdd sg13_hv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u   ; 1:5, supplies the stage-2 base current with 0.45 V VSD at 1.8 V
 xrpd2 vb2 vss vss rhigh w=0.5u l=12.25u  ; 40k, keeps the follower conducting
-* While start is high, and for about 0.4 us after, a 1.4k and 2k divider holds vb2 near
-* 0.59 vdd, so the output stage already carries milliamps as vdd passes 1.6 V and its VCE never
-* follows the supply ramp up. It is stiff because the replica saturates until its PMOS current
-* is up, and its base current would otherwise pull vb2 down. The flag falls while the replica is
-* still coming up, so the first inverter's weak pull-up and 1 pF stretch it. At 2.2 V the divider
-* lands near the replica's own vb2 cold and at 27 C, which the replica can only raise. At 85 C it
-* is about 0.08 V high and relaxes through the 40k pull-down after the hand-over.
+* vb2 start-up divider
+* While start is high, and for about 0.4 us after, a 1.2k and 2k divider holds vb2 near
+* 0.62 vdd (lower at ss_cold, where the bases load it), so the output stage already carries
+* milliamps as vdd passes 1.6 V and its VCE never follows the supply ramp up. It is stiff because
+* the replica saturates until its PMOS current is up, and its base current would otherwise pull
+* vb2 down. The flag falls while the replica is still coming up, so the first inverter's weak
+* pull-up and 1 pF stretch it. The top switch still weakens with that slow edge while the bottom
+* one opens sharply, so the legs let go in the wrong order at the ss, -40 C, bcs crossing. Both
+* legs switched from one squared edge fix that, but then the amplifier's DC operating point no
+* longer converges, so the release stays as it is.
 xminvp startb start vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up for the delay
 xminvn startb start vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcdelay startb vss cap_cmim w=26u l=26u    ; 1 pF
 xminv2p startd startb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xminv2n startd startb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpreup preup startb vdd vdd sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=110u pd=110u   ; wide, so the switch conducts at a low supply
-xrpreup preup vb2 vss rppd w=2u l=10.6u     ; 1.4k
+xrpreup preup vb2 vss rppd w=2u l=9.09u     ; 1.2k, stiff enough against the bases with 7 pF of the decoupling on vss
 xmpredn predn startd vss vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xrpredn vb2 predn vss rppd w=2u l=15.3u     ; 2k
 

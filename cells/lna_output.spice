@@ -31,11 +31,12 @@ xre e2 vss vss rppd w=20u l=3.35u
 * Rc = 68 ohm: S21 from Rc || 50 and S22 still near -10 dB with Rc at its high corner
 xrc vdd out vss rppd w=20u l=4.97u
 
-* base decoupling, two 75 um MIMs: about 62 ohm at 150 MHz, which beta(f) divides to well under Ze2
-* They go to vdd, so vb2 follows about 0.6 of a fast supply edge and stage 2 is on before its
-* collector can reach 1.5 V.
-xcb1 vb2 vdd cap_cmim w=75u l=75u
-xcb2 vb2 vdd cap_cmim w=75u l=75u
+* base decoupling, 17 pF: about 62 ohm at 150 MHz, which beta(f) divides to well under Ze2
+* It is split 10 pF to vdd and 7 pF to vss, so vb2 takes about 0.59 of a fast supply edge in
+* either direction once the start-up divider is off, and stage 2 stays inside its VCE bounds.
+xcb1 vb2 vdd cap_cmim w=57.5u l=57.5u   ; 5 pF, with xcb2 the 10 pF to vdd
+xcb2 vb2 vdd cap_cmim w=57.5u l=57.5u   ; 5 pF
+xcb3 vb2 vss cap_cmim w=68u l=68u         ; 7 pF to vss
 
 * wire estimate
 cwire_out out vss 40f

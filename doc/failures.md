@@ -181,3 +181,11 @@ With the divider's legs switched from one squared edge (two more inverters), the
 ## Bias cell repairs with the servo's third version (not kept)
 
 The bias repairs above (both divider legs from one squared edge, the stage-2 base decoupling split 10 pF to vdd and 7 pF to vss, a 1.2k top leg and a 600 um replica cascode) met their own rows on the circuit before R_col: the ss, -40 C, bcs crossing read 1.354 V at 1.8 V and 1.373 V at 2.2 V (1.782 and 1.410 V before), the replica kept 0.449 V of VCE at ss_cold and 1.8 V (0.354 V before), and a supply-step bench (vdd 2.2 to 1.8 V in 10 ns after start-up and back, with a -40 dBm tone at 1 GHz) read at most 1.302 V with the gain back within 0.01 us at all four corners. Together with R_col, the RF lowpass and the load preset, the DC operating point no longer converged in ngspice: the sp bench at tt and one more corner, the carrier-cut bench at ff_cold and ss_cold, and one loop or another of the bias loops bench at ss_cold and ss_hot fell back to the transient operating point and failed with 'timestep too small'. A nodeset of the flags, the divider's and the preset's switch gates and col, with a gmin of 1e-10 S, brought the carrier benches back at ff_cold and ss_cold, but the bias loops bench then failed on another loop at each corner, depending on which nodes were set, and the sp bench ran for over ten minutes at one corner. There was no time left to find the cause, so the repairs were taken out and the servo's third version went in on the bias cell as it was. The supply-step bench (21 minutes a corner with its 25 ps step) went out with them. Findings 22, 23 and the bias parts of 25 stay open.
+
+## Squared release of the vb2 divider on the servo's third version (not kept)
+
+The repairs went back in one at a time on the present circuit, and the sp bench ran at tt after each (extracted core). The stage-2 base decoupling split 10 pF to vdd and 7 pF to vss, the 600 um replica cascode and the 1.2k top leg each kept the DC operating point (24.55 mA from the supply, dynamic gmin stepping completed). With both legs switched from the squared edge as well, gmin stepping and source stepping failed, and the transient operating point stopped with 'timestep too small'.
+
+The operating point itself is sound. The same circuit converges in one Newton pass from the node voltages of a converged run, and in the running state every chain node is driven by an on device. Newton's path to it is what breaks. With the two extra inverters in place but the switches still on startb and startd the operating point converged in 4 s, while moving only the top switch to startu, or only the bottom switch to startn, made it fail. Nodesets on the two switch gates, on the start flag, or on every node of the bias cell did not help. Nodesets on the servo's nodes (vg, col, the pair, the preset's hold, presetb, preset and rep) converged, while either half of them alone did not. This is the servo's preset pass gate that the bias loops bench already meets at ss_cold: while the start flag is half way along Newton's path, hold, presetb and preset are half way too, and the pass gate half ties the integrator's output to the replica. The release order of the divider decides where vb2, and with it the servo's reference, sits while that happens. Self-heating is not the cause (the same failure with it off), and a gmin of 1e-10 S converged at tt but not at ss_cold.
+
+The split, the wider cascode and the 1.2k leg are kept, and the release is as before. A release that converges needs the preset's hold node and pass gate defined while the flag is half way, which is a change in the servo.
