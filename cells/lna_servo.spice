@@ -35,8 +35,9 @@ xmout drive mirror vdd vdd sg13_hv_pmos w=24u l=2u ng=2 as=4.08p ad=4.08p ps=26.
 * reference at 0.7 vb2, about 0.88 V at every supply
 * vb2 is VBE plus 0.42 V from the bias cell, so col stays 0.6 V below the 1.5 V VCE limit at 2.2 V
 * with room for a -30 dBm carrier at 150 MHz
-xrtop vb2 ref vss rhigh w=0.5u l=92u
-xrbot ref vss vss rhigh w=0.5u l=214u
+xrtop vb2 ref vss rhigh w=0.5u l=18.4u
+xrbot ref vss vss rhigh w=0.5u l=42.8u
+xcref ref vss cap_cmim w=26u l=26u
 
 * lowpass into the load gate
 * the 34 pF to vdd is the servo's integrating capacitor, and also holds the gate still at RF,
@@ -58,9 +59,9 @@ xqrep1 rep in vss vss npn13G2 Nx=1           ; 4 of the array's 80 units
 xqrep2 rep in vss vss npn13G2 Nx=1
 xqrep3 rep in vss vss npn13G2 Nx=1
 xqrep4 rep in vss vss npn13G2 Nx=1
-xmrepsink rep ibias vss vss sg13_hv_nmos w=400u l=2u ng=40 as=68p ad=68p ps=440u pd=440u   ; 4 x ibias, 0.65 V / (20 R_col), under col's settled value
+xmrepsink rep ibias vss vss sg13_hv_nmos w=500u l=2u ng=50 as=85p ad=85p ps=550u pd=550u   ; 4 x ibias, 0.65 V / (20 R_col), under col's settled value
 * the pass gate is wide, because vg's 34 pF must follow the replica within tens of ns
-xmpassn rep preset vg vss sg13_hv_nmos w=50u l=0.45u ng=5 as=8.5p ad=8.5p ps=55u pd=55u
+xmpassn rep preset vg vss sg13_hv_nmos w=200u l=0.45u ng=20 as=34p ad=34p ps=220u pd=220u
 xmpassp rep presetb vg vdd sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=110u pd=110u
 
 * preset held about 1 us after the start flag falls, until the array's base has settled
