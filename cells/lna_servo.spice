@@ -35,6 +35,9 @@ xmout drive mirror vdd vdd sg13_hv_pmos w=24u l=2u ng=2 as=4.08p ad=4.08p ps=26.
 * reference at 0.7 vb2, about 0.88 V at every supply
 * vb2 is VBE plus 0.42 V from the bias cell, so col stays 0.6 V below the 1.5 V VCE limit at 2.2 V
 * with room for a -30 dBm carrier at 150 MHz
+* The divider is low (35k) and decoupled by 1 pF, because drive's swing at the preset's release
+* otherwise reached ref through xmref's gate capacitance and lifted it 0.29 V for 0.1 us, and col
+* followed. At 35 ns it still follows vb2 well ahead of the servo.
 xrtop vb2 ref vss rhigh w=0.5u l=18.4u
 xrbot ref vss vss rhigh w=0.5u l=42.8u
 xcref ref vss cap_cmim w=26u l=26u
@@ -50,18 +53,19 @@ xclp4 vg vdd cap_cmim w=75u l=75u
 
 * load preset at start-up
 * While preset is high the load's gate is tied to a 1:20 replica of the load, whose drain sinks
-* four array units on the array's own base and 80 uA from the tail mirror. The load then carries the
-* array's current plus 1.6 mA into R_col as both come up, so col rises once to about 0.65 V and the
+* four array units on the array's own base and 90 uA from the tail mirror. The load then carries the
+* array's current plus 1.8 mA into R_col as both come up, so col rises once to about 0.73 V and the
 * array never sits saturated behind a load still held off. The replica's drain sits near col, so
-* its VSD matches the load's.
+* its VSD matches the load's. As the array's base rises, vg's 34 pF discharges into rep at up to
+* 80 uA, and that comes off the surplus, so the surplus must stay larger than it.
 xmrep rep rep vdd vdd sg13_hv_pmos w=50u l=0.45u ng=2 as=8.5p ad=8.5p ps=50.68u pd=50.68u   ; 1:20 of the load
 xqrep1 rep in vss vss npn13G2 Nx=1           ; 4 of the array's 80 units
 xqrep2 rep in vss vss npn13G2 Nx=1
 xqrep3 rep in vss vss npn13G2 Nx=1
 xqrep4 rep in vss vss npn13G2 Nx=1
-xmrepsink rep ibias vss vss sg13_hv_nmos w=500u l=2u ng=50 as=85p ad=85p ps=550u pd=550u   ; 4 x ibias, 0.65 V / (20 R_col), under col's settled value
-* the pass gate is wide, because vg's 34 pF must follow the replica within tens of ns
-xmpassn rep preset vg vss sg13_hv_nmos w=200u l=0.45u ng=20 as=34p ad=34p ps=220u pd=220u
+xmrepsink rep ibias vss vss sg13_hv_nmos w=450u l=2u ng=45 as=76.5p ad=76.5p ps=495u pd=495u   ; 4.5 x ibias, 0.73 V in R_col, under col's settled value
+* the pass gate is wide, because vg's 34 pF must follow the replica within a few ns
+xmpassn rep preset vg vss sg13_hv_nmos w=200u l=0.45u ng=20 as=34p ad=34p ps=220u pd=220u   ; carries it alone near vg 0.5 to 0.9 V at 1.8 V
 xmpassp rep presetb vg vdd sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=110u pd=110u
 
 * preset held about 1 us after the start flag falls, until the array's base has settled
