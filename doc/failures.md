@@ -146,6 +146,16 @@ With R_col in the core, the servo's start switch (an NMOS that lifted vg to a th
 
 Cause of what is left: vg must fall about 0.6 V on its 34 pF while the array's base rises, and that charge (about 55 uA at ss_hot) is drawn through the replica, about 8% of its current, so the load lags the array by a few hundred microamps and col dips into saturation for 0.1 to 0.2 us. A larger replica costs its current and input capacitance in every state, and a smaller integrating capacitor brings back the negative input resistance, so the row stays pending.
 
+## Load preset at start-up (startup_saturation_us, fourth attempt)
+
+With more nodes saved on the function bench, two causes showed beside the one above. At 1.8 V the pass gate's PMOS is nearly off with vg at 0.5 to 0.9 V, and the 50 um NMOS alone left vg 30 mV behind the replica at ss_hot, about 3.6 mA of load current. And at the preset's release the OTA's output (drive), wound down to 0.02 V while the preset held, swung up 0.5 V and lifted ref by 0.29 V for about 0.1 us through xmref's gate capacitance, because the 175k divider could not hold it; col followed ref to 1.1 V at ss_cold. Fix: the NMOS of the pass gate four times wider (200 um), and the reference divider at 35k Thevenin with 1 pF on ref. These versions were run on the function bench (extracted core) at the four corners and not kept:
+
+1. A 1:10 replica (eight units, 8 x ibias): no saturation at either ss corner, but S21 fell 0.15 to 0.2 dB from the extra units on the array's base and the supply current rose 0.7 mA.
+2. 4 pF on ref with the 175k divider: ref lagged vb2 by 0.7 us and the settling time at ss_cold rose to 5.54 us.
+3. A sink of five times ibias: at ss_hot, where R_col is highest, col rose to 1.03 V during the preset and overshot by 0.178 V. Four times ibias saturated the array for 0.084 us at ss_cold and 0.07 us at ss_hot. 4.5 times ibias is kept.
+
+At ss_cold the rest of the dip came from the vb2 divider's release (finding 22 of the design review), which pulled e2 to ground and col down through C1 just as the array came up; with the release from one squared edge that dip is gone.
+
 ## Input coil for the larger collector capacitance
 
 C1 grew from 54 to 72 um and Cf from 9.6 to 14.8 um, so that a -30 dBm carrier at 150 MHz keeps the array under 1.5 V. The larger Miller term C1 Ze2/Rin then put S11 at 2 GHz at -7.30 dB at ss_hot with the 1.6 nH coil (sp bench, the earlier extraction with the larger plates as ideal capacitors). A 1.3 nH coil made it worse (-6.59 dB), 1.9 nH gave -8.07 dB and 2.2 nH -8.88 dB, so the coil is 2.2 nH. Its loss resistor follows the value, and the noise figure at ss_hot rose from 1.22 to 1.37 dB with R_col and the coil together.
