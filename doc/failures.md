@@ -154,7 +154,7 @@ With more nodes saved on the function bench, two causes showed beside the one ab
 2. 4 pF on ref with the 175k divider: ref lagged vb2 by 0.7 us and the settling time at ss_cold rose to 5.54 us.
 3. A sink of five times ibias: at ss_hot, where R_col is highest, col rose to 1.03 V during the preset and overshot by 0.178 V. Four times ibias saturated the array for 0.084 us at ss_cold and 0.07 us at ss_hot. 4.5 times ibias is kept.
 
-At ss_cold the rest of the dip came from the vb2 divider's release (finding 22 of the design review), which pulled e2 to ground and col down through C1 just as the array came up; with the release from one squared edge that dip is gone.
+At ss_cold the rest of the dip came from the vb2 divider's release (finding 22 of the design review), which pulled e2 to ground and col down through C1 just as the array came up. With the split stage-2 base decoupling, the 1.2k top leg and the wider replica cascode in the bias cell, the function bench read at most 0.04 us of saturation (ss_cold) and 0.125 V of overshoot (ss_hot) at the four corners; with the release from one squared edge as well it read none, but that release is not kept (see below).
 
 ## Input coil for the larger collector capacitance
 
