@@ -24,13 +24,11 @@ class Loop:
     name: str
     device: str
     net: str
-    # start Newton from the running state (NODESET and a larger gmin)
-    running_start: bool = False
 
 
 LOOPS = [
     Loop("reference", "xmn1", "x1"),
-    Loop("vbe_r", "xmn3", "k", True),
+    Loop("vbe_r", "xmn3", "k"),
     Loop("replica", "xmn2", "x2"),
 ]
 
@@ -172,19 +170,78 @@ def break_elements(net, node):
     ]
 
 
-# With the VBE/R loop broken, Newton's gmin path through the half-on preset pass gate fails at
-# ss_cold, so that deck starts the servo's preset chain, the start flag and col at their running
-# values, with a gmin of 1e-10 S for the HBTs' self-heating. The same start makes the reference
-# loop's deck fail there, so the other two loops start from nothing.
-NODESET = {"xdut.start": "0", "xdut.col": "0.9", "xdut.xservo.startn": "{vdd}",
-           "xdut.xservo.hold": "0", "xdut.xservo.presetb": "{vdd}", "xdut.xservo.preset": "0"}
+# Start from the closed amplifier
+# Newton's path from nothing runs through the start-up and preset logic half way, and with a
+# loop broken it failed at one corner or another depending on the cells. The break is a short at
+# DC, so the broken deck's operating point is the closed amplifier's, and each deck starts there.
+
+def closed_deck(header, cells, top):
+    return f"""horizon-lna bias loops: operating point of the closed amplifier
+.include {header}
+.include {cells}
+.include {top}
+
+* supply, 50 ohm ports
+vsup vdd 0 dc {{vdd}}
+rsrc p1 0 50
+rload out 0 50
+xdut p1 out vdd 0 lna
+
+.control
+set num_threads=1
+op
+set filetype=ascii
+write {CLOSED_RAW}
+.endc
+.end
+"""
 
 
-def deck(loop_case, header, cells, top):
-    start = ""
-    if loop_case.running_start:
-        nodeset = " ".join(f"v({name})={value}" for name, value in NODESET.items())
-        start = f".nodeset {nodeset}\n.options gmin=1e-10\n"
+CLOSED_RAW = "closed_op.raw"
+
+
+def node_voltages(path):
+    """Node voltages of an ASCII operating-point rawfile, by node name."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path.name} is not an ngspice rawfile") from None
+    variables = [line.split() for line in lines[names_at:names_at + count]]
+    values = lines[values_at:values_at + count]
+    if len(values) != count or any(len(fields) != 3 for fields in variables):
+        raise MeasureError(f"{path.name} holds fewer than its {count} variables")
+    voltages = {}
+    for index, ((_, name, kind), text) in enumerate(zip(variables, values)):
+        fields = text.split()
+        try:
+            value = float(fields[-1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path.name}: unreadable value '{text.strip()}'") from None
+        if index == 0 and (len(fields) != 2 or fields[0] != "0"):
+            raise MeasureError(f"{path.name} holds more than one point")
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")") and "#" not in name:
+            voltages[name[2:-1]] = value
+    if not voltages:
+        raise MeasureError(f"{path.name} holds no node voltage")
+    return voltages
+
+
+def nodeset(voltages, loop_case):
+    """.nodeset lines: every node at its closed-loop value, the break node at its net's."""
+    returned = f"xdut.xbias.{loop_case.net}"
+    if returned not in voltages:
+        raise MeasureError(f"the closed amplifier has no node {returned}")
+    start = dict(voltages)
+    start[f"xdut.xbias.{loop_case.net}_break"] = voltages[returned]
+    return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(start.items()))
+
+
+def deck(loop_case, header, cells, top, start=""):
     node = f"{loop_case.net}_break"
     gate_side = f"xdut.xbias.{node}"
     returned = f"xdut.xbias.{loop_case.net}"
@@ -237,6 +294,12 @@ def measure(folder):
         raise MeasureError(f"{TOP}: no such file")
     cells = netlist.read_text()
 
+    (folder / CLOSED_RAW).unlink(missing_ok=True)
+    closed_path = folder / "closed.sp"
+    closed_path.write_text(closed_deck(header, netlist, TOP))
+    ngspice.run(closed_path, folder)
+    voltages = node_voltages(folder / CLOSED_RAW)
+
     figures, notes = {}, []
     for loop_case in LOOPS:
         (folder / f"{loop_case.name}.txt").unlink(missing_ok=True)
@@ -246,7 +309,7 @@ def measure(folder):
         cells_path = folder / f"cells_{loop_case.name}.spice"
         cells_path.write_text(broken)
         deck_path = folder / f"{loop_case.name}.sp"
-        deck_path.write_text(deck(loop_case, header, cells_path, TOP))
+        deck_path.write_text(deck(loop_case, header, cells_path, TOP, nodeset(voltages, loop_case)))
 
         ngspice.run(deck_path, folder)
         loop_figures, loop_notes = margins(folder, loop_case)

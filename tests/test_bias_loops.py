@@ -168,8 +168,50 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, tmp_path):
         bias_loops.measure(tmp_path)
 
 
-def test_only_the_vbe_r_deck_starts_from_the_running_state():
-    decks = {case.name: bias_loops.deck(case, "header.spice", "cells.spice", "lna.spice")
-             for case in bias_loops.LOOPS}
-    assert ".nodeset v(xdut.start)=0" in decks["vbe_r"] and ".options gmin=1e-10" in decks["vbe_r"]
-    assert ".nodeset" not in decks["reference"] and ".nodeset" not in decks["replica"]
+# start from the closed amplifier
+
+def test_node_voltages_from_the_rawfile():
+    voltages = bias_loops.node_voltages(CASES / "closed_op.raw")
+    assert voltages == {"xdut.xbias.k": 1.25, "xdut.xbias.x1": 0.98, "xdut.col": 0.91}
+
+
+def test_break_node_starts_at_its_net():
+    voltages = bias_loops.node_voltages(CASES / "closed_op.raw")
+    lines = bias_loops.nodeset(voltages, LOOP).splitlines()
+    assert ".nodeset v(xdut.xbias.k_break)=1.25" in lines
+    assert ".nodeset v(xdut.xbias.x1)=0.98" in lines
+    assert len(lines) == 4
+    other = bias_loops.nodeset(voltages, bias_loops.Loop("reference", "xmn1", "x1")).splitlines()
+    assert ".nodeset v(xdut.xbias.x1_break)=0.98" in other
+
+
+def test_every_loop_deck_gets_the_start():
+    voltages = bias_loops.node_voltages(CASES / "closed_op.raw")
+    for case in bias_loops.LOOPS[:2]:
+        text = bias_loops.deck(case, "header.spice", "cells.spice", "lna.spice",
+                               bias_loops.nodeset(voltages, case))
+        assert text.index(".nodeset v(xdut.col)=0.91") < text.index(".control")
+
+
+def test_break_net_missing_from_the_closed_amplifier_fails():
+    with pytest.raises(MeasureError, match="no node xdut.xbias.x2"):
+        bias_loops.nodeset({"xdut.xbias.k": 1.0}, bias_loops.Loop("replica", "xmn2", "x2"))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("No. Variables: 5", "No. Variables: 6"), "fewer than"),
+    (lambda text: text.replace("Values:", "Numbers:"), "not an ngspice rawfile"),
+    (lambda text: text.replace("9.800000000000000e-01", "nine"), "unreadable value"),
+    (lambda text: text.replace(" 0\t1.25", " 1\t1.25"), "more than one point"),
+    (lambda text: "", "not an ngspice rawfile"),
+])
+def test_garbled_rawfile_fails(tmp_path, edit, message):
+    path = tmp_path / "closed_op.raw"
+    path.write_text(edit((CASES / "closed_op.raw").read_text()))
+    with pytest.raises(MeasureError, match=message):
+        bias_loops.node_voltages(path)
+
+
+def test_missing_rawfile_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        bias_loops.node_voltages(tmp_path / "closed_op.raw")
