@@ -171,12 +171,12 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch, tmp_path):
 # start from the closed amplifier
 
 def test_node_voltages_from_the_rawfile():
-    voltages = bias_loops.node_voltages(CASES / "closed_op.raw")
+    voltages = bias_loops.node_voltages(CASES / "closed_op_raw.txt")
     assert voltages == {"xdut.xbias.k": 1.25, "xdut.xbias.x1": 0.98, "xdut.col": 0.91}
 
 
 def test_break_node_starts_at_its_net():
-    voltages = bias_loops.node_voltages(CASES / "closed_op.raw")
+    voltages = bias_loops.node_voltages(CASES / "closed_op_raw.txt")
     lines = bias_loops.nodeset(voltages, LOOP).splitlines()
     assert ".nodeset v(xdut.xbias.k_break)=1.25" in lines
     assert ".nodeset v(xdut.xbias.x1)=0.98" in lines
@@ -186,7 +186,7 @@ def test_break_node_starts_at_its_net():
 
 
 def test_every_loop_deck_gets_the_start():
-    voltages = bias_loops.node_voltages(CASES / "closed_op.raw")
+    voltages = bias_loops.node_voltages(CASES / "closed_op_raw.txt")
     for case in bias_loops.LOOPS[:2]:
         text = bias_loops.deck(case, "header.spice", "cells.spice", "lna.spice",
                                bias_loops.nodeset(voltages, case))
@@ -207,7 +207,7 @@ def test_break_net_missing_from_the_closed_amplifier_fails():
 ])
 def test_garbled_rawfile_fails(tmp_path, edit, message):
     path = tmp_path / "closed_op.raw"
-    path.write_text(edit((CASES / "closed_op.raw").read_text()))
+    path.write_text(edit((CASES / "closed_op_raw.txt").read_text()))
     with pytest.raises(MeasureError, match=message):
         bias_loops.node_voltages(path)
 

@@ -198,4 +198,10 @@ The repairs went back in one at a time on the present circuit, and the sp bench 
 
 The operating point itself is sound. The same circuit converges in one Newton pass from the node voltages of a converged run, and in the running state every chain node is driven by an on device. Newton's path to it is what breaks. With the two extra inverters in place but the switches still on startb and startd the operating point converged in 4 s, while moving only the top switch to startu, or only the bottom switch to startn, made it fail. Nodesets on the two switch gates, on the start flag, or on every node of the bias cell did not help. Nodesets on the servo's nodes (vg, col, the pair, the preset's hold, presetb, preset and rep) converged, while either half of them alone did not. This is the servo's preset pass gate that the bias loops bench already meets at ss_cold: while the start flag is half way along Newton's path, hold, presetb and preset are half way too, and the pass gate half ties the integrator's output to the replica. The release order of the divider decides where vb2, and with it the servo's reference, sits while that happens. Self-heating is not the cause (the same failure with it off), and a gmin of 1e-10 S converged at tt but not at ss_cold.
 
-The split, the wider cascode and the 1.2k leg are kept, and the release is as before. With them the sp and bias loops benches converged at tt, ss_cold, ss_hot and ff_cold, and the supply-step bench, now started from the DC operating point with 50 ps steps, read 1.290, 1.305, 1.274 and 1.297 V at those corners at 2.2 V with the 1 GHz gain back within 0.01 us (signoff sim, extracted core). Each of its runs took about 7.5 minutes on a machine shared with other simulations. A release that converges needs the preset's hold node and pass gate defined while the flag is half way, which is a change in the servo.
+The split, the wider cascode and the 1.2k leg are kept, and the release is as before. With them the sp and bias loops benches converged at tt, ss_cold, ss_hot and ff_cold, and the supply-step bench, now started from the DC operating point with 50 ps steps, read 1.290, 1.305, 1.274 and 1.297 V at those corners at 2.2 V with the 1 GHz gain back within 0.01 us (signoff sim, extracted core). Each of its runs took about 7.5 minutes on a machine shared with other simulations. A release that converges seemed to need the preset's hold node and pass gate defined while the flag is half way, which is a change in the servo.
+
+A third attempt then changed the servo, on an operating-point deck of the whole amplifier at tt (extracted core, squared release in). With the preset's hold node discharged by a 1 Mohm rhigh in place of the mirror, with the pass gate taken out, and with the whole preset taken out of the servo, the operating point failed the same way each time (gmin and source stepping, then NaN in an array unit's self-heating node in the transient operating point). So the preset is not the cause, and the servo nodes' nodesets helped only because they put Newton near the answer. More gmin and source steps, a larger iteration limit and noopiter did not help either. The release stays as before and vb2_release_order stays pending.
+
+## Bias loops bench started from nothing
+
+With the preset's wider pass gate and the 35k reference divider, the VBE/R loop's deck failed its operating point at ss_cold again, although it carried the nodeset of the preset chain and a gmin of 1e-10 S. Each loop's deck now starts every node at the closed amplifier's operating point, which the bench runs first. The break inductor is a short at DC, so that point is the broken deck's own solution, and Newton then converges at once. The nodeset and the larger gmin went out.
