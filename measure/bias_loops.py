@@ -241,6 +241,14 @@ def nodeset(voltages, loop_case):
     return "".join(f".nodeset v({name})={value:.9g}\n" for name, value in sorted(start.items()))
 
 
+def replica_vce(voltages):
+    """VCE of the stage-2 replica (xq2r) at the closed amplifier's operating point."""
+    missing = [node for node in ("xdut.xbias.c2r", "xdut.xbias.e2r") if node not in voltages]
+    if missing:
+        raise MeasureError(f"the closed amplifier has no node {', '.join(missing)}")
+    return voltages["xdut.xbias.c2r"] - voltages["xdut.xbias.e2r"]
+
+
 def deck(loop_case, header, cells, top, start=""):
     node = f"{loop_case.net}_break"
     gate_side = f"xdut.xbias.{node}"
@@ -300,7 +308,7 @@ def measure(folder):
     ngspice.run(closed_path, folder)
     voltages = node_voltages(folder / CLOSED_RAW)
 
-    figures, notes = {}, []
+    figures, notes = {"replica_vce_v": replica_vce(voltages)}, []
     for loop_case in LOOPS:
         (folder / f"{loop_case.name}.txt").unlink(missing_ok=True)
         node = f"{loop_case.net}_break"

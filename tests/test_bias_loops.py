@@ -215,3 +215,10 @@ def test_garbled_rawfile_fails(tmp_path, edit, message):
 def test_missing_rawfile_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         bias_loops.node_voltages(tmp_path / "closed_op.raw")
+
+
+def test_replica_vce_from_its_collector_and_emitter():
+    assert bias_loops.replica_vce({"xdut.xbias.c2r": 0.75, "xdut.xbias.e2r": 0.3}) == pytest.approx(0.45)
+    assert bias_loops.replica_vce({"xdut.xbias.c2r": 0.3, "xdut.xbias.e2r": 0.75}) == pytest.approx(-0.45)
+    with pytest.raises(MeasureError, match="no node xdut.xbias.e2r"):
+        bias_loops.replica_vce({"xdut.xbias.c2r": 0.75})
