@@ -1,6 +1,6 @@
 # horizon-lna
 
-BENCHES := sp noise p1db idle function loop carrier compression bias_loops
+BENCHES := sp noise p1db idle function loop carrier carrier_cut compression bias_loops supply_step
 CONFIG := signoff/lna.toml
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
