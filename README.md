@@ -32,9 +32,9 @@ The input stage is an array of 80 identical npn13G2 units in common emitter with
 | cell | file | contents |
 |---|---|---|
 | lna_core | `cells/lna_core.spice` | 80 npn13G2 Nx=1 units, Cf (14.8 um square), C1 (72 um square, 7.8 pF), R_col (rppd, 406 ohm from col to vss), sg13_hv PMOS load (1000/0.45 um in two halves), drawn by `layout/lna_core.py` |
-| lna_servo | `cells/lna_servo.spice` | RF lowpass (20k, 1 pF) from col, weak-inversion NMOS pair, two 60 uA tails, 1 Mohm degeneration, PMOS mirror, 34 pF on the load gate, load preset at start-up from a 1:20 replica of the load |
-| lna_output | `cells/lna_output.spice` | 20 npn13G2 units in common base, rppd Re and Rc, 17 pF base decoupling to vdd |
-| lna_bias | `cells/lna_bias.spice` | delta-VBE core, start-up and flag, array reference with R_B = 2 kohm, vb2 replica, servo tail current, NMOS cascodes on the four reference devices |
+| lna_servo | `cells/lna_servo.spice` | RF lowpass (20k, 1 pF) from col, weak-inversion NMOS pair, two 60 uA tails, 1 Mohm degeneration, PMOS mirror, 34 pF on the load gate, reference at 0.7 vb2 from a 35k divider with 1 pF, load preset at start-up from a 1:20 replica of the load |
+| lna_output | `cells/lna_output.spice` | 20 npn13G2 units in common base, rppd Re and Rc, 17 pF base decoupling split 10 pF to vdd and 7 pF to vss |
+| lna_bias | `cells/lna_bias.spice` | delta-VBE core, start-up and flag, array reference with R_B = 2 kohm, vb2 replica with a 600 um cascode, 1.2k and 2k vb2 start-up divider, servo tail current, NMOS cascodes on the four reference devices |
 | lna_coupling | `cells/lna_coupling.spice` | 15 cap_cmim of 75 by 75 um and the bottom plate's 0.669 pF to the substrate |
 | lna_inductor | `cells/lna_inductor.spice` | 2.2 nH with a loss resistor for Q = 10 at 1 GHz (the PDK has no inductor model) |
 | lna | `cells/lna.spice` | top level, wiring only |

@@ -202,8 +202,8 @@ The core is drawn by `layout/lna_core.py` and checked on its own by `signoff run
 |---|---|
 | two coupling capacitors, 15 x 75 x 75 um each | 0.169 mm2 |
 | servo integrating capacitor, 4 x 75 x 75 um | 0.023 mm2 |
-| stage-2 base decoupling, 2 x 75 x 75 um | 0.011 mm2 |
-| C1, Cf, the servo's sense and hold capacitors and the bias cell's compensation and delay capacitors | 0.014 mm2 |
-| total | 0.217 mm2 |
+| stage-2 base decoupling, 2 x 57.5 x 57.5 um to vdd and 68 x 68 um to vss | 0.011 mm2 |
+| C1, Cf, the servo's sense, reference and hold capacitors and the bias cell's compensation and delay capacitors | 0.015 mm2 |
+| total | 0.218 mm2 |
 
 Each coupling capacitor's Metal5 bottom plate faces its port and adds 0.669 pF to the substrate, taken from the PDK's Metal5 area and fringe capacitances (7.136 aF/um2 and 27.527 aF/um).
