@@ -2,22 +2,25 @@ horizon-lna compression at 150 MHz: a stepped carrier, each step held until the 
 .include $ROOT/cells/lna.spice
 
 * available power of each step from 50 ohm: a small-signal reference, then steps around compression
-.param frequency=150meg quiet=0.5u reference_hold=2u step_hold=3u
+* The last step is held longest. At -21 dBm the array saturates at the bottom of every cycle, so
+* col's mean follows the load's current about six times less than at small signal and the servo
+* settles with a time constant near 2.3 us instead of 0.25 us.
+.param frequency=150meg quiet=0.5u reference_hold=2u step_hold=3u last_hold=6u
 .param reference_dbm=-40 first_dbm=-27 step_db=3
 .param emf0={2*sqrt(2*50*1e-3*10**(reference_dbm/10))}
 .param emf1={2*sqrt(2*50*1e-3*10**((first_dbm + 0*step_db)/10))}
 .param emf2={2*sqrt(2*50*1e-3*10**((first_dbm + 1*step_db)/10))}
 .param emf3={2*sqrt(2*50*1e-3*10**((first_dbm + 2*step_db)/10))}
-.param emf4={2*sqrt(2*50*1e-3*10**((first_dbm + 3*step_db)/10))}
 * Steps begin on whole periods, so every source is in phase and each one adds its increment
 * to the amplitude at a zero crossing.
 .param t0={quiet} t1={t0 + reference_hold}
-.param t2={t1 + step_hold} t3={t2 + step_hold} t4={t3 + step_hold}
-.param run_stop={t4 + step_hold}
+.param t2={t1 + step_hold} t3={t2 + step_hold}
+.param run_stop={t3 + last_hold}
 .csparam frequency={frequency}
 .csparam quiet={quiet}
 .csparam reference_hold={reference_hold}
 .csparam step_hold={step_hold}
+.csparam last_hold={last_hold}
 .csparam reference_dbm={reference_dbm}
 .csparam first_dbm={first_dbm}
 .csparam step_db={step_db}
@@ -28,11 +31,15 @@ vsup vdd 0 dc {vdd}
 vs0 src n1 dc 0 sin(0 {emf0} {frequency} {t0})
 vs1 n1 n2 dc 0 sin(0 {emf1 - emf0} {frequency} {t1})
 vs2 n2 n3 dc 0 sin(0 {emf2 - emf1} {frequency} {t2})
-vs3 n3 n4 dc 0 sin(0 {emf3 - emf2} {frequency} {t3})
-vs4 n4 0 dc 0 sin(0 {emf4 - emf3} {frequency} {t4})
+vs3 n3 0 dc 0 sin(0 {emf3 - emf2} {frequency} {t3})
 rsrc src p1 50
 xdut p1 out vdd 0 lna
 rload out 0 50
+
+* Gear integration. With the trapezoidal rule col's one-period mean wanders by 2 to 7 mV over
+* half a microsecond at -21 dBm, even after vg has stopped, because its truncation error on col's
+* clipped edges changes from period to period.
+.option method=gear
 
 .control
 set num_threads=1
@@ -51,9 +58,10 @@ echo "frequency = $&frequency" > compression_run.txt
 echo "quiet = $&quiet" >> compression_run.txt
 echo "reference_hold = $&reference_hold" >> compression_run.txt
 echo "step_hold = $&step_hold" >> compression_run.txt
+echo "last_hold = $&last_hold" >> compression_run.txt
 echo "reference_dbm = $&reference_dbm" >> compression_run.txt
 echo "first_dbm = $&first_dbm" >> compression_run.txt
 echo "step_db = $&step_db" >> compression_run.txt
-echo "steps = 4" >> compression_run.txt
+echo "steps = 3" >> compression_run.txt
 .endc
 .end

@@ -17,7 +17,10 @@ DRIFT = large_signal.SETTLED_DRIFT * WINDOW / large_signal.SETTLED_WINDOW
 
 
 def steps(run):
-    """Return (start, stop, available power in dBm) of the reference and each step."""
+    """Return (start, stop, available power in dBm) of the reference and each step.
+
+    Every step is held step_hold except the last, which is held last_hold.
+    """
     count = run["steps"]
     if count < 2 or count != int(count):
         raise MeasureError(f"steps = {count:g}, where at least two whole steps are needed")
@@ -25,13 +28,15 @@ def steps(run):
         raise MeasureError("the steps must rise in power")
     if run["first_dbm"] <= run["reference_dbm"]:
         raise MeasureError("the first step must lie above the small-signal reference")
-    if min(run["reference_hold"], run["step_hold"]) < 2 * WINDOW:
+    if min(run["reference_hold"], run["step_hold"], run["last_hold"]) < 2 * WINDOW:
         raise MeasureError(
             f"a hold shorter than {2 * WINDOW * 1e6:g} us leaves no settled window")
+    count = int(count)
+    holds = [run["step_hold"]] * (count - 1) + [run["last_hold"]]
     edges = [run["quiet"], run["quiet"] + run["reference_hold"]]
     powers = [run["reference_dbm"]]
-    for index in range(int(count)):
-        edges.append(edges[-1] + run["step_hold"])
+    for index, hold in enumerate(holds):
+        edges.append(edges[-1] + hold)
         powers.append(run["first_dbm"] + index * run["step_db"])
     return [(edges[index], edges[index + 1], powers[index]) for index in range(len(powers))]
 
@@ -39,8 +44,8 @@ def steps(run):
 def measure(folder):
     run = spicedata.read_values(
         folder / "compression_run.txt",
-        ["frequency", "quiet", "reference_hold", "step_hold", "reference_dbm", "first_dbm",
-         "step_db", "steps"])
+        ["frequency", "quiet", "reference_hold", "step_hold", "last_hold", "reference_dbm",
+         "first_dbm", "step_db", "steps"])
     data = spicedata.read(folder / "compression.txt",
                           ["vdd", "v(out)", *large_signal.SETTLING_NODES, "v(start)"])
     time = spicedata.scale(data)

@@ -15,11 +15,10 @@ FREQUENCY = 150e6
 QUIET = 0.5e-6
 REFERENCE_HOLD = 1e-6
 STEP_HOLD = 1e-6
+LAST_HOLD = 2e-6
 POWERS = [-40, -33, -31, -29, -27, -25]
 # 1 dB below the reference (16.0 dB) falls a third of the way from -29 to -27 dBm
 GAINS = [17.0, 16.9, 16.6, 16.2, 15.6, 15.0]
-EDGES = QUIET + np.concatenate(([0], REFERENCE_HOLD + STEP_HOLD * np.arange(len(POWERS))))
-TIME = np.linspace(0, EDGES[-1], int(EDGES[-1] * FREQUENCY * 40) + 1)
 OP_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 
 
@@ -27,30 +26,35 @@ def peak(dbm):
     return np.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
 
-def write_run(folder, gains=GAINS, col_tau=0.1e-6, log=OP_LOG, last_tau=None):
-    amplitude = np.zeros_like(TIME)
-    col = np.full_like(TIME, 0.9)
+def write_run(folder, gains=GAINS, col_tau=0.1e-6, log=OP_LOG, last_tau=None,
+              last_hold=LAST_HOLD):
+    holds = [REFERENCE_HOLD] + [STEP_HOLD] * (len(POWERS) - 2) + [last_hold]
+    edges = QUIET + np.concatenate(([0], np.cumsum(holds)))
+    time = np.linspace(0, edges[-1], int(edges[-1] * FREQUENCY * 40) + 1)
+    amplitude = np.zeros_like(time)
+    col = np.full_like(time, 0.9)
     for index, (power, gain) in enumerate(zip(POWERS, gains)):
-        on = (TIME > EDGES[index]) & (TIME <= EDGES[index + 1])
+        on = (time > edges[index]) & (time <= edges[index + 1])
         amplitude[on] = peak(power + gain)
         # each step walks col's mean up by 20 mV
         tau = last_tau if last_tau and index == len(POWERS) - 1 else col_tau
-        later = TIME > EDGES[index]
-        col[later] += 0.02 * (1 - np.exp(-(TIME[later] - EDGES[index]) / tau))
-    carrier = np.sin(2 * np.pi * FREQUENCY * TIME)
+        later = time > edges[index]
+        col[later] += 0.02 * (1 - np.exp(-(time[later] - edges[index]) / tau))
+    carrier = np.sin(2 * np.pi * FREQUENCY * time)
     columns = {
-        "time": TIME,
-        "vdd": np.full_like(TIME, 2.0),
+        "time": time,
+        "vdd": np.full_like(time, 2.0),
         "v(out)": 0.001 + amplitude * carrier,
         "v(col)": col + 0.3 * carrier * (amplitude > 0),
-        "v(base)": np.full_like(TIME, 0.85),
-        "v(vg)": np.full_like(TIME, 1.0),
-        "v(start)": np.full_like(TIME, 0.02),
+        "v(base)": np.full_like(time, 0.85),
+        "v(vg)": np.full_like(time, 1.0),
+        "v(start)": np.full_like(time, 0.02),
     }
     spicedata.write(folder / "compression.txt", columns)
     (folder / "compression_run.txt").write_text(
         f"frequency = {FREQUENCY}\nquiet = {QUIET}\nreference_hold = {REFERENCE_HOLD}\n"
-        f"step_hold = {STEP_HOLD}\nreference_dbm = -40\nfirst_dbm = -33\nstep_db = 2\nsteps = 5\n")
+        f"step_hold = {STEP_HOLD}\nlast_hold = {last_hold}\nreference_dbm = -40\n"
+        "first_dbm = -33\nstep_db = 2\nsteps = 5\n")
     (folder / "run.log").write_text(log)
 
 
@@ -101,8 +105,36 @@ def test_step_past_the_point_is_not_read(tmp_path):
 
 
 def test_unsettled_step_before_the_point_is_refused(tmp_path):
-    write_run(tmp_path, gains=[17.0, 16.9, 16.6, 16.2, 16.1, 15.0], last_tau=1e-6)
+    write_run(tmp_path, gains=[17.0, 16.9, 16.6, 16.2, 16.1, 15.0], last_tau=1e-6,
+              last_hold=STEP_HOLD)
     with pytest.raises(MeasureError, match="-25 dBm step, .* not settled"):
+        post_compression.measure(tmp_path)
+
+
+def test_last_step_held_longer_settles_and_is_read(tmp_path):
+    # the -25 dBm step walks with a 1 us time constant; held 5 us it has settled
+    gains = [17.0, 16.9, 16.6, 16.2, 16.1, 15.0]
+    write_run(tmp_path, gains=gains, last_tau=1e-6, last_hold=5e-6)
+    figures, notes = post_compression.measure(tmp_path)
+    # between -27 (16.1) and -25 dBm (15.0)
+    assert figures["ip1db_dbm"] == pytest.approx(-27 + 2 * 0.1 / 1.1, abs=0.02)
+    assert notes[-1].startswith("gain at -25 dBm: 14.9")
+
+
+def test_hold_of_the_last_step_must_match_the_run(tmp_path):
+    # the run holds its last step 2 us, but the file claims 5 us
+    write_run(tmp_path)
+    run_file = tmp_path / "compression_run.txt"
+    run_file.write_text(run_file.read_text().replace(f"last_hold = {LAST_HOLD}", "last_hold = 5e-06"))
+    with pytest.raises(MeasureError, match="not after its last step"):
+        post_compression.measure(tmp_path)
+
+
+def test_run_without_the_last_hold_is_refused(tmp_path):
+    write_run(tmp_path)
+    run_file = tmp_path / "compression_run.txt"
+    run_file.write_text(run_file.read_text().replace(f"last_hold = {LAST_HOLD}\n", ""))
+    with pytest.raises(MeasureError, match="last_hold"):
         post_compression.measure(tmp_path)
 
 

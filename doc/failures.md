@@ -166,6 +166,19 @@ At ss_cold the 1 us reference was refused. Even the -40 dBm carrier lifts col's 
 
 At ff_cold the same bench (3 dB steps from -33 to -24 dBm, 3 us each) had not finished after signoff's 30 minutes, against 7.6 minutes at tt, so the row has no figure there. A run at ff_cold with steps from -36 to -27 dBm and one at ss_hot were stopped unfinished after 16 and 23 minutes. The runs were not split to find the slow step, and the bench is too slow for CI at these two corners until they are.
 
+## Stepped compression at tt and ff_cold (op1db_150mhz, four attempts)
+
+With each step held 3 us, the post script refused the runs at tt and ff_cold, because col's one-period mean still moved 9.65 and 7.98 mV over the last 0.5 us of the -21 dBm step (vg 3.7 and 4.1 mV), against 2.5 mV allowed. A run at tt that also wrote the servo's inner nodes (signoff sim, extracted core) shows that the servo moves the right way and senses col's mean. Over the -21 dBm step col's mean falls from 0.952 to 0.907 V toward its 0.882 V reference while vg rises, the mean of the servo's lowpassed input follows col's within 1 mV, the pair's sources follow it linearly, the preset stays off, and the array's base moves by less than 2 mV.
+
+The servo is slow there because col swings from 0.05 to 1.8 V and the array saturates at the bottom of every cycle (its base current rises from 15.4 to 19 uA). The saturated array takes up most of a change in the load's current, so col's mean moves about 50 mV per milliampere of load current instead of about 300 mV at small signal. The servo then settles with a time constant of about 2.3 us at -21 dBm, against 0.25 us at -27 dBm. Every corner is more than 1 dB down at -21 dBm, so the -18 dBm step was dropped and the -21 dBm step is held longer. These versions did not work:
+
+1. -21 dBm held 7 us, trapezoidal rule: ff_cold was read (-6.39 dBm, col 2.26 mV over the last 0.5 us) but took 14 minutes. At tt vg had stopped (0.57 mV over 0.5 us), while col's one-period mean still spanned 5.05 mV. Over the last 2 us every 0.5 us window spans 2.6 to 5 mV with no trend (about 0.9 mV rms about a straight line). The same wander shows on the servo's lowpassed input, so it is in the solution and not in how the means are taken.
+2. reltol of 1e-5, with a single step from -40 to -21 dBm at tt (the sign-off deck run directly in ngspice): the wander fell only to 0.6 mV rms, the run took three times as long, and the settled state moved (supply current 22.0 against 23.0 mA, gain at -21 dBm 0.2 dB lower).
+3. Trapezoidal integration damped with xmu = 0.4, -21 dBm held 5 us: tt was read (-6.08 dBm, col 2.08 mV), with the wander down to 0.1 mV rms, in 6.3 minutes. At ff_cold col still spanned 7.14 mV (1.0 mV rms), and a 100 ps largest time step did not change that (0.77 mV rms).
+4. xmu = 0.25 and 0.1 at ff_cold (the same single step): the wander grew to 1.4 and 2.6 mV rms, with fewer time points. The wander is the truncation error on col's clipped edges, which changes from period to period, and it falls only with more time points.
+
+Gear integration gave 0.36 mV rms at tt and 0.34 mV rms at ff_cold in the single-step runs, with about twice the trapezoidal rule's time points at -21 dBm. Gain at -21 dBm agreed within 0.02 dB among the trapezoidal rule, xmu = 0.4 and Gear at reltol 1e-4 (tt). The bench now uses Gear integration and holds -21 dBm for 6 us. With it the row is met at tt (-6.08 dBm) and ff_cold (-6.38 dBm), with col's mean moving 1.55 and 1.51 mV over the last 0.5 us of the -21 dBm step (signoff sim, extracted core). A run now takes 13.2 minutes at tt and 18.3 minutes at ff_cold, against 7 to 10 minutes before, so the bench is the slowest in CI. A cheaper way to the same accuracy at -21 dBm has not been found.
+
 ## Carrier cut held 6 us (vce_carrier_cut, carrier_cut_recovery_us)
 
 Under a -27 dBm carrier at ff_cold, -40 C, 2.2 V, col's and vg's one-period means still moved 5.4 and 5.3 mV over the microsecond ending 7 us into the carrier, so a 6 us hold would be refused. The bench holds the carrier 8 us, where both move less than 4.5 mV. After the cut the load's surplus lifts col from 1.055 V to 1.933 V while the array still conducts, and col is back within 20 mV of its value before the carrier (0.917 V) 1.92 us after the cut. At ss_cold col rises to 1.891 V and is back after 1.49 us. Both rows miss, and a carrier cut takes 6 to 12 minutes a run, most of it under the carrier. R_col in the servo's third version bounds this step to about 0.26 V (horizon-lna architecture, "The collector servo, third version"). With R_col, the RF lowpass and the larger collector capacitance, the same bench at ff_cold read 1.173 V from three carrier periods after the cut and col back within 0.874 us (signoff sim, extracted core); the carrier's own last cycle reaches 1.57 V, which is why the figure starts three periods after the cut.
