@@ -187,7 +187,7 @@ The servo is slow there because col swings from 0.05 to 1.8 V and the array satu
 3. Trapezoidal integration damped with xmu = 0.4, -21 dBm held 5 us: tt was read (-6.08 dBm, col 2.08 mV), with the wander down to 0.1 mV rms, in 6.3 minutes. At ff_cold col still spanned 7.14 mV (1.0 mV rms), and a 100 ps largest time step did not change that (0.77 mV rms).
 4. xmu = 0.25 and 0.1 at ff_cold (the same single step): the wander grew to 1.4 and 2.6 mV rms, with fewer time points. The wander is the truncation error on col's clipped edges, which changes from period to period, and it falls only with more time points.
 
-Gear integration gave 0.36 mV rms at tt and 0.34 mV rms at ff_cold in the single-step runs, with about twice the trapezoidal rule's time points at -21 dBm. Gain at -21 dBm agreed within 0.02 dB among the trapezoidal rule, xmu = 0.4 and Gear at reltol 1e-4 (tt). The bench now uses Gear integration and holds -21 dBm for 6 us. With it the row is met at tt (-6.08 dBm) and ff_cold (-6.38 dBm), with col's mean moving 1.55 and 1.51 mV over the last 0.5 us of the -21 dBm step (signoff sim, extracted core). A run now takes 13.2 minutes at tt and 18.3 minutes at ff_cold, against 7 to 10 minutes before, so the bench is the slowest in CI. A cheaper way to the same accuracy at -21 dBm has not been found.
+Gear integration gave 0.36 mV rms at tt and 0.34 mV rms at ff_cold in the single-step runs, with about twice the trapezoidal rule's time points at -21 dBm. Gain at -21 dBm agreed within 0.02 dB among the trapezoidal rule, xmu = 0.4 and Gear at reltol 1e-4 (tt). The bench now uses Gear integration and holds -21 dBm for 6 us. On the circuit as merged (split stage-2 decoupling, replica cascode) the row is met at every corner: -6.09 dBm at tt, -5.56 dBm at ss_cold, -6.40 dBm at ss_hot and -6.39 dBm at ff_cold, with every step past the post script's settling test (signoff sim, extracted core, 2026-12-25 02:34 UTC). With the four corners run at once on eight cores, a run took 17.8 minutes at ss_cold and ss_hot, 24.7 at tt and 26.7 at ff_cold, so the bench is the slowest in CI. A cheaper way to the same accuracy at -21 dBm has not been found.
 
 ## Carrier cut held 6 us (vce_carrier_cut, carrier_cut_recovery_us)
 
