@@ -28,7 +28,13 @@ foreach mhz 1000 150 500 2000
     alter @vsrc[sin] = [ 0 $&emf $&frequency ]
     let tstep = const.period/40
     let tstop = 12*const.period
-    tran $&tstep $&tstop
+    * at 150 MHz the largest step is held at a hundredth of a period: at ss_hot
+    * and -12 dBm the servo's preset replica stalled the default step of a fortieth
+    let tmax = const.tstep
+    if $mhz = 150
+      let tmax = const.period/100
+    end
+    tran $&tstep $&tstop 0 $&tmax
     let phase = 2*pi*const.frequency*time
     let in_phase = v(out)*cos(phase)
     let quadrature = v(out)*sin(phase)

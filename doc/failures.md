@@ -218,3 +218,11 @@ A third attempt then changed the servo, on an operating-point deck of the whole 
 ## Bias loops bench started from nothing
 
 With the preset's wider pass gate and the 35k reference divider, the VBE/R loop's deck failed its operating point at ss_cold again, although it carried the nodeset of the preset chain and a gmin of 1e-10 S. Each loop's deck now starts every node at the closed amplifier's operating point, which the bench runs first. The break inductor is a short at DC, so that point is the broken deck's own solution, and Newton then converges at once. The nodeset and the larger gmin went out.
+
+## Power sweep at 150 MHz stalled at ss_hot (p1db bench)
+
+In the fresh-clone CI run of 2026-12-25 02:34 UTC on the merged circuit, the p1db bench's 150 MHz step at -12 dBm stopped at ss_hot with 'timestep too small' 14.5 ns into the run, on the servo's preset replica (xqrep1), and the bench gave no figure there. A one-step deck of that case ran through with Gear integration (peak 0.1984 V) or with the largest time step held at a two-hundredth of a period (0.1975 V) or a hundredth (0.1979 V). The bench now holds the largest step at a hundredth of a period at 150 MHz only, and keeps the default, a fortieth, at 0.5, 1 and 2 GHz, so those figures are unchanged. With it the bench ran at all four corners, and OP1dB at 1 GHz (-0.95 dBm at tt, -2.00 ss_cold, -1.19 ss_hot, -1.19 ff_cold) and the recorded 150 MHz figures (-6.19, -5.67, -6.22, -6.63 dBm) are within 0.02 dB of the figures before the change (signoff sim, extracted core, 2026-12-25 04:10 UTC).
+
+## Runs over signoff's 30 minutes in CI (compression and supply-step benches)
+
+In the same CI run, with eight ngspice runs at once, the compression bench at tt and ff_cold and the supply-step bench at ss_cold had not finished after signoff's default 30 minutes a run, so their rows had no figure there; run four at a time the compression bench took 24.7 and 26.7 minutes. Both benches now allow 60 minutes a run. CI then takes about 70 minutes, over its aim of 30; the compression bench's 6 us hold at -21 dBm, with Gear integration, is the longest single run.
