@@ -221,7 +221,7 @@ With the preset's wider pass gate and the 35k reference divider, the VBE/R loop'
 
 ## Power sweep at 150 MHz stalled at ss_hot (p1db bench)
 
-In the fresh-clone CI run of 2026-12-25 02:34 UTC on the merged circuit, the p1db bench's 150 MHz step at -12 dBm stopped at ss_hot with 'timestep too small' 14.5 ns into the run, on the servo's preset replica (xqrep1), and the bench gave no figure there. A one-step deck of that case ran through with Gear integration (peak 0.1984 V) or with the largest time step held at a two-hundredth of a period (0.1975 V) or a hundredth (0.1979 V). The bench now holds the largest step at a hundredth of a period at 150 MHz only, and keeps the default, a fortieth, at 0.5, 1 and 2 GHz, so those figures are unchanged. With it the bench ran at all four corners (signoff sim, extracted core, 2026-12-25 04:10 UTC): OP1dB at 1 GHz (-0.95 dBm at tt, -2.00 ss_cold, -1.19 ss_hot, -1.19 ff_cold) is within 0.02 dB of the datasheet's figures before the change, and the recorded 150 MHz figures (-6.19, -5.67, -6.22, -6.63 dBm) agree with its earlier ones at their 0.1 dB rounding.
+In the fresh-clone CI run of 2026-12-25 02:34 UTC on the merged circuit, the p1db bench's 150 MHz step at -12 dBm stopped at ss_hot with 'timestep too small' 14.5 ns into the run, on the servo's preset replica (xqrep1), and the bench gave no figure there. A one-step deck of that case ran through with Gear integration (peak 0.1984 V) or with the largest time step held at a two-hundredth of a period (0.1975 V) or a hundredth (0.1979 V). The bench now holds the largest step at a hundredth of a period at 150 MHz only, and keeps the default, a fortieth, at 0.5, 1 and 2 GHz, so those figures are unchanged. With it the bench ran at all four corners (signoff sim, extracted core, 2026-12-25 03:56 UTC): OP1dB at 1 GHz (-0.95 dBm at tt, -2.00 ss_cold, -1.19 ss_hot, -1.19 ff_cold) is within 0.02 dB of the datasheet's figures before the change, and the recorded 150 MHz figures (-6.19, -5.67, -6.22, -6.63 dBm) agree with its earlier ones at their 0.1 dB rounding.
 
 ## Runs over signoff's 30 minutes in CI (compression and supply-step benches)
 
