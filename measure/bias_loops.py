@@ -175,8 +175,9 @@ def break_elements(net, node):
 # loop broken it failed at one corner or another depending on the cells. The break is a short at
 # DC, so the broken deck's operating point is the closed amplifier's, and each deck starts there.
 
-def closed_deck(header, cells, top):
-    return f"""horizon-lna bias loops: operating point of the closed amplifier
+def amplifier(title, header, cells, top):
+    """The deck's title, its includes and the amplifier between 50 ohm ports on its supply."""
+    return f"""{title}
 .include {header}
 .include {cells}
 .include {top}
@@ -186,7 +187,12 @@ vsup vdd 0 dc {{vdd}}
 rsrc p1 0 50
 rload out 0 50
 xdut p1 out vdd 0 lna
+"""
 
+
+def closed_deck(header, cells, top):
+    title = "horizon-lna bias loops: operating point of the closed amplifier"
+    return amplifier(title, header, cells, top) + f"""
 .control
 set num_threads=1
 op
@@ -253,17 +259,8 @@ def deck(loop_case, header, cells, top, start=""):
     node = f"{loop_case.net}_break"
     gate_side = f"xdut.xbias.{node}"
     returned = f"xdut.xbias.{loop_case.net}"
-    return f"""horizon-lna bias loop {loop_case.name}: {loop_case.device} gate broken in place
-.include {header}
-.include {cells}
-.include {top}
-
-* supply, 50 ohm ports
-vsup vdd 0 dc {{vdd}}
-rsrc p1 0 50
-rload out 0 50
-xdut p1 out vdd 0 lna
-{start}
+    title = f"horizon-lna bias loop {loop_case.name}: {loop_case.device} gate broken in place"
+    return amplifier(title, header, cells, top) + f"""{start}
 .control
 set num_threads=1
 set wr_singlescale

@@ -71,15 +71,6 @@ def recovery(ends, gains, step, settled, hold_stop):
     return float(end - step)
 
 
-def require_settled(time, data, period, stop, label):
-    for name in SETTLING_NODES:
-        moved = transient.drift(time, data[name], period, stop - SETTLED_WINDOW, stop)
-        if moved > SETTLED_DRIFT:
-            raise MeasureError(
-                f"{name} moves {moved * 1e3:.3g} mV over the {SETTLED_WINDOW * 1e6:g} us {label}, "
-                f"more than {SETTLED_DRIFT * 1e3:g} mV, so the run has not settled")
-
-
 def measure(folder):
     run = spicedata.read_values(folder / "supply_step_run.txt",
                                 ["step_down", "step_up", "tone_frequency", "tone_emf", "temperature"])
@@ -103,7 +94,9 @@ def measure(folder):
 
     for moment, label in ((down, "before the step down"), (up, "before the step up"),
                           (stop, "at the end")):
-        require_settled(time, data, 1 / frequency, moment, label)
+        large_signal.require_settled(time, data, 1 / frequency, moment, label,
+                                     window=SETTLED_WINDOW, limit=SETTLED_DRIFT,
+                                     nodes=SETTLING_NODES)
 
     ends, gains = window_gains(time, data["v(rfout)"], frequency, emf, down - SETTLED_WINDOW, stop)
     gain_high = settled_gain(ends, gains, down, "before the step down")
