@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, and each finding below was fixed in the plan. This table keeps each finding's failing case, its severity, the fix, and the test or run in the project that now covers it, with that run's result. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 01:05 UTC on the schematic unless stated, and "every corner" means tt, ss_cold, ss_hot and ff_cold.
+The plan was reviewed before any circuit was built, and each finding below was fixed in the plan. This table keeps each finding's failing case, its severity, the fix, and the test or run in the project that now covers it, with that run's result. Results are from ``signoff run signoff/lna.toml`` of 2026-12-25 05:12 UTC (the fresh-clone CI run, with the core drawn and extracted and the other blocks as schematics) unless stated, and "every corner" means tt, ss_cold, ss_hot and ff_cold. A fix describes the plan's change; where a later finding changed a size, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ The plan was reviewed before any circuit was built, and each finding below was f
    * - 1
      - At 7 mA a stage the card's terminal y21 (re of 28.5 ohm a unit, high injection), Ze2 of 7.7 ohm and a 2.7 pF collector put S21 at 10 to 13.6 dB.
      - fatal
-     - 80 units at 12 mA, 20-unit common-base stage at 9 mA, Rc = 68 ohm. C1 grew to 4 pF to keep k near 0.72 against the load's 0.6 pF drain.
+     - 80 units at 12 mA, 20-unit common-base stage at 9 mA, Rc = 68 ohm. C1 grew to 4 pF to keep k near 0.72 against the load's 0.6 pF drain (7.8 pF since finding 21).
      - sp at every corner (row s21); ``make budget`` gain rows
-     - least S21 15.71 dB (ss_hot); budget 16.36 dB there
+     - least S21 16.08 dB (ss_hot); budget 16.96 dB there (``make budget`` of 2026-12-25 05:19 UTC)
    * - 2
      - Output current at compression follows the PTAT Ic1, so OP1dB falls about 2 dB at -40 C, to -10.2 dBm at ss_cold with the old sizing.
      - fatal
      - Stage 1 sized for the cold corners, stage 2 temperature-flat.
      - p1db at every corner (row op1db); the budget's array power sweep at -40 C
-     - least OP1dB -6.44 dBm (ss_cold)
+     - least OP1dB at 1 GHz -1.995 dBm (ss_cold)
    * - 3
      - The coupling plate (0.60 to 0.76 pF) plus the Miller term gave 1.44 to 1.81 pF at the input, S11 of -6.2 to -6.8 dB at 2 GHz.
      - serious
-     - Pi section: pad-side plate, 1.6 nH lumped inductor with Q = 10, amplifier input capacitance.
+     - Pi section: pad-side plate, 1.6 nH lumped inductor with Q = 10 (2.2 nH since finding 21), amplifier input capacitance.
      - sp at every corner with the plate's 0.669 pF in the coupling cell (row match)
-     - worst match -9.22 dB (S22 at ss_hot); S11 at most -10.5 dB
+     - worst match -8.49 dB (S11 at ss_hot); S22 at most -9.21 dB
    * - 4
      - A PTAT stage-2 current gave vce2 of 1.52 V at 2.2 V and -40 C; a VCE read over the whole ramp equals vdd before the bias starts.
      - serious
      - Temperature-flat stage-2 current, Ve2 near 0.42 V. The idle bench now reads VCE from the start of the ramp for every group whose VBE is above 0.55 V, which is stricter than the settled reading, and a switched divider holds vb2 near 0.59 vdd until the replica is up.
      - idle at 2.2 V, -40 and 85 C, every corner (row vce)
-     - the output stage and the array stay at or below 1.46 V (ss_cold, -40 C), settled at most 1.18 V; the row was missed at 2.20 V by the bias cell's array reference during start-up, and is met since the fix of finding 14 (1.426 V in the run of 04:21 UTC)
+     - met: at most 1.372 V (output stage, ss_cold, -40 C), settled at most 1.176 V; the row was missed at 2.20 V by the bias cell's array reference during start-up until the fix of finding 14
    * - 5
      - One 120 pF cap_cmim breaks MIM.g (5625 um2 at most, about 8.4 pF).
      - serious
@@ -48,43 +48,43 @@ The plan was reviewed before any circuit was built, and each finding below was f
      - serious
      - Rc = 68 ohm nominal and at most 0.9 pF at the output.
      - sp at ss_cold and ss_hot (row match)
-     - S22 -9.36 dB (ss_cold) and -9.22 dB (ss_hot)
+     - S22 -9.35 dB (ss_cold) and -9.21 dB (ss_hot)
    * - 7
      - A loop gain of 30 with a 0.5 us lowpass left 44 deg against the collector pole; the lowpass holds the load gate at vdd at power-up, and tau is 1.6 times longer at ss_cold.
      - serious
-     - In the plan, loop gain at most 10 and a start-up bypass. As built, the servo is an integrating OTA into 34 pF (see the failures log for why), with unity gain at 1.4 to 2.3 MHz.
+     - In the plan, loop gain at most 10 and a start-up bypass. As built, the servo is an integrating OTA into 34 pF (see the failures log for why), with unity gain at 0.53 to 0.95 MHz since R_col (finding 31).
      - loop at every corner (row servo_stability); function at every corner (row startup)
-     - phase margin 60 to 70 deg; settled within 4.17 us (ss_cold)
+     - phase margin 71.2 to 74.2 deg; settled within 3.97 us (ss_cold)
    * - 8
      - 8.9 uA of base current through a 2 kohm feed drops 17.8 mV and halves the array's current.
      - serious
      - The reference runs two units at the array's density through a 40 times larger base resistor, so both bases see the same drop.
      - ``make bias`` (the bias cell's bench at four corners); idle and its 20 mismatch samples (rows power, current_mismatch)
-     - array 12.0 mA at tt in the bias bench; supply 44.0 mW, at most 48.5 mW over the samples
+     - array 11.98 mA at tt in the bias bench (``make bias`` of 2026-12-25 05:17 UTC); supply 49.1 mW at tt, at most 52.4 mW over the samples
    * - 9
      - Series degeneration of about 13 kohm a leg drops 1.3 V and cuts the servo pair off.
      - serious
      - Two tails with the degeneration between the sources, no DC in it. As built, the pair and tails run in weak inversion so the tails still conduct with 0.2 V at ss_cold.
      - loop and idle at ss_cold
-     - phase margin 67 deg at ss_cold; collector settles at the reference
+     - phase margin 71.6 deg at ss_cold; collector settles at the reference
    * - 10
      - The collector swing clips a 150 MHz carrier near -21.5 dBm out, below any judged frequency.
      - serious
      - Compression recorded at 0.15, 0.5, 1 and 2 GHz; C1 as large as the Miller term allows.
      - p1db at every corner (recorded figures, datasheet)
-     - OP1dB at 0.15 GHz -10.6 to -11.7 dBm, at 0.5 GHz -3.8 to -5.7 dBm
+     - OP1dB at 0.15 GHz -5.7 to -6.6 dBm from 12 periods and -5.56 to -6.40 dBm settled (row op1db_150mhz, met), at 0.5 GHz -1.2 to -2.3 dBm
    * - 11
      - The base node charges through R_B into the coupling capacitor in 8.5 R_B Cc, 5.2 us at ss_cold with 3.5 kohm.
      - minor
      - R_B = 2 kohm.
      - function at ss_cold (row startup)
-     - 4.17 us
+     - met: 3.97 us
    * - 12
      - Ropt cannot reach 50 ohm at 7 mA, and the output stage costs about 0.25 dB of noise.
      - minor
      - M chosen for gain and input capacitance, Ropt recorded.
      - noise at every corner (row nf); ``make budget`` prints Ropt and NFmin
-     - NF at most 1.26 dB (ss_hot); Ropt 102 ohm, NFmin 0.28 dB at tt (budget)
+     - NF at most 1.36 dB (ss_hot); Ropt 102 ohm, NFmin 0.28 dB at tt (budget)
 
 Second review of the plan
 -------------------------
@@ -106,14 +106,14 @@ A later reading of the plan raised one case, checked here by simulation.
      - serious
      - VCE is read from the start of the ramp for conducting devices. The servo reference is 0.7 vb2 (about 0.88 V at every supply) instead of vdd/2, and it stays at zero until the bias is up, so the load comes on after the array. A project row adds the 150 MHz carrier.
      - idle (row vce) and carrier (row vce_carrier) at 2.2 V, -40 and 85 C, every corner
-     - The case held before the fix: 1.50 V with the carrier at tt and 1.79 V collector overshoot at ss_cold. With the fix the array and output stage reach at most 1.46 V (idle) and 1.49 V (carrier, ff_cold, -40 C). Both rows were then still missed, because the bias cell's reference device reached 2.20 V during start-up. Since the fix of finding 14 both are met (1.426 and 1.476 V in the run of 04:21 UTC).
+     - The case held before the fix: 1.50 V with the carrier at tt and 1.79 V collector overshoot at ss_cold. With the fix the array and output stage reach at most 1.46 V (idle) and 1.49 V (carrier, ff_cold, -40 C). Both rows were then still missed, because the bias cell's reference device reached 2.20 V during start-up. Since the fix of finding 14 both are met (1.372 V idle and 1.215 V with the carrier held until settled).
 
 No clamp was added on the stage-1 collector, because the lower reference alone keeps the carrier case under 1.5 V.
 
 Review of the bias cell and servo as built
 ------------------------------------------
 
-The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-24 04:21 UTC (the fresh-clone CI run), with the core drawn and extracted and the other blocks as schematics, except findings 15, 17 and 19, whose fixes came with the servo's third version and whose results are from the fresh-clone CI run of 2026-12-24 23:04 UTC. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
+The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-25 05:12 UTC (the fresh-clone CI run), with the core drawn and extracted and the other blocks as schematics. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
 
 .. list-table::
    :header-rows: 1
@@ -130,44 +130,44 @@ The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and th
      - serious
      - An sg13_hv NMOS cascode on Qr's collectors with its gate on a 0.85 vdd divider, and a 400k bleed that keeps it conducting before Qr does.
      - idle and carrier at 2.2 V, -40 and 85 C, every corner (rows vce, vce_carrier)
-     - met: vce at most 1.426 V (ss_cold, -40 C), vce_carrier at most 1.476 V (ff_cold, -40 C)
+     - met: vce at most 1.372 V (ss_cold, -40 C), vce_carrier at most 1.215 V (ff_cold, -40 C), settled
    * - 15
      - The servo's offset is larger than the carrier case's margin: 20 samples of the carrier bench at ff_cold read 1.449 to 1.523 V, four above 1.5 V.
      - serious
      - The offset was left as it is. The margin came back instead: the servo senses col's mean through an RF lowpass, so col no longer walks up under the carrier, and C1 of 7.8 pF lowers the carrier's swing on col (findings 20, 21 and 24).
      - carrier from the DC operating point with 20 mismatch samples at ff_cold (row vce_carrier_mismatch)
-     - met: at most 1.247 V over the 20 samples (sample 13), 1.214 V without mismatch
+     - met: at most 1.252 V over the 20 samples (sample 10), 1.215 V without mismatch
    * - 16
      - A 100 ns supply ramp to 2.2 V puts conducting devices near vdd: 1.94 V on the output stage, 1.76 V on the core's eight-unit device and 2.20 V on the reference at tt, -40 C.
      - serious
-     - Cascodes from the 0.85 vdd divider on the core's eight-unit device, the VBE/R device and the reference, and one on vdd for the stage-2 replica. The stage-2 base decoupling goes to vdd, so vb2 follows about 0.6 of a fast edge, and the start-up divider is 1.4k and 2k.
+     - Cascodes from the 0.85 vdd divider on the core's eight-unit device, the VBE/R device and the reference, and one on vdd for the stage-2 replica. The stage-2 base decoupling is split 10 pF to vdd and 7 pF to vss, in the start-up divider's ratio, so vb2 follows about 0.6 of a fast edge, and the divider is 1.2k and 2k (finding 23).
      - idle with a 100 ns ramp at 2.2 V, -40 and 85 C, every corner (row vce_fast_ramp)
-     - met: at most 1.486 V (output stage, ss_cold, -40 C)
+     - met: at most 1.440 V (output stage, ss_cold, -40 C)
    * - 17
      - Below the servo's unity gain col looks inductive, and Cf turns that into a negative input conductance: mu of -1.10 at tt, below 1 from about 1.3 to 5.3 MHz.
      - serious
      - R_col, a 406 ohm rppd from col to vss in the drawn core, keeps col resistive wherever the servo is inductive. Cf and C1 were resized with it and the crossover left at 0.5 to 0.9 MHz.
      - sp from 100 kHz to 20 GHz, every corner (row mu_wide) and 20 mismatch samples at ff_cold (row mu_wide_mismatch); the sp bench also prints the least input resistance from 0.5 to 10 MHz
-     - met: mu_wide 1.00003 at every corner and in every sample at ff_cold; the least input resistance from 0.5 to 10 MHz is 72 ohm (ff_cold) to 145 ohm (ss_hot)
+     - met: mu_wide 1.00003 at every corner and in every sample at ff_cold; the least input resistance from 0.5 to 10 MHz is 71 ohm (ff_cold) to 143 ohm (ss_hot)
    * - 18
      - The bias cell's three follower loops had no stability evidence.
      - serious
      - A loop-gain bench (bias_loops) that breaks each loop at its follower's gate in the whole amplifier. No circuit change was needed.
      - bias_loops, every corner (rows bias_reference_stability, bias_vbe_r_stability, bias_replica_stability)
-     - met: at least 68.9, 67.2 and 62.1 deg
+     - met: at least 74.2, 68.0 and 58.6 deg
    * - 19
      - The array saturates while the load is held off, then col overshoots: settled at 4.17 us at ss_cold.
      - serious
-     - The load is preset from a 1:20 replica of the load on four array units until about 1.3 us after the start flag falls, so it follows the array's current as the base comes up (third attempt; the first two are in the failures log).
+     - The load is preset from a 1:20 replica of the load on four array units until about 1.3 us after the start flag falls, so it follows the array's current as the base comes up. The preset's pass gate has a 200 um NMOS, so vg follows the replica at 1.8 V, the replica's sink is 4.5 times ibias, and the servo's reference divider is 35k with 1 pF, so the release does not kick ref (fourth attempt; the earlier ones are in the failures log). With the bias repairs of findings 23 and 25 the array still sits saturated for 0.04 us at ss_cold, where the vb2 divider's release (finding 22) pulls e2, and col through C1, down as the array comes up.
      - function and idle, every corner (rows startup, function, vce, startup_saturation_us, startup_overshoot_v)
-     - startup met (at most 4.07 us, ss_cold) and startup_overshoot_v met (at most 0.148 V, ss_cold); startup_saturation_us missed and pending: 0.188 us at ss_cold, 0.146 us at ss_hot, 0 at tt and ff_cold
+     - met: startup at most 3.97 us (ss_cold), startup_saturation_us 0.04 us at ss_cold and 0 at the other corners, startup_overshoot_v at most 0.125 V (ss_hot)
 
-The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divider came in after this review. The third round of review read them: it found the cascodes sound and raised the decoupling and the divider as findings 22 and 23, which are still open (the failures log has the attempts).
+The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divider came in after this review. The third round of review read them: it found the cascodes sound and raised the divider and the decoupling as findings 22 and 23. Finding 23 is fixed, and finding 22 is open at 1.8 V (the failures log has the attempts).
 
 Third round: the amplifier as built, and the plan's new sections
 ----------------------------------------------------------------
 
-After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-24 23:04 UTC, with the core drawn and extracted, unless a ``signoff sim`` run is named. The modes and the drawing of every block are not built yet, so findings 26 to 28, 30, 32 to 34 have no covering run, and each stands in ``signoff/pending``.
+After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-25 05:12 UTC, with the core drawn and extracted, unless another run is named. The modes and the drawing of every block are not built yet, so findings 26 to 28, 30 and 32 to 34 have no covering run. They stand in ``signoff/pending`` under mode_en (27, 28, 32, 33), mode_lg (26, 34), and lna_top and the four layout keys of the undrawn blocks (30).
 
 .. list-table::
    :header-rows: 1
@@ -184,25 +184,25 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - An RF lowpass (20k rhigh, 1 pF cap_cmim, corner near 6 MHz) ahead of the pair, so it senses col's mean. The carrier bench starts from the DC operating point and holds the carrier until col, the base and vg have settled, and refuses a run that has not.
      - carrier, every corner, at -35 and -30 dBm (rows vce_carrier, vce_carrier_30dbm) and its mismatch row
-     - met: vce_carrier at most 1.214 V and vce_carrier_30dbm at most 1.389 V (both ff_cold, -40 C), with col's mean within 1 mV of its value before the carrier; vce_carrier_mismatch at most 1.247 V
+     - met: vce_carrier at most 1.215 V and vce_carrier_30dbm at most 1.388 V (both ff_cold, -40 C), with col's mean within 1 mV of its value before the carrier; vce_carrier_mismatch at most 1.252 V
    * - 21
      - The low band compresses on col's swing, and the 12-period sweep reads it before the servo and base network settle: -12.9 dBm settled at tt against -10.4 dBm from 12 periods.
      - serious
-     - C1 from 4.4 to 7.8 pF and Cf from 9.6 to 14.8 um, so Ctot grew by about 1.6 times with Rin held; the input coil went to 2.2 nH for the larger Miller term. A stepped-carrier bench reads the compression settled.
+     - C1 from 4.4 to 7.8 pF and Cf from 9.6 to 14.8 um, so Ctot grew by about 1.6 times with Rin held; the input coil went to 2.2 nH for the larger Miller term. A stepped-carrier bench reads the compression settled, with the -21 dBm step held 6 us and Gear integration.
      - compression, every corner (row op1db_150mhz); p1db records 0.15 to 2 GHz
-     - -5.55 dBm at ss_cold and -6.41 dBm at ss_hot (met there); at tt and ff_cold the -21 dBm step still moves 9.7 and 8.0 mV over its last 0.5 us, so the run is refused and the row is pending; the 12-period sweep at 1 GHz gives at least -1.99 dBm (row op1db)
+     - met: op1db_150mhz -6.09 dBm at tt, -5.56 at ss_cold, -6.40 at ss_hot and -6.39 at ff_cold, every step settled; the 12-period sweep at 1 GHz gives at least -1.995 dBm (row op1db)
    * - 22
      - The vb2 start-up divider lets go in the wrong order: 1.799 V on stage 2 at ss, -40 C, bcs passives, 1.8 V.
      - serious
-     - None kept. Both legs from one squared edge fixed the crossing (1.354 V), but together with the servo's third version the DC operating points of the sp, carrier-cut and bias loops benches no longer converged, so it was taken out (failures log).
+     - None kept. Both legs from one squared edge fixed the crossing on the circuit before R_col (1.354 V). On the present circuit the whole amplifier's DC operating point then fails in ngspice, also with the servo's preset taken out, so it stays out (three attempts in the failures log).
      - ``make crossings`` at ss, -40 C, bcs, at 1.8 and 2.2 V; no sign-off row, because signoff's ``at`` key cannot switch the passive and HBT libraries
-     - open and pending (vb2_release_order); ``make crossings`` was not run again on this circuit
+     - open at 1.8 V and pending (vb2_release_order): ``make crossings`` of 2026-12-25 01:25 UTC on this circuit reads 1.779 V at 1.8 V and 1.379 V at 2.2 V, where the vce row is stated (met)
    * - 23
      - With the stage-2 base decoupling on vdd, a 2.2 to 1.8 V supply step in 10 ns leaves stage 2 near 1.6 V VCE and the step back saturates it.
      - serious
-     - None kept. The 17 pF split 10 pF to vdd and 7 pF to vss met a supply-step bench at every corner (at most 1.302 V, gain back within 0.01 us) on the earlier circuit, and went out with the repairs of finding 22.
-     - a supply-step bench, not in the sign-off
-     - open and pending (supply_step)
+     - The 17 pF split 10 pF to vdd and 7 pF to vss, in the start-up divider's ratio, with the divider's top leg at 1.2k. A supply-step bench, started from the DC operating point, steps vdd 2.2 to 1.8 V in 10 ns and back with a -40 dBm tone at 1 GHz.
+     - supply_step, every corner (rows vce_supply_step, supply_step_gain_recovery_us)
+     - met: at most 1.303 V while conducting (output stage, ss_cold); the gain within 0.5 dB in the first 10 ns window after either edge at every corner
    * - 24
      - The array's VCE limit holds only for carriers below about -34 dBm.
      - serious
@@ -212,9 +212,9 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
    * - 25
      - The start switch lifts vg only to a threshold below vdd, the stage-2 replica sits in soft saturation at ss_cold and 1.8 V, the VCE benches count conduction by VBE above 0.55 V, and CI stops on an externally managed Python.
      - minor
-     - The start switch is replaced by the load preset (finding 19). Conduction is judged by current, above 1% of each group's settled current. CI installs into ``build/venv`` where pip is refused. The replica's wider cascode went out with the repairs of finding 22.
-     - function and idle (rows startup_saturation_us, vce); the fresh-clone CI run on the distribution's Python
-     - conduction rule and CI met (this run took ``/usr/bin/python3`` and ``build/venv``); the replica is open and pending (replica_headroom)
+     - The start switch is replaced by the load preset (finding 19). Conduction is judged by current, above 1% of each group's settled current. CI installs into ``build/venv`` where pip is refused. The stage-2 replica's cascode is 600 um, so its VGS is lower.
+     - function and idle (rows startup_saturation_us, vce); bias_loops, every corner (row bias_replica_headroom); the fresh-clone CI run on the distribution's Python
+     - met: conduction by current and CI (this run took ``/usr/bin/python3`` and ``build/venv``); the replica keeps at least 0.450 V of VCE (ss_cold, 1.8 V)
    * - 26
      - A gain step at or after the array cannot raise the input intercept, because the array's VBE is the port voltage.
      - serious
@@ -238,7 +238,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - The servo stays fast, and R_col bounds the step.
      - carrier cut at ff_cold and ss_cold, -40 C, 2.2 V (rows vce_carrier_cut, carrier_cut_recovery_us); mu_wide
-     - met: VCE at most 1.174 V from three carrier periods after the cut (ss_cold), col back within 0.868 us (ff_cold)
+     - met: VCE at most 1.176 V from three carrier periods after the cut (ss_cold), col back within 0.866 us (ff_cold)
    * - 30
      - Drawing every block fails LVS on ideal elements in the schematics.
      - serious
@@ -250,7 +250,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - The crossover is left at 0.5 to 0.9 MHz (Gm and the 34 pF unchanged), and R_col is 406 ohm (at most 450 ohm at wcs).
      - loop, every corner (row servo_stability); sp (rows mu_wide, mu_wide_mismatch, and the least input resistance from 0.5 to 10 MHz)
-     - met: phase margin 69.5 to 73.6 deg with the crossover at 0.53 to 0.92 MHz; mu_wide met (finding 17)
+     - met: phase margin 71.2 to 74.2 deg with the crossover at 0.53 to 0.95 MHz; mu_wide met (finding 17)
    * - 32
      - Power-down with R_col leaves the load on, 5.7 mA at ff_cold.
      - serious
@@ -280,7 +280,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - minor
      - ``design/budget.py`` carries R_col, the preset's replica current and the new plate and coil sizes.
      - ``make budget`` (run once, not in CI); power row
-     - budget 50.0 mW at typical, servo crossover 0.675 MHz; power 49.1 mW at tt, at most 51.4 mW over 20 mismatch samples
+     - budget 50.0 mW at typical, servo crossover 0.675 MHz; power 49.1 mW at tt, at most 52.4 mW over 20 mismatch samples
    * - 37
      - The ramp-started carrier bench refuses both carrier rows at ss_cold, and a pending reason was stale.
      - serious

@@ -52,50 +52,53 @@ The tables below are written by `doc/results.py` from the last whole sign-off ru
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-24 23:04 UTC (verdict OPEN, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-25 05:12 UTC (verdict PASS, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
-| s21 | at least 14 dB | 16.98 | 16.07 (ss_hot) | extracted core | met |
-| nf | at most 4 dB | 0.933 | 1.366 (ss_hot) | extracted core | met |
-| match | at most -7 dB | -9.967 | -8.478 (ss_hot) | extracted core | met |
-| op1db | at least -9 dBm | -0.938 | -1.985 (ss_cold) | extracted core | met |
+| s21 | at least 14 dB | 16.99 | 16.08 (ss_hot) | extracted core | met |
+| nf | at most 4 dB | 0.931 | 1.362 (ss_hot) | extracted core | met |
+| match | at most -7 dB | -9.988 | -8.488 (ss_hot) | extracted core | met |
+| op1db | at least -9 dBm | -0.9473 | -1.995 (ss_cold) | extracted core | met |
 | mu | at least 1 | 1.007 | 1.007 (ss_hot) | extracted core | met |
-| vce | at most 1.5 V | 1.372 | 1.403 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
+| vce | at most 1.5 V | 1.344 | 1.372 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
 | power | at most 60 mW | 49.1 | 49.1 (tt) | extracted core | met |
-| nf_1ghz | at most 2.5 dB | 0.788 | 0.788 (tt) | extracted core | stretch, met |
-| iip3 | at least -12 dBm | -6.888 | -7.849 (ff_cold) | model | stretch, met |
+| nf_1ghz | at most 2.5 dB | 0.7878 | 0.7878 (tt) | extracted core | stretch, met |
+| iip3 | at least -12 dBm | -6.901 | -7.857 (ff_cold) | model | stretch, met |
 | function_typical | at least 14 dB | 17.6 | 17.6 (tt) | extracted core | met |
 | function | at least 14 dB | 17.6 | 16.92 (ss_hot) | extracted core | met |
-| startup | at most 5 us | 2.565 | 4.073 (ss_cold) | extracted core | met |
-| servo_stability | at least 45 deg | 73.6 | 69.51 (ss_hot) | extracted core | met |
-| gain_mismatch | at least 14 dB | 16.53 | 16.53 (tt sample 10) | extracted core | met |
-| current_mismatch | at most 60 mW | 51.39 | 51.39 (tt sample 4) | extracted core | met |
-| model_agreement | at most 0.5 dB | 0.009509 | 0.0304 (ss_hot) | model | met |
-| vce_carrier | at most 1.5 V | 1.214 | 1.214 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_30dbm | at most 1.5 V | 1.322 | 1.389 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_fast_ramp | at most 1.5 V | 1.472 | 1.486 (ss_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_mismatch | at most 1.5 V | - | 1.247 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 13) | extracted core | met |
-| vce_carrier_cut | at most 1.5 V | - | 1.174 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
-| carrier_cut_recovery_us | at most 1 us | - | 0.8677 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
-| op1db_150mhz | at least -9 dBm | - | - | not run | error (pending) |
-| startup_saturation_us | at most 0.1 us | 0 | 0.188 (ss_cold) | extracted core | missed (pending) |
-| startup_overshoot_v | at most 0.15 V | 0.02737 | 0.148 (ss_cold) | extracted core | met |
+| startup | at most 5 us | 2.464 | 3.965 (ss_cold) | extracted core | met |
+| servo_stability | at least 45 deg | 74.16 | 71.24 (ss_hot) | extracted core | met |
+| gain_mismatch | at least 14 dB | 16.54 | 16.54 (tt sample 2) | extracted core | met |
+| current_mismatch | at most 60 mW | 52.41 | 52.41 (tt sample 5) | extracted core | met |
+| model_agreement | at most 0.5 dB | 0.01098 | 0.0321 (ss_hot) | model | met |
+| vce_carrier | at most 1.5 V | 1.215 | 1.215 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier_30dbm | at most 1.5 V | 1.321 | 1.388 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_fast_ramp | at most 1.5 V | 1.421 | 1.44 (ss_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier_mismatch | at most 1.5 V | - | 1.252 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 10) | extracted core | met |
+| vce_carrier_cut | at most 1.5 V | - | 1.176 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
+| carrier_cut_recovery_us | at most 1 us | - | 0.8659 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| op1db_150mhz | at least -9 dBm | -6.092 | -6.404 (ss_hot) | extracted core | met |
+| startup_saturation_us | at most 0.1 us | 0 | 0.04 (ss_cold) | extracted core | met |
+| startup_overshoot_v | at most 0.15 V | 0.06578 | 0.125 (ss_hot) | extracted core | met |
 | mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
 | mu_wide_mismatch | at least 1 | - | 1 (ff_cold sample 1) | extracted core | met |
-| bias_reference_stability | at least 45 deg | 76.48 | 74.3 (ss_cold) | extracted core | met |
-| bias_vbe_r_stability | at least 45 deg | 68.52 | 67.16 (ff_cold) | extracted core | met |
-| bias_replica_stability | at least 45 deg | 64.96 | 62.14 (ff_cold) | extracted core | met |
+| bias_reference_stability | at least 45 deg | 76.42 | 74.19 (ss_cold) | extracted core | met |
+| bias_vbe_r_stability | at least 45 deg | 68.92 | 68.03 (ff_cold) | extracted core | met |
+| bias_replica_stability | at least 45 deg | 63.18 | 58.57 (ff_cold) | extracted core | met |
+| bias_replica_headroom | at least 0.4 V | 0.6681 | 0.4502 (ss_cold) | extracted core | met |
 | model_s21 | at least 14 dB | 17.71 | 17.07 (ss_hot) | model | met |
-| model_match | at most -7 dB | -12.79 | -11.35 (ss_hot) | model | met |
-| model_op1db | at least -9 dBm | -0.9714 | -2.038 (ss_cold) | model | met |
+| model_match | at most -7 dB | -12.82 | -11.37 (ss_hot) | model | met |
+| model_op1db | at least -9 dBm | -0.978 | -2.047 (ss_cold) | model | met |
+| vce_supply_step | at most 1.5 V | 1.288 | 1.303 (ss_cold vdd=2.2) | extracted core | met |
+| supply_step_gain_recovery_us | at most 1 us | 0.01 | 0.01 (tt vdd=2.2) | extracted core | met |
 
 | planted fault | patch | result |
 |---|---|---|
-| servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -26.7735 dB (at least 14) at tt |
-| input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:model_match: -2.51334 dB (at most -7) at ff_cold; 4 values from -2.9454 to -2.5133, 4 outside |
+| servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -26.8172 dB (at least 14) at tt |
+| input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:model_match: -2.51359 dB (at most -7) at ff_cold; 4 values from -2.9472 to -2.5136, 4 outside |
 
-From `signoff run signoff/lna_core.toml` of 2026-12-24 23:05 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
+From `signoff run signoff/lna_core.toml` of 2026-12-25 05:12 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
 
 | check | result |
 |---|---|

@@ -72,7 +72,7 @@ The array saturates (col near 20 mV) for 0.3 to 0.6 us while its base comes up t
 1. A preset of the load from four more units on the array's base, a diode replica of the load and a switch into vg, held for about 0.8 us after the start flag. At tt col rose once (settled 2.79 us, peak 0.94 V), but at 1.8 V the replica carried too little, because its VSD is larger than the load's, and the array stayed saturated for the whole preset at ss_hot. At ss_cold, -40 C and 2.2 V the array's VCE reached 1.51 V, above the vce row, so the preset was removed.
 2. A soft-start reference, held at zero while start is high and rising with a 0.3 us time constant: col followed ref, but the load's gate still had to travel its whole VSG after the array came up, and the settling time at ss_cold grew to 5.27 us, above the 5 us row. Removed.
 
-The startup, function and vce rows are met without either, so the start-up order is as before and listed in the pending file.
+The startup, function and vce rows were met without either, so the start-up order stayed as before and was listed as pending, until the load preset of the servo's third version (below) met the two start-up rows.
 
 ## Servo offset and the carrier case (vce_carrier_mismatch row, three attempts)
 
@@ -225,4 +225,4 @@ In the fresh-clone CI run of 2026-12-25 02:34 UTC on the merged circuit, the p1d
 
 ## Runs over signoff's 30 minutes in CI (compression and supply-step benches)
 
-In the same CI run, with eight ngspice runs at once, the compression bench at tt and ff_cold and the supply-step bench at ss_cold had not finished after signoff's default 30 minutes a run, so their rows had no figure there; run four at a time the compression bench took 24.7 and 26.7 minutes. Both benches now allow 60 minutes a run. CI then takes about 70 minutes, over its aim of 30; the compression bench's 6 us hold at -21 dBm, with Gear integration, is the longest single run.
+In the same CI run, with eight ngspice runs at once, the compression bench at tt and ff_cold and the supply-step bench at ss_cold had not finished after signoff's default 30 minutes a run, so their rows had no figure there; run four at a time the compression bench took 24.7 and 26.7 minutes. Both benches now allow 60 minutes a run. That CI run took about 70 minutes, over its aim of 30. In the fresh-clone CI run of 2026-12-25 05:12 UTC every run finished inside 30 minutes: the longest were the supply-step bench at ss_cold (19 minutes) and the compression bench at tt and ff_cold (15 minutes each, the 6 us hold at -21 dBm with Gear integration), and CI took 38.6 minutes in all, still over its aim of 30. The 60-minute allowance stays, since the two runs came within 11 minutes of the default on a machine that ran little else beside CI.
