@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, and each finding below was fixed in the plan. This table keeps each finding's failing case, its severity, the fix, and the test or run in the project that now covers it, with that run's result. Results are from ``signoff run signoff/lna.toml`` of 2026-12-25 05:12 UTC (the fresh-clone CI run, with the core drawn and extracted and the other blocks as schematics) unless stated, and "every corner" means tt, ss_cold, ss_hot and ff_cold. A fix describes the plan's change; where a later finding changed a size, the row says so.
+The plan was reviewed before any circuit was built, and each finding below was fixed in the plan. This table keeps each finding's failing case, its severity, the fix, and the test or run in the project that now covers it, with that run's result. Results are from ``signoff run signoff/lna.toml`` of 2026-12-25 06:09 UTC (the fresh-clone CI run, with the core drawn and extracted and the other blocks as schematics) unless stated, and "every corner" means tt, ss_cold, ss_hot and ff_cold. A fix describes the plan's change; where a later finding changed a size, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ No clamp was added on the stage-1 collector, because the lower reference alone k
 Review of the bias cell and servo as built
 ------------------------------------------
 
-The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-25 05:12 UTC (the fresh-clone CI run), with the core drawn and extracted and the other blocks as schematics. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
+The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-25 06:09 UTC (the fresh-clone CI run), with the core drawn and extracted and the other blocks as schematics. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +167,7 @@ The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divide
 Third round: the amplifier as built, and the plan's new sections
 ----------------------------------------------------------------
 
-After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-25 05:12 UTC, with the core drawn and extracted, unless another run is named. The modes and the drawing of every block are not built yet, so findings 26 to 28, 30 and 32 to 34 have no covering run. They stand in ``signoff/pending`` under mode_en (27, 28, 32, 33), mode_lg (26, 34), and lna_top and the four layout keys of the undrawn blocks (30).
+After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-25 06:09 UTC, with the core drawn and extracted, unless another run is named. The modes and the drawing of every block are not built yet, so findings 26 to 28, 30 and 32 to 34 have no covering run. They stand in ``signoff/pending`` under mode_en (27, 28, 32, 33), mode_lg (26, 34), and lna_top and the four layout keys of the undrawn blocks (30).
 
 .. list-table::
    :header-rows: 1

@@ -52,7 +52,7 @@ The tables below are written by `doc/results.py` from the last whole sign-off ru
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-25 05:12 UTC (verdict PASS, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-25 06:09 UTC (verdict PASS, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ From `signoff run signoff/lna.toml` of 2026-12-25 05:12 UTC (verdict PASS, signo
 | servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -26.8172 dB (at least 14) at tt |
 | input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:model_match: -2.51359 dB (at most -7) at ff_cold; 4 values from -2.9472 to -2.5136, 4 outside |
 
-From `signoff run signoff/lna_core.toml` of 2026-12-25 05:12 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
+From `signoff run signoff/lna_core.toml` of 2026-12-25 06:09 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
 
 | check | result |
 |---|---|

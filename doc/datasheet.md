@@ -2,7 +2,7 @@
 
 horizon-lna is a 150 MHz to 2 GHz low-noise amplifier on IHP SG13G2 for the downstream receiver of cable and fibre-access chips. It takes a 50 ohm source into a 50 ohm load with no feedback resistor. The input match comes from a paralleled npn13G2 array with capacitive feedback, and the output match from a common-base stage with a resistive collector load. A Verilog-A model (`model/lna.va`) comes with it for system simulation.
 
-Every figure on this page comes from `signoff run signoff/lna.toml` of 2026-12-25 05:12 UTC (the fresh-clone CI run) unless the line says otherwise. In that run the core (the input array, Cf, C1, R_col and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "model" come from the Verilog-A model, fitted in the same run at the same corner to the extracted core. Figures marked "budget" are estimates from `design/budget.py`. The tables under Results are written by `doc/results.py` from that run.
+Every figure on this page comes from `signoff run signoff/lna.toml` of 2026-12-25 06:09 UTC (the fresh-clone CI run) unless the line says otherwise. In that run the core (the input array, Cf, C1, R_col and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "model" come from the Verilog-A model, fitted in the same run at the same corner to the extracted core. Figures marked "budget" are estimates from `design/budget.py`. The tables under Results are written by `doc/results.py` from that run.
 
 ## Pins
 
@@ -31,7 +31,7 @@ The first table holds every row of the specification and every row of the projec
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-25 05:12 UTC (verdict PASS, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-25 06:09 UTC (verdict PASS, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
@@ -197,7 +197,7 @@ Note that the array's VCE during start-up is judged on the nominal circuit only.
 
 ## Drawn core
 
-The core is drawn by `layout/lna_core.py` and checked on its own by `signoff run signoff/lna_core.toml` of 2026-12-25 05:12 UTC: zero DRC errors in the PDK's deck, an LVS match of 85 devices and 6 ports, and the amplifier's function row at every corner with the extracted core among the other blocks' schematics (16.92 dB at least, ss_hot). The project's own check of LU.b and the spacing beside wide lines (`make rules`) finds no violation. The core measures 21079 um2 and its extracted wiring is 535 fF in all. R_col sits between the collector bus and the vss rail. The wiring resistance shared by the bases (0.31 ohm) and by the emitters (0.029 ohm) is worked by hand in `layout/README.md`.
+The core is drawn by `layout/lna_core.py` and checked on its own by `signoff run signoff/lna_core.toml` of 2026-12-25 06:09 UTC: zero DRC errors in the PDK's deck, an LVS match of 85 devices and 6 ports, and the amplifier's function row at every corner with the extracted core among the other blocks' schematics (16.92 dB at least, ss_hot). The project's own check of LU.b and the spacing beside wide lines (`make rules`) finds no violation. The core measures 21079 um2 and its extracted wiring is 535 fF in all. R_col sits between the collector bus and the vss rail. The wiring resistance shared by the bases (0.31 ohm) and by the emitters (0.029 ohm) is worked by hand in `layout/README.md`.
 
 ![Drawn core](img/lna_core_layout.png)
 

@@ -225,4 +225,4 @@ In the fresh-clone CI run of 2026-12-25 02:34 UTC on the merged circuit, the p1d
 
 ## Runs over signoff's 30 minutes in CI (compression and supply-step benches)
 
-In the same CI run, with eight ngspice runs at once, the compression bench at tt and ff_cold and the supply-step bench at ss_cold had not finished after signoff's default 30 minutes a run, so their rows had no figure there; run four at a time the compression bench took 24.7 and 26.7 minutes. Both benches now allow 60 minutes a run. That CI run took about 70 minutes, over its aim of 30. In the fresh-clone CI run of 2026-12-25 05:12 UTC every run finished inside 30 minutes: the longest were the supply-step bench at ss_cold (19 minutes) and the compression bench at tt and ff_cold (15 minutes each, the 6 us hold at -21 dBm with Gear integration), and CI took 38.6 minutes in all, still over its aim of 30. The 60-minute allowance stays, since the two runs came within 11 minutes of the default on a machine that ran little else beside CI.
+In the same CI run, with eight ngspice runs at once, the compression bench at tt and ff_cold and the supply-step bench at ss_cold had not finished after signoff's default 30 minutes a run, so their rows had no figure there; run four at a time the compression bench took 24.7 and 26.7 minutes. Both benches now allow 60 minutes a run. That CI run took about 70 minutes, over its aim of 30. In the fresh-clone CI run of 2026-12-25 05:12 UTC every run finished inside 30 minutes: the longest were the supply-step bench at ss_cold (19 minutes) and the compression bench at tt and ff_cold (15 minutes each, the 6 us hold at -21 dBm with Gear integration), and CI took 38.6 minutes in all, still over its aim of 30; the fresh-clone run of 2026-12-25 06:09 UTC on the next commit took 36.9 minutes. The 60-minute allowance stays, since the two runs came within 11 minutes of the default on a machine that ran little else beside CI.
