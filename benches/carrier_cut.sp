@@ -21,7 +21,10 @@ vsup vdd 0 dc {vdd}
 vsrc src cut dc 0 sin(0 {carrier_emf} {carrier_frequency} {carrier_start})
 vcut cut 0 dc 0 sin(0 {carrier_emf} {carrier_frequency} {carrier_cut} 0 180)
 rsrc src p1 50
-xdut p1 out vdd 0 lna
+* mode pins: en tied to the supply (on), lg at the row's state, 0 high gain, 1 low gain
+.param lg=0
+blg lg 0 v={lg}*v(vdd)
+xdut p1 out vdd 0 vdd lg lna
 rload out 0 50
 
 .control

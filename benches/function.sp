@@ -8,7 +8,10 @@ horizon-lna function: 1 us supply ramp, then a -30 dBm tone at 1 GHz
 vsup vdd 0 pwl(0 0 1u {vdd})
 vsrc src 0 dc 0 sin(0 {tone_emf} {tone_frequency} {tone_start})
 rsrc src p1 50
-xdut p1 out vdd 0 lna
+* mode pins: en tied to the supply (on), lg at the row's state, 0 high gain, 1 low gain
+.param lg=0
+blg lg 0 v={lg}*v(vdd)
+xdut p1 out vdd 0 vdd lg lna
 rload out 0 50
 
 .control

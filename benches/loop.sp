@@ -2,8 +2,9 @@ horizon-lna collector servo loop, broken in place at the servo's col input
 .include $ROOT/cells/lna.spice
 
 * the amplifier as cells/lna.spice wires it, but with the servo's col input on its own net
-.subckt lna_loop_break rfin rfout vdd vss inject
-xcin rfin in_plate vss lna_coupling
+.subckt lna_loop_break rfin rfout vdd vss en lg inject
+xatt rfin pad lg vdd vss lna_atten
+xcin pad in_plate vss lna_coupling
 xlin in_plate in lna_inductor
 xcore in col e2 vg vdd vss lna_core
 xservo col_sense in vg ibias start vb2 vdd vss lna_servo
@@ -21,7 +22,10 @@ vsup vdd 0 dc {vdd}
 rsrc p1 0 50
 rload out 0 50
 vinject inject 0 dc 0 ac 1
-xdut p1 out vdd 0 inject lna_loop_break
+* mode pins: en tied to the supply (on), lg at the row's state, 0 high gain, 1 low gain
+.param lg=0
+blg lg 0 v={lg}*v(vdd)
+xdut p1 out vdd 0 vdd lg inject lna_loop_break
 
 .control
 set num_threads=1

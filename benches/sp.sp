@@ -7,7 +7,10 @@ vport1 src1 0 dc 0 ac 1
 rport1 src1 p1 50
 vport2 src2 0 dc 0 ac 0
 rport2 src2 p2 50
-xdut p1 p2 vdd 0 lna
+* mode pins: en tied to the supply (on), lg at the row's state, 0 high gain, 1 low gain
+.param lg=0
+blg lg 0 v={lg}*v(vdd)
+xdut p1 p2 vdd 0 vdd lg lna
 
 .control
 set num_threads=1

@@ -1,7 +1,10 @@
 * lna: horizon-lna top level, wiring only
 
-.subckt lna rfin rfout vdd vss
-xcin rfin in_plate vss lna_coupling
+* en high: amplifier on; en low: every bias current off
+* lg high: low gain, the input attenuator in the path
+.subckt lna rfin rfout vdd vss en lg
+xatt rfin pad lg vdd vss lna_atten
+xcin pad in_plate vss lna_coupling
 xlin in_plate in lna_inductor
 xcore in col e2 vg vdd vss lna_core
 xservo col in vg ibias start vb2 vdd vss lna_servo

@@ -186,7 +186,8 @@ def amplifier(title, header, cells, top):
 vsup vdd 0 dc {{vdd}}
 rsrc p1 0 50
 rload out 0 50
-xdut p1 out vdd 0 lna
+* mode pins: en tied to the supply (on), lg low (high gain)
+xdut p1 out vdd 0 vdd 0 lna
 """
 
 

@@ -36,7 +36,7 @@ TONE_STEP = 5e-12
 
 def transistor_lines(header, cells):
     return [f".include {header}", f".include {cells}", f".include {TOP}",
-            "vsup vdd 0 dc {vdd}", "xdut p1 p2 vdd 0 lna"]
+            "vsup vdd 0 dc {vdd}", "xdut p1 p2 vdd 0 vdd 0 lna"]
 
 
 def model_lines(card):
