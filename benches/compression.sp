@@ -33,10 +33,11 @@ vs1 n1 n2 dc 0 sin(0 {emf1 - emf0} {frequency} {t1})
 vs2 n2 n3 dc 0 sin(0 {emf2 - emf1} {frequency} {t2})
 vs3 n3 0 dc 0 sin(0 {emf3 - emf2} {frequency} {t3})
 rsrc src p1 50
-* mode pins: en tied to the supply (on), lg at the row's state, 0 high gain, 1 low gain
-.param lg=0
+* mode pins at the row's state: en 1 on, 0 powered down; lg 0 high gain, 1 low gain
+.param en=1 lg=0
+ben en 0 v={en}*v(vdd)
 blg lg 0 v={lg}*v(vdd)
-xdut p1 out vdd 0 vdd lg lna
+xdut p1 out vdd 0 en lg lna
 rload out 0 50
 
 * Gear integration. With the trapezoidal rule col's one-period mean wanders by 2 to 7 mV over

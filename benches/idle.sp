@@ -5,10 +5,11 @@ horizon-lna idle: supply power and npn13G2 VCE from a 1 us supply ramp, no signa
 .param ramp=1u
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
 rsrc p1 0 50
-* mode pins: en tied to the supply (on), lg at the row's state, 0 high gain, 1 low gain
-.param lg=0
+* mode pins at the row's state: en 1 on, 0 powered down; lg 0 high gain, 1 low gain
+.param en=1 lg=0
+ben en 0 v={en}*v(vdd)
 blg lg 0 v={lg}*v(vdd)
-xdut p1 out vdd 0 vdd lg lna
+xdut p1 out vdd 0 en lg lna
 rload out 0 50
 
 .control

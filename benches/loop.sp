@@ -22,10 +22,11 @@ vsup vdd 0 dc {vdd}
 rsrc p1 0 50
 rload out 0 50
 vinject inject 0 dc 0 ac 1
-* mode pins: en tied to the supply (on), lg at the row's state, 0 high gain, 1 low gain
-.param lg=0
+* mode pins at the row's state: en 1 on, 0 powered down; lg 0 high gain, 1 low gain
+.param en=1 lg=0
+ben en 0 v={en}*v(vdd)
 blg lg 0 v={lg}*v(vdd)
-xdut p1 out vdd 0 vdd lg inject lna_loop_break
+xdut p1 out vdd 0 en lg inject lna_loop_break
 
 .control
 set num_threads=1

@@ -7,10 +7,11 @@ vport1 src1 0 dc 0 ac 1
 rport1 src1 p1 50
 vport2 src2 0 dc 0 ac 0
 rport2 src2 p2 50
-* mode pins: en tied to the supply (on), lg at the row's state, 0 high gain, 1 low gain
-.param lg=0
+* mode pins at the row's state: en 1 on, 0 powered down; lg 0 high gain, 1 low gain
+.param en=1 lg=0
+ben en 0 v={en}*v(vdd)
 blg lg 0 v={lg}*v(vdd)
-xdut p1 p2 vdd 0 vdd lg lna
+xdut p1 p2 vdd 0 en lg lna
 
 .control
 set num_threads=1

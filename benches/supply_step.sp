@@ -18,10 +18,11 @@ vsup vdd 0 pwl(0 {vdd} {step_down} {vdd} {step_down + step_edge} {vdd - step}
 * small tone to read the gain, source and load
 vsrc src 0 dc 0 sin(0 {tone_emf} {tone_frequency})
 rsrc src p1 50
-* mode pins: en tied to the supply (on), lg at the row's state, 0 high gain, 1 low gain
-.param lg=0
+* mode pins at the row's state: en 1 on, 0 powered down; lg 0 high gain, 1 low gain
+.param en=1 lg=0
+ben en 0 v={en}*v(vdd)
 blg lg 0 v={lg}*v(vdd)
-xdut p1 out vdd 0 vdd lg lna
+xdut p1 out vdd 0 en lg lna
 rload out 0 50
 
 .control
