@@ -11,15 +11,15 @@
 * The switch is 1500 um wide for about 2 ohm at ss_hot and 1.8 V, which costs about 0.17 dB of
 * high-gain noise figure; its junctions add about 0.5 pF on either side, which the input coil absorbs.
 xrser a b vss rppd w=20u l=3.18u
-xmser a gser b vss sg13_hv_nmos w=1500u l=0.45u ng=75 as=127.5p ad=127.5p ps=1551u pd=1551u
+xmser a gser b vss sg13_hv_nmos w=700u l=0.45u ng=2 as=238p ad=133p ps=1401.4u pd=700.76u
 
 * shunt arms, 130.7 ohm with their switches, on in low gain
 * 300 um switches, about 7 ohm at tt and 10 ohm at ss_hot, small against the resistors, and about
 * 0.1 pF each when off in high gain
-xrsha a sha vss rppd w=10u l=4.43u
-xmsha sha gsh vss vss sg13_hv_nmos w=300u l=0.45u ng=15 as=25.5p ad=25.5p ps=310.2u pd=310.2u
-xrshb b shb vss rppd w=10u l=4.43u
-xmshb shb gsh vss vss sg13_hv_nmos w=300u l=0.45u ng=15 as=25.5p ad=25.5p ps=310.2u pd=310.2u
+xrsha a sha vss rppd w=10u l=3.97u
+xmsha sha gsh vss vss sg13_hv_nmos w=100u l=0.45u ng=2 as=34p ad=19p ps=201.36u pd=100.76u
+xrshb b shb vss rppd w=10u l=3.97u
+xmshb shb gsh vss vss sg13_hv_nmos w=100u l=0.45u ng=2 as=34p ad=19p ps=201.36u pd=100.76u
 
 * gate feeds
 * 20k into each gate lets the gates follow the channel at RF, so the switches' gate capacitance

@@ -76,3 +76,16 @@ def test_signoff_output(output, returncode, fails):
             s2p.check_printed(CORNER, output, returncode)
     else:
         s2p.check_printed(CORNER, output, returncode)
+
+
+def test_low_gain_run_is_read_from_its_own_line():
+    output = "sp ss_cold lg=1.0: s21_min_db=9.5, mu_wide_min=1.00003"
+    s2p.check_printed(CORNER, output, 0, "low_gain")
+    with pytest.raises(SystemExit):
+        s2p.check_printed(CORNER, output, 0, "high_gain")
+
+
+def test_state_named_in_the_comment(tmp_path):
+    write_runs(tmp_path, known_s())
+    network = s2p.write(tmp_path, CORNER, tmp_path / "low.s2p", "low_gain")
+    assert "low gain (lg 1)" in network.comments

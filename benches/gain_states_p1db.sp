@@ -1,0 +1,55 @@
+horizon-lna input compression at 1 GHz in both gain states, swept available power
+.include $ROOT/cells/lna.spice
+
+* supply, source and load
+vsup vdd 0 dc {vdd}
+vsrc src 0 dc 0 sin(0 1m 1g)
+rsrc src p1 50
+vstate state 0 dc 0
+ben en 0 v=v(vdd)
+blg lg 0 v=v(state)*v(vdd)
+xdut p1 out vdd 0 en lg lna
+rload out 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* as in the p1db bench: each step starts from the op point and runs 12 periods, and the
+* fundamental is taken over the last 4; low gain sweeps 6 dB higher, behind its attenuator
+let steps = 18
+let frequency = 1e9
+let period = 1/frequency
+foreach state 0 1
+  alter vstate dc=$state
+  setplot const
+  let sweep_power = vector(steps)*2 - 40 + 6*$state
+  let sweep_peak = vector(steps)
+  let sweep_index = 0
+  while sweep_index < steps
+    let emf = 2*sqrt(2*50*1e-3*10^(const.sweep_power[const.sweep_index]/10))
+    alter @vsrc[sin] = [ 0 $&emf $&frequency ]
+    let tstep = const.period/40
+    let tstop = 12*const.period
+    tran $&tstep $&tstop 0 $&tstep
+    let phase = 2*pi*const.frequency*time
+    let in_phase = v(out)*cos(phase)
+    let quadrature = v(out)*sin(phase)
+    let window_start = 8*const.period
+    meas tran fourier_cos integ in_phase from=$&window_start to=$&tstop
+    meas tran fourier_sin integ quadrature from=$&window_start to=$&tstop
+    let const.sweep_peak[const.sweep_index] = 2/(4*const.period)*sqrt(fourier_cos^2 + fourier_sin^2)
+    let const.sweep_index = const.sweep_index + 1
+    destroy
+  end
+  setplot new
+  let step = vector(const.steps)
+  setscale step
+  let pavs_dbm = const.sweep_power
+  let vout_peak = const.sweep_peak
+  wrdata p1db_state_{$state}.txt pavs_dbm vout_peak
+  destroy
+end
+.endc
+.end

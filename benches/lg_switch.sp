@@ -1,0 +1,71 @@
+horizon-lna gain-state change: npn13G2 VCE and 1 GHz gain as lg steps up and back under a -30 dBm tone, from the DC operating point
+.include $ROOT/cells/lna.spice
+
+* lg steps up and back with the amplifier settled, 1 ns edges
+* The first hold starts from the DC operating point, which the post script checks, and each state
+* is held 1.5 us, the 1 us the change may take and the settled window after it.
+.param lg_edge=1n lg_up=0.6u lg_down=2.1u run_stop=3.6u
+.param tone_dbm=-30 tone_frequency=1g
+.param tone_emf={2*sqrt(2*50*1e-3*10**(tone_dbm/10))}
+.csparam lg_up={lg_up}
+.csparam lg_down={lg_down}
+.csparam tone_frequency={tone_frequency}
+.csparam tone_emf={tone_emf}
+.csparam run_stop={run_stop}
+vsup vdd 0 dc {vdd}
+vstate state 0 pwl(0 0 {lg_up} 0 {lg_up + lg_edge} 1 {lg_down} 1 {lg_down + lg_edge} 0)
+ben en 0 v=v(vdd)
+blg lg 0 v=v(state)*v(vdd)
+
+* tone, source and load
+vsrc src 0 dc 0 sin(0 {tone_emf} {tone_frequency})
+rsrc src p1 50
+xdut p1 out vdd 0 en lg lna
+rload out 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vsup) v(out) v(xdut.col) v(xdut.in) v(xdut.vg) v(xdut.start) v(xdut.out) v(xdut.e2) v(xdut.vb2)
++ v(xdut.xbias.a) v(xdut.xbias.c8) v(xdut.xbias.e0) v(xdut.xbias.cr) v(xdut.xbias.rb)
++ v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r)
+* A 50 ps step gives 20 points a period of the tone. The gain is read
+* from the tone's fundamental over linear segments, which reads about 0.07 dB low at 20 points
+* a period before and after a step alike.
+tran 50p $&run_stop 0 50p
+
+* VCE and VBE of each npn13G2 group, the bias cell's five included
+let vdd = v(vdd)
+let i(vdd) = i(vsup)
+let vce_array = v(xdut.col)
+let vbe_array = v(xdut.in)
+let vce_output = v(xdut.out) - v(xdut.e2)
+let vbe_output = v(xdut.vb2) - v(xdut.e2)
+let vce_core_unit = v(xdut.xbias.a)
+let vbe_core_unit = v(xdut.xbias.a)
+let vce_core_eight = v(xdut.xbias.c8) - v(xdut.xbias.e0)
+let vbe_core_eight = v(xdut.xbias.a) - v(xdut.xbias.e0)
+let vce_reference = v(xdut.xbias.cr)
+let vbe_reference = v(xdut.xbias.rb)
+let vce_vbe_over_r = v(xdut.xbias.ka)
+let vbe_vbe_over_r = v(xdut.xbias.p)
+let vce_replica = v(xdut.xbias.c2r) - v(xdut.xbias.e2r)
+let vbe_replica = v(xdut.vb2) - v(xdut.xbias.e2r)
+
+* output, the nodes whose mean must stop moving, and the state the operating point must land in
+let v(rfout) = v(out)
+let v(col) = v(xdut.col)
+let v(vb2) = v(xdut.vb2)
+let v(vg) = v(xdut.vg)
+let v(start) = v(xdut.start)
+wrdata lg_switch.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output vce_core_unit vbe_core_unit
++ vce_core_eight vbe_core_eight vce_reference vbe_reference vce_vbe_over_r vbe_vbe_over_r vce_replica vbe_replica
++ v(rfout) v(col) v(vb2) v(vg) v(start)
+echo "lg_up = $&lg_up" > lg_switch_run.txt
+echo "lg_down = $&lg_down" >> lg_switch_run.txt
+echo "tone_frequency = $&tone_frequency" >> lg_switch_run.txt
+echo "tone_emf = $&tone_emf" >> lg_switch_run.txt
+echo "temperature = $temp" >> lg_switch_run.txt
+.endc
+.end
