@@ -2,9 +2,10 @@ horizon-lna gain-state change: npn13G2 VCE and 1 GHz gain as lg steps up and bac
 .include $ROOT/cells/lna.spice
 
 * lg steps up and back with the amplifier settled, 1 ns edges
-* The first hold starts from the DC operating point, which the post script checks, and each state
-* is held 1.5 us, the 1 us the change may take and the settled window after it.
-.param lg_edge=1n lg_up=0.6u lg_down=2.1u run_stop=3.6u
+* The run starts from the DC operating point, which the post script checks. The tone's onset
+* moves col by about 60 mV for most of a microsecond, so lg rises only at 1.2 us; each state is
+* then held 1.5 us, the 1 us the change may take and the settled window after it.
+.param lg_edge=1n lg_up=1.2u lg_down=2.7u run_stop=4.2u
 .param tone_dbm=-30 tone_frequency=1g
 .param tone_emf={2*sqrt(2*50*1e-3*10**(tone_dbm/10))}
 .csparam lg_up={lg_up}
@@ -30,10 +31,10 @@ set wr_vecnames
 save v(vdd) i(vsup) v(out) v(xdut.col) v(xdut.in) v(xdut.vg) v(xdut.start) v(xdut.out) v(xdut.e2) v(xdut.vb2)
 + v(xdut.xbias.a) v(xdut.xbias.c8) v(xdut.xbias.e0) v(xdut.xbias.cr) v(xdut.xbias.rb)
 + v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r)
-* A 50 ps step gives 20 points a period of the tone. The gain is read
-* from the tone's fundamental over linear segments, which reads about 0.07 dB low at 20 points
-* a period before and after a step alike.
-tran 50p $&run_stop 0 50p
+* A 100 ps step gives 10 points a period of the tone. The gain is read from the tone's
+* fundamental over linear segments, which reads it low by the same amount in both states, and
+* only its changes are judged here.
+tran 100p $&run_stop 0 100p
 
 * VCE and VBE of each npn13G2 group, the bias cell's five included
 let vdd = v(vdd)

@@ -8,25 +8,28 @@
 * towards the source, so the match holds in both states.
 
 * series arm, 44.8 ohm, shorted in high gain
-* The switch is 1500 um wide for about 2 ohm at ss_hot and 1.8 V, which costs about 0.17 dB of
-* high-gain noise figure; its junctions add about 0.5 pF on either side, which the input coil absorbs.
+* The switch costs high-gain noise two ways: its on-resistance (2.8 ohm at tt, about 4.4 at ss_hot)
+* and the loss of its channel and junctions to the substrate, which grows with frequency and with
+* the number of fingers. 700 um in two long fingers loses 0.26 dB at 150 MHz and 0.42 dB at 2 GHz
+* at tt; wider switches lose less at low frequency but more at 2 GHz and load the match.
 xrser a b vss rppd w=20u l=3.18u
 xmser a gser b vss sg13_hv_nmos w=700u l=0.45u ng=2 as=238p ad=133p ps=1401.4u pd=700.76u
 
 * shunt arms, 130.7 ohm with their switches, on in low gain
-* 300 um switches, about 7 ohm at tt and 10 ohm at ss_hot, small against the resistors, and about
-* 0.1 pF each when off in high gain
+* 100 um switches, about 21 ohm at tt, taken off the resistors, and under 0.1 pF each when off
+* in high gain
 xrsha a sha vss rppd w=10u l=3.97u
 xmsha sha gsh vss vss sg13_hv_nmos w=100u l=0.45u ng=2 as=34p ad=19p ps=201.36u pd=100.76u
 xrshb b shb vss rppd w=10u l=3.97u
 xmshb shb gsh vss vss sg13_hv_nmos w=100u l=0.45u ng=2 as=34p ad=19p ps=201.36u pd=100.76u
 
 * gate feeds
-* 20k into each gate lets the gates follow the channel at RF, so the switches' gate capacitance
-* does not load the path; with about 3 pF of gate the edges take about 60 ns, well inside the 1 us
-* that a mode change may take
-xrgser lgb gser vss rhigh w=0.5u l=6.08u
-xrgsh lgi gsh vss rhigh w=0.5u l=6.08u
+* 200k into each gate lets the gates follow the channel at RF, so the switches' gate capacitance
+* does not load the path. It also slows the gate edges to about 0.3 us: the switches' overlap
+* charge reaches the array's base through the coupling capacitor, and with 20k a 1 ns lg edge
+* dipped VBE by 1.7 mV and kicked col by 0.17 V; with 200k the kick is 31 mV at tt.
+xrgser lgb gser vss rhigh w=0.5u l=60.8u
+xrgsh lgi gsh vss rhigh w=0.5u l=60.8u
 
 * DC path for b while both shunt arms are off, 20k, 0.01 dB of noise figure
 xrdc b vss vss rhigh w=0.5u l=6.08u

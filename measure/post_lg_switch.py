@@ -18,7 +18,8 @@ COL_BAND = 10e-3
 
 def col_recovery(time, col, period, step, settled, hold_stop):
     """Time from step until col's one-period mean stays within COL_BAND of settled."""
-    ends = np.arange(step + period, hold_stop + period / 2, period)
+    count = int(np.floor((hold_stop - step) / period * (1 + 1e-9)))
+    ends = np.minimum(step + period * np.arange(1, count + 1), hold_stop)
     means = np.array([transient.window_mean(time, col, end - period, end) for end in ends])
     outside = np.nonzero(np.abs(means - settled) > COL_BAND)[0]
     end = ends[outside[-1]] if len(outside) else ends[0]
