@@ -5,7 +5,7 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 varr carr 0 pwl(0 0 1u {vdd/2})
 vout cout 0 pwl(0 0 1u {vdd-0.4})
 
-xdut in vb2 ibias start vdd 0 lna_bias
+xdut in vb2 ibias start vdd load_on asleep collector_off vdd 0 lna_bias
 
 * ten npn13G2 units in parallel
 .subckt units10 c b e bn

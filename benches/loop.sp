@@ -7,9 +7,9 @@ xatt rfin pad lg vdd vss lna_atten
 xcin pad in_plate vss lna_coupling
 xlin in_plate in lna_inductor
 xcore in col e2 vg vdd vss lna_core
-xservo col_sense in vg ibias start vb2 vdd vss lna_servo
-xout e2 vb2 out vdd vss lna_output
-xbias in vb2 ibias start vdd vss lna_bias
+xservo col_sense in vg ibias start vb2 load_on asleep vdd vss lna_servo
+xout e2 vb2 out collector_off vdd vss lna_output
+xbias in vb2 ibias start en load_on asleep collector_off vdd vss lna_bias
 xcout rfout out vss lna_coupling
 
 * loop break: closed at DC, open from a few Hz up, so the op point is the amplifier's own

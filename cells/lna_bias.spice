@@ -1,12 +1,26 @@
 * lna_bias: constant-gm bias with start-up for horizon-lna
 
-.subckt lna_bias in vb2 ibias start vdd vss
+.subckt lna_bias in vb2 ibias start en load_on asleep collector_off vdd vss
+
+* enable sequence, 2.2 V
+* en falling: load_on drops within a few ns, so the load's gate reaches vdd within 10 ns and stage
+* 2's header opens within 20 ns; asleep rises about 45 ns after en (5 uA from the flag mirror into
+* 0.15 pF), and only then do the mirror gates, the start-up and the followers let go.
+* en rising: load_on and asleep follow at once, and collector_off falls only once the core
+* conducts (20 uA into the header's gate), so stage 2's collector supply comes up after vb2.
+* Current with en low, 2.2 V, by hand: every mirror gate at its rail, the cascode divider and
+* start pull-up open, x1, x2, k and start clamped low, the CMOS gates static, so only leakage
+* is left: the load (1000 um) and the header (3000 um) off with 2.2 V across, tens of nA at 85 C.
 
 * cascode gate at 0.85 vdd
 * The reference devices conduct before their loops are up, so each is cascoded, and its collector
-* stays a threshold below vcas however fast vdd ramps. The divider has no capacitor, so it has no lag.
-xrcas1 vdd vcas vss rhigh w=0.5u l=18u
+* stays a threshold below vcas however fast vdd ramps. On en rising the supply is already up, and the
+* kick then lifted the eight units' collector to 1.43 V while vcas stood at full height, so vcas
+* now rises through 44k into 2 pF (90 ns) and the core starts under a lower cascode gate.
+xmcasoff vtop asleep vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; opens the 345k divider when asleep
+xrcas1 vtop vcas vss rhigh w=0.5u l=18u
 xrcas2 vcas vss vss rhigh w=0.5u l=103u
+xccas vcas vss cap_cmim w=36u l=36u
 
 * delta-VBE core, 20 uA a leg at 27 C
 xq1 a a vss vss npn13G2 Nx=1                 ; one unit
@@ -25,7 +39,8 @@ xmpb g g vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76
 xmpa a g vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; mirror unit
 
 * start-up and flag
-xmleak start vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up, always on
+xmleak start asleep vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up, on while awake
+xmstartoff start asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkick g start vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; pulls the mirror gate while the flag is high
 xmsense sense g vdd vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; quarter unit, 5 uA at the operating point
 xmsensed sense sense vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; flag mirror input, same size as xmflag
@@ -92,5 +107,52 @@ xmpreup preup startb vdd vdd sg13_hv_pmos w=100u l=0.45u ng=10 as=17p ad=17p ps=
 xrpreup preup vb2 vss rppd w=2u l=9.09u     ; 1.2k, stiff enough against the bases with 7 pF of the decoupling on vss
 xmpredn predn startd vss vss sg13_hv_nmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 xrpredn vb2 predn vss rppd w=2u l=15.3u     ; 2k
+
+* power-down clamps
+xmgoff g bias_on vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.4u pd=22.4u   ; the mirror gates up within a few ns
+xmx1off x1 asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmx2off x2 asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkoff k asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmy1off y1 bias_on vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmy2off y2 bias_on vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmy3off y3 bias_on vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsenseoff sense asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmibiasoff ibias asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* vbb is pulled down so the array's base empties through R_B in about 0.25 us, not 5 us through xrpd1
+xmvbboff vbb asleep vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* vb2 is pulled down too, because its 10 pF to vdd would otherwise draw uA from the supply for
+* microseconds while xrpd2 discharges it. The pull-down is slow (about 50 uA), so the replica's
+* mirrors are off before its base falls; a fast one lifted the replica's collector to 1.31 V.
+xmvb2off vb2 asleep vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* en buffer, load_on drives the load's gate pull-up in the servo
+xmenbp enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmenbn enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmonp load_on enb vdd vdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmonn load_on enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* bias release, late on en falling
+* The discharge runs on the flag mirror's current, so it stops once the core lets go; the keeper
+* then finishes the edge, and both sit behind a switch that opens as soon as en rises.
+xmawakep awake enb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmawaken awake enb tail vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmawakesink tail sense vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 5 uA, a copy of xmflag
+xmawakekeep tail asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcawake awake vss cap_cmim w=10u l=10u        ; 0.15 pF, about 40 ns to vdd/2
+xmasleepp asleep awake vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmasleepn asleep awake vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbiasonp bias_on asleep vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbiasonn bias_on asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* stage-2 header gate
+* It is pulled up at once on en falling. On en rising it is pulled down by 20 uA from the flag
+* mirror, so nothing moves until the core conducts, and the header's Miller plateau then lifts the
+* collector supply over about 0.15 us with vb2 already up. Below vdd/2 the kick takes it to vss.
+xmhoffp collector_off load_on vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=6.8p ad=6.8p ps=44u pd=44u   ; the header's gate ahead of asleep
+xmhonn collector_off load_on hsink vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmhsink hsink sense vss vss sg13_hv_nmos w=8u l=2u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u   ; 20 uA, four copies of xmflag
+xmhkick hsink kick vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmkickp kick collector_off vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmkickn kick collector_off vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends lna_bias

@@ -1,6 +1,6 @@
 * lna_servo: integrating collector servo that holds col's mean near 0.9 V through the load's gate
 
-.subckt lna_servo col in vg ibias start vb2 vdd vss
+.subckt lna_servo col in vg ibias start vb2 load_on asleep vdd vss
 
 * tail mirror, 1:3 from ibias
 * 60 uA a tail slews the gate capacitor at about 1.8 V/us once the preset lets go;
@@ -81,4 +81,10 @@ xmpresetbp presetb hold vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p
 xmpresetbn presetb hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpresetp preset presetb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpresetn preset presetb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* power-down
+* vg goes to vdd within a few ns of en falling, ahead of the array's bias, so col never rises
+* while the array conducts. hold is clamped because nothing else drives it with the bias off.
+xmloadoff vg load_on vdd vdd sg13_hv_pmos w=100u l=0.45u ng=5 as=17p ad=17p ps=110u pd=110u   ; 34 pF within 10 ns
+xmholdoff hold asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends lna_servo
