@@ -111,7 +111,7 @@ xrpredn vb2 predn vss rppd w=2u l=15.3u     ; 2k
 * power-down clamps
 xmgoff g bias_on vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.4u pd=22.4u   ; the mirror gates up within a few ns
 xmx1off x1 asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmx2off x2 asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmx2off x2 asleep vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; against the 450 uA of the replica mirror while g rises
 xmkoff k asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmy1off y1 bias_on vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmy2off y2 bias_on vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
