@@ -8,9 +8,10 @@
 * 0.15 pF), and only then do the mirror gates, the start-up and the followers let go.
 * en rising: load_on and asleep follow at once, and collector_off falls only once the core
 * conducts (20 uA into the header's gate), so stage 2's collector supply comes up after vb2.
-* Current with en low, 2.2 V, by hand: every mirror gate at its rail, the cascode divider and
-* start pull-up open, x1, x2, k and start clamped low, the CMOS gates static, so only leakage
-* is left: the load (1000 um) and the header (3000 um) off with 2.2 V across, tens of nA at 85 C.
+* Current with en low at 2.2 V, by hand: the cascode divider (6.4 uA) and the start pull-up
+* (0.7 uA) are opened, every mirror gate sits at its rail, and x1, x2, k and start are clamped low
+* (xmn2 alone would draw 43 uA), so only leakage is left. That is mostly the load (1000 um) and the
+* header (3000 um) off with 2.2 V across, a few nA cold and tens of nA at 85 C.
 
 * cascode gate at 0.85 vdd
 * The reference devices conduct before their loops are up, so each is cascoded, and its collector
