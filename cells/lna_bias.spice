@@ -148,12 +148,11 @@ xmbiasonn bias_on asleep vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34
 * stage-2 header gate
 * It is pulled up at once on en falling. On en rising it is pulled down by 20 uA from the flag
 * mirror, so nothing moves until the core conducts, and the header's Miller plateau then lifts the
-* collector supply over about 0.15 us with vb2 already up. Below vdd/2 the kick takes it to vss.
+* collector supply over about 0.15 us with vb2 already up. The gate then drifts to vss at the same
+* current. A regenerative kick below vdd/2 stopped the 1 us supply ramp at ff_cold with
+* 'timestep too small', so there is none.
 xmhoffp collector_off load_on vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=6.8p ad=6.8p ps=44u pd=44u   ; the header's gate ahead of asleep
 xmhonn collector_off load_on hsink vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmhsink hsink sense vss vss sg13_hv_nmos w=8u l=2u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u   ; 20 uA, four copies of xmflag
-xmhkick hsink kick vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmkickp kick collector_off vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmkickn kick collector_off vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends lna_bias
