@@ -226,3 +226,21 @@ In the fresh-clone CI run of 2026-12-25 02:34 UTC on the merged circuit, the p1d
 ## Runs over signoff's 30 minutes in CI (compression and supply-step benches)
 
 In the same CI run, with eight ngspice runs at once, the compression bench at tt and ff_cold and the supply-step bench at ss_cold had not finished after signoff's default 30 minutes a run, so their rows had no figure there; run four at a time the compression bench took 24.7 and 26.7 minutes. Both benches now allow 60 minutes a run. That CI run took about 70 minutes, over its aim of 30. In the fresh-clone CI run of 2026-12-25 05:12 UTC every run finished inside 30 minutes: the longest were the supply-step bench at ss_cold (19 minutes) and the compression bench at tt and ff_cold (15 minutes each, the 6 us hold at -21 dBm with Gear integration), and CI took 38.6 minutes in all, still over its aim of 30; the fresh-clone run of 2026-12-25 06:09 UTC on the next commit took 36.9 minutes. The 60-minute allowance stays, since the two runs came within 11 minutes of the default on a machine that ran little else beside CI.
+
+## High-gain noise cost of the input attenuator (hg_nf_cost, three attempts)
+
+Low gain puts a 7 dB pi attenuator at the input pad, and in high gain its series resistor is shorted by an sg13_hv NMOS. The plan priced that switch by its on-resistance alone, about 0.25 dB for 1.5 mm at ss_hot. In the PDK's model the on switch also loses signal to the substrate through its channel and junctions, and that loss grows with frequency and with the number of fingers, so the 0.3 dB that high gain may lose is not reached at 2 GHz. The low_gain bench runs the amplifier with and without the attenuator in one deck and reads the difference of the largest noise figure from 0.15 to 2 GHz (signoff sim, extracted core):
+
+1. 1500 um in 75 fingers of 20 um: 2.16 dB against 0.93 dB without the attenuator at tt, and S21 at 2 GHz down by 1 dB. On its own between 50 ohm ports the on switch dissipates 0.5 dB at 2.15 GHz.
+2. 1000 um in 4 fingers of 250 um: 1.62 dB at tt (+0.69 dB), S11 at 2 GHz -8.6 dB. The channel's loss to the substrate falls with fewer, longer fingers (a 750 um switch with its junctions left out loses 0.09 mS at 1 GHz in 2 fingers and 0.55 mS in 30).
+3. 700, 1000 and 1300 um in 2 fingers, with the coil at 2.4 nH to take in the switch's capacitance: the largest noise figure at ss_hot was 2.16, 2.21 and 2.32 dB against 1.36 dB, and 1.59, 1.48 and 1.42 dB at 150 MHz. Between 50 ohm ports every width from 700 to 2000 um dissipates 0.38 to 0.47 dB at 2.15 GHz at tt, so no width does better; narrower switches trade it for on-resistance at low frequency. Shunt switches of 50 um in place of 100 um saved 0.02 dB.
+
+700 um in two fingers is kept: it gives the lowest largest noise figure and the best match. The loss is 0.36 to 0.80 dB over the corners (ff_cold to ss_hot), so hg_nf_cost stays pending, and the low-gain noise row (lg_noise, low-gain noise figure at most the step plus 2 dB) misses at ss_hot with 2.54 dB, because the low-gain noise figure less the step is about the high-gain noise figure with the switch in it.
+
+## Charge from the attenuator's gates kicked col (lg switching bench)
+
+With 20k into the switches' gates, a 1 ns lg edge moved the gates in about 60 ns, and their overlap charge went into the coupling capacitor and the array's base. VBE dipped 1.7 mV, the array lost about 6% of its current for some tens of nanoseconds, and col rose 0.17 V before the servo brought it back in 0.38 us (tt, 2.0 V). The gate resistors are now 200k, so the gates take about 0.3 us: the kick is 31 mV and the state change settles in 0.39 us at tt and 2.2 V. 100k gave 53 mV and 0.41 us.
+
+## lg switching bench read before the tone had settled
+
+The first lg switching bench started its -30 dBm tone at 0 and raised lg at 0.6 us. The tone's onset moves col by about 60 mV over most of a microsecond, and the post script refused the run (col moved 21.8 mV over the 0.5 us before lg rose). lg now rises at 1.2 us.
