@@ -7,6 +7,7 @@ by OpenVAF in the run's own folder.
 
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -15,33 +16,56 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, cli, model_fit, ngspice, noise, sparam, spicedata, two_tone
-from measure.compression import one_db_point
+from measure.compression import output_dbm
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells/lna.spice"
 SOURCE = ROOT / "model/lna.va"
 MODEL_NAME = "lna_fit"
 
+LOW_GAIN = "low_gain"
+
 FREQUENCY = 1e9
+MAIN_MHZ = 1000
+LOW_BAND_MHZ = 150
 RESISTANCES = (25, 50, 100, 200)
 SWEEP_DBM = [-40 + 2 * step for step in range(18)]
 TONES = (998e6, 1002e6)
 TONE_DBM = (-50, -40)
+TONE_LG_DBM = (-40, -30)
 TONE_SETTLE = 100e-9
 TONE_WINDOW = 500e-9
 TONE_STEP = 5e-12
 
+# OP1dB search, the p1db bench's 12-period step at a few powers found by secant
+SEARCH_MHZ = (150, 500, 1000, 2000)
+SEARCH_LABELS = {150: "0g15", 500: "0g5", 1000: "1g", 2000: "2g"}
+SMALL_DBM = [-40, -38, -36, -34, -32, -30]
+FIRST_OP1DB_DBM = -3.0
+SEARCH_TOLERANCE_DB = 0.03
+SEARCH_STEPS = 6
+SEARCH_SLOPE = 0.17
+SEARCH_STEP_DB = 8.0
+SMALL_MARGIN_DB = 10.0
+
 
 # decks
 
-def transistor_lines(header, cells):
+def transistor_lines(header, cells, lg=0):
     return [f".include {header}", f".include {cells}", f".include {TOP}",
-            "vsup vdd 0 dc {vdd}", "xdut p1 p2 vdd 0 vdd 0 lna"]
+            "vsup vdd 0 dc {vdd}", f".param en=1 lg={lg}", "ben en 0 v={en}*v(vdd)",
+            "blg lg 0 v={lg}*v(vdd)", "xdut p1 p2 vdd 0 en lg lna"]
 
 
-def model_lines(card):
-    return [".control", "pre_osdi lna.osdi", ".endc", f".include {Path(card).resolve()}",
-            f"ndut p1 p2 0 {MODEL_NAME}"]
+def model_name(lg=0):
+    return f"{MODEL_NAME}_lg" if lg else MODEL_NAME
+
+
+def model_lines(card, lg=0):
+    """The compiled model from the card's folder, in the gain state lg."""
+    card = Path(card).resolve()
+    return [".control", f"pre_osdi {card.parent / 'lna.osdi'}", ".endc", f".include {card}",
+            f"ndut p1 p2 0 {model_name(lg)}"]
 
 
 def control(lines):
@@ -49,13 +73,13 @@ def control(lines):
             *lines, ".endc", ".end"]
 
 
-def sp_deck(title, dut):
+def sp_deck(title, dut, probes=()):
     return "\n".join([
         f"horizon-lna {title}: two-port S-parameters, 50 ohm ports",
         *dut,
         "vport1 src1 0 dc 0 ac 1", "rport1 src1 p1 50",
         "vport2 src2 0 dc 0 ac 0", "rport2 src2 p2 50",
-        *control(["ac dec 40 1meg 10g", "wrdata sp1.txt v(p1) v(p2)",
+        *control(["ac dec 40 1meg 10g", " ".join(["wrdata sp1.txt v(p1) v(p2)", *probes]),
                   "alter vport1 acmag=0", "alter vport2 acmag=1",
                   "ac dec 40 1meg 10g", "wrdata sp2.txt v(p1) v(p2)"]),
     ]) + "\n"
@@ -116,6 +140,47 @@ def sweep_deck(title, dut, megahertz):
     ]) + "\n"
 
 
+def search_deck(title, dut, points, output):
+    """One 12-period step at each (MHz, available dBm), the fundamental of the last 4."""
+    lines = ["setplot const"]
+    for name in ("search_megahertz", "search_power", "search_peak"):
+        lines.append(f"let {name} = vector({len(points)})")
+    for index, (mhz, power) in enumerate(points):
+        frequency = mhz * 1e6
+        period = 1 / frequency
+        step = period / 40
+        # at 150 MHz the largest step is held at a hundredth of a period, as in the p1db bench
+        largest = period / 100 if mhz <= 150 else step
+        lines += [
+            f"alter @vsrc[sin] = [ 0 {emf_of(power):.9g} {frequency:.9g} ]",
+            f"tran {step:.9g} {12 * period:.9g} 0 {largest:.9g}",
+            f"let phase = 2*pi*{frequency:.9g}*time",
+            "let in_phase = v(p2)*cos(phase)",
+            "let quadrature = v(p2)*sin(phase)",
+            f"meas tran fourier_cos integ in_phase from={8 * period:.9g} to={12 * period:.9g}",
+            f"meas tran fourier_sin integ quadrature from={8 * period:.9g} to={12 * period:.9g}",
+            f"let const.search_peak[{index}] = {2 / (4 * period):.9g}*sqrt(fourier_cos^2 + fourier_sin^2)",
+            f"let const.search_megahertz[{index}] = {mhz:g}",
+            f"let const.search_power[{index}] = {power:.6f}",
+            "destroy",
+        ]
+    lines += [
+        "setplot new",
+        f"let point = vector({len(points)})",
+        "setscale point",
+        "let megahertz = const.search_megahertz",
+        "let pavs_dbm = const.search_power",
+        "let vout_peak = const.search_peak",
+        f"wrdata {output} megahertz pavs_dbm vout_peak",
+    ]
+    return "\n".join([
+        f"horizon-lna {title}: output compression at a few available powers",
+        *dut,
+        "vsrc src 0 dc 0 sin(0 1m 1g)", "rsrc src p1 50", "rload p2 0 50",
+        *control(lines),
+    ]) + "\n"
+
+
 def two_tone_deck(title, dut, tones, powers_dbm, output="two_tone"):
     """Two equal tones from 50 ohm, written on a uniform time grid for the tone DFT."""
     low, high = tones
@@ -139,9 +204,13 @@ def two_tone_deck(title, dut, tones, powers_dbm, output="two_tone"):
     ]) + "\n"
 
 
-def model_card(parameters):
-    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    return f"* fitted by measure/model.py\n.model {MODEL_NAME} lna_model {values}\n"
+def model_card(model):
+    """One card for each gain state."""
+    lines = ["* fitted by measure/model.py"]
+    for lg in (0, 1):
+        values = " ".join(f"{name}={value:.9g}" for name, value in model.parameters(lg).items())
+        lines.append(f".model {model_name(lg)} lna_model {values}")
+    return "\n".join(lines) + "\n"
 
 
 def compile_model(folder):
@@ -189,14 +258,136 @@ def read_two_tone(path, tones=TONES):
     return amplitudes
 
 
+def read_search(path, points):
+    """The fundamental at each of points, after checking that the file holds exactly them."""
+    data = spicedata.read(path, ["megahertz", "pavs_dbm", "vout_peak"])
+    expected = np.array(points, dtype=float).reshape(-1, 2)
+    if len(data["megahertz"]) != len(expected) or not (
+            np.allclose(data["megahertz"], expected[:, 0])
+            and np.allclose(data["pavs_dbm"], expected[:, 1], atol=1e-5)):
+        raise MeasureError(f"{path}: the steps are not the ones the search asked for")
+    return data["vout_peak"]
+
+
+def read_collector(folder):
+    """col over V(p1) in the run that drives port 1."""
+    data = spicedata.read(Path(folder) / "sp1.txt", ["v(p1)", "v(xdut.col)"])
+    return spicedata.scale(data), data["v(xdut.col)"] / data["v(p1)"]
+
+
 def emf_of(pavs_dbm):
     return 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (np.asarray(pavs_dbm) / 10))
 
 
+# OP1dB search
+
+@dataclass
+class Search:
+    """Steps at one frequency: the first is small-signal, the rest close in on 1 dB."""
+    megahertz: int
+    powers: list = field(default_factory=list)
+    vout: list = field(default_factory=list)
+
+    def gains(self):
+        return output_dbm(self.vout) - np.asarray(self.powers)
+
+    def small_signal_db(self):
+        return float(self.gains()[0])
+
+    def changes(self):
+        return self.gains()[1:] - self.gains()[0]
+
+    def nearest(self):
+        """Indices of the compression steps, nearest to 1 dB first."""
+        return np.argsort(np.abs(np.log10(np.maximum(-self.changes(), 1e-4))))
+
+    def converged(self):
+        return len(self.powers) > 1 and np.min(np.abs(self.changes() + 1)) <= SEARCH_TOLERANCE_DB
+
+    def next_power(self):
+        """Secant on log10 of the gain drop against power, SEARCH_SLOPE until there are two."""
+        powers = np.asarray(self.powers[1:], dtype=float)
+        drops = np.log10(np.maximum(-self.changes(), 1e-4))
+        order = self.nearest()
+        best = order[0]
+        slope = SEARCH_SLOPE
+        if len(order) > 1:
+            other = order[1]
+            if powers[other] != powers[best]:
+                secant = (drops[other] - drops[best]) / (powers[other] - powers[best])
+                if secant > 0.2 * SEARCH_SLOPE:
+                    slope = secant
+        step = float(np.clip(-drops[best] / slope, -SEARCH_STEP_DB, SEARCH_STEP_DB))
+        return float(powers[best] + step)
+
+    def one_db_dbm(self):
+        """Available power at 1 dB of compression, from the two steps nearest to it."""
+        if not self.converged():
+            raise MeasureError(f"the {self.megahertz} MHz search has no step within "
+                               f"{SEARCH_TOLERANCE_DB} dB of 1 dB compression")
+        if len(self.powers) > 2:
+            answer = self.next_power()
+        else:
+            answer = self.powers[1] - np.log10(-self.changes()[0]) / SEARCH_SLOPE
+        if answer - self.powers[0] < SMALL_MARGIN_DB:
+            raise MeasureError(f"the {self.megahertz} MHz search's small-signal step at "
+                               f"{self.powers[0]:g} dBm lies less than {SMALL_MARGIN_DB:g} dB "
+                               f"below the 1 dB point ({answer:.2f} dBm)")
+        return float(answer)
+
+    def op1db_dbm(self):
+        return self.one_db_dbm() + self.small_signal_db() - 1
+
+    def steps_at(self, powers):
+        """The fundamental at each of powers, which the search must have run."""
+        found = []
+        for power in powers:
+            index = [i for i, value in enumerate(self.powers) if abs(value - power) < 1e-6]
+            if not index:
+                raise MeasureError(f"the {self.megahertz} MHz search has no step at {power:g} dBm")
+            found.append(self.vout[index[0]])
+        return np.array(found)
+
+
+def search_one_db(folder, name, dut, starts, small=()):
+    """A search at each frequency of starts (MHz to the first compression step's dBm).
+
+    Every search begins with a small-signal step at SMALL_DBM[0], and the frequencies in
+    small run every step of SMALL_DBM, for the fit's cubic term. Each round is one ngspice run.
+    """
+    searches = {mhz: Search(mhz) for mhz in starts}
+    pending = {mhz: [*(SMALL_DBM if mhz in small else SMALL_DBM[:1]), start]
+               for mhz, start in starts.items()}
+    for round_index in range(SEARCH_STEPS):
+        points = [(mhz, power) for mhz, powers in pending.items() for power in powers]
+        output = f"{name}_{round_index}.txt"
+        simulate(folder, f"{name}_{round_index}", search_deck(name, dut, points, output))
+        for (mhz, power), vout in zip(points, read_search(folder / output, points)):
+            searches[mhz].powers.append(power)
+            searches[mhz].vout.append(float(vout))
+        pending = {}
+        for mhz, search in searches.items():
+            if search.converged():
+                continue
+            power = search.next_power()
+            if min(abs(power - value) for value in search.powers) < 1e-3:
+                raise MeasureError(f"{name}: the {mhz} MHz search repeats {power:.3f} dBm")
+            pending[mhz] = [power]
+        if not pending:
+            return searches
+    raise MeasureError(f"{name}: the search at {', '.join(f'{mhz:g}' for mhz in pending)} MHz does "
+                       f"not come within {SEARCH_TOLERANCE_DB} dB of 1 dB in {SEARCH_STEPS} rounds")
+
+
+def transducer_gain_db(frequency, s, points):
+    """|S21| in dB at each of points, interpolated in log frequency."""
+    return np.interp(np.log(points), np.log(frequency), sparam.db(s[:, 1, 0]))
+
+
 # bench
 
-def fit(transistors):
-    """Model from the transistor runs' folder."""
+def fit(transistors, searches):
+    """Model from the transistor runs' folder and their OP1dB searches, keyed (lg, MHz)."""
     frequency, s = sparam.read_runs(transistors)
     y = model_fit.y_from_s(s)
     input_network, input_miss = model_fit.fit_input(frequency, y[:, 0, 0])
@@ -207,17 +398,27 @@ def fit(transistors):
                for resistance in RESISTANCES]
     noise_sources = model_fit.fit_noise(RESISTANCES, squared)
 
-    pavs, vout = read_sweep(transistors / "sweep_1000.txt")
-    emf = emf_of(pavs)
-    change, cubic = model_fit.gain_change_db(emf, vout)
-    one_db = model_fit.one_db_emf(emf, change)
-    partial = model_fit.Model(input_network, transfer, output_network, noise_sources, None)
-    scale = abs(partial.compression_gain(FREQUENCY))
-    compression = model_fit.fit_compression(cubic, one_db, scale)
+    col_frequency, col_gain = read_collector(transistors)
+    c_col = model_fit.fit_collector(col_frequency, col_gain, transfer)
+    collector = model_fit.Collector(c_col, model_fit.SWING_RANGE[1], model_fit.SWING_SOFTNESS)
+    partial = model_fit.Model(input_network, transfer, output_network, noise_sources, None, collector)
 
-    model = model_fit.Model(input_network, transfer, output_network, noise_sources, compression)
+    low_frequency, low_s = sparam.read_runs(transistors / LOW_GAIN)
+    attenuator, attenuator_miss = model_fit.fit_attenuator(low_frequency, model_fit.y_from_s(low_s),
+                                                           partial)
+
+    main = searches[(0, MAIN_MHZ)]
+    _, cubic = model_fit.gain_change_db(emf_of(SMALL_DBM), main.steps_at(SMALL_DBM))
+    low_band = searches[(0, LOW_BAND_MHZ)]
+    compression, collector = model_fit.fit_limits(
+        partial, cubic, (FREQUENCY, float(emf_of(main.one_db_dbm()))),
+        (LOW_BAND_MHZ * 1e6, float(emf_of(low_band.one_db_dbm()))), float(emf_of(SMALL_DBM[0])))
+
+    model = model_fit.Model(input_network, transfer, output_network, noise_sources, compression,
+                            collector, attenuator)
     misses = {"input_fit_miss_pct": 100 * input_miss, "transfer_fit_miss_pct": 100 * transfer_miss,
-              "output_fit_miss_pct": 100 * output_miss}
+              "output_fit_miss_pct": 100 * output_miss,
+              "attenuator_fit_miss_pct": 100 * attenuator_miss}
     return model, misses
 
 
@@ -229,58 +430,102 @@ def measure(folder):
 
     transistors = folder / "transistors"
     behavioural = folder / "model"
+    places = {"transistor": transistors, "model": behavioural}
     for place in (transistors, behavioural):
-        place.mkdir(exist_ok=True)
-        for old in place.glob("*.txt"):
-            old.unlink()
+        for state in (place, place / LOW_GAIN):
+            state.mkdir(parents=True, exist_ok=True)
+            for old in state.glob("*.txt"):
+                old.unlink()
 
     # transistors
-    dut = transistor_lines(header, cells)
-    simulate(transistors, "sp", sp_deck("transistors", dut))
+    dut = {lg: transistor_lines(header, cells, lg) for lg in (0, 1)}
+    simulate(transistors, "sp", sp_deck("transistors", dut[0], ["v(xdut.col)"]))
+    simulate(transistors / LOW_GAIN, "sp", sp_deck("transistors, low gain", dut[1]))
     for resistance in RESISTANCES:
         simulate(transistors, f"noise_{resistance}",
-                 noise_deck("transistors", dut, resistance, f"noise_{resistance}.txt"))
-    simulate(transistors, "sweep", sweep_deck("transistors", dut, [1000]))
+                 noise_deck("transistors", dut[0], resistance, f"noise_{resistance}.txt"))
+    simulate(transistors / LOW_GAIN, "noise_50",
+             noise_deck("transistors, low gain", dut[1], 50, "noise_50.txt"))
+
+    # transistors' OP1dB, low gain started from high gain's answer
+    megahertz = np.array(SEARCH_MHZ, dtype=float)
+    gain = {lg: transducer_gain_db(*sparam.read_runs(place), megahertz * 1e6)
+            for lg, place in ((0, transistors), (1, transistors / LOW_GAIN))}
+    starts = {mhz: FIRST_OP1DB_DBM + 1 - value for mhz, value in zip(SEARCH_MHZ, gain[0])}
+    searches = {"transistor": {}, "model": {}}
+    found = search_one_db(transistors, "search", dut[0], starts, [MAIN_MHZ])
+    searches["transistor"].update({(0, mhz): search for mhz, search in found.items()})
+    starts = {mhz: found[mhz].one_db_dbm() + high - low
+              for mhz, high, low in zip(SEARCH_MHZ, gain[0], gain[1])}
+    found = search_one_db(transistors / LOW_GAIN, "search", dut[1], starts)
+    searches["transistor"].update({(1, mhz): search for mhz, search in found.items()})
 
     # fit and compile
-    model, figures = fit(transistors)
+    model, figures = fit(transistors, searches["transistor"])
     card = behavioural / "lna_fit.model"
-    card.write_text(model_card(model.parameters()))
+    card.write_text(model_card(model))
     compile_model(behavioural)
 
     # model
-    dut = model_lines(card)
-    simulate(behavioural, "sp", sp_deck("model", dut))
-    simulate(behavioural, "noise", noise_deck("model", dut, 50, "noise_50.txt"))
-    simulate(behavioural, "sweep", sweep_deck("model", dut, [1000]))
-    simulate(behavioural, "two_tone", two_tone_deck("model", dut, TONES, TONE_DBM))
+    dut = {lg: model_lines(card, lg) for lg in (0, 1)}
+    for lg, place in ((0, behavioural), (1, behavioural / LOW_GAIN)):
+        title = "model, low gain" if lg else "model"
+        simulate(place, "sp", sp_deck(title, dut[lg]))
+        simulate(place, "noise", noise_deck(title, dut[lg], 50, "noise_50.txt"))
+        tones = TONE_LG_DBM if lg else TONE_DBM
+        simulate(place, "two_tone", two_tone_deck(title, dut[lg], TONES, tones))
+        starts = {mhz: searches["transistor"][(lg, mhz)].one_db_dbm() for mhz in SEARCH_MHZ}
+        found = search_one_db(place, "search", dut[lg], starts)
+        searches["model"].update({(lg, mhz): search for mhz, search in found.items()})
 
     # comparison at 1 GHz
     results = {}
-    for name, place in (("transistor", transistors), ("model", behavioural)):
-        frequency, s = sparam.read_runs(place)
-        s21 = model_fit.at(frequency, s[:, 1, 0], FREQUENCY)
-        nf = noise.figure_db(noise.noise_factor(read_input_noise(place / "noise_50.txt")))
-        _, op1db, _ = one_db_point(*read_sweep(place / "sweep_1000.txt"))
-        results[name] = {"s21": s21, "s11_db": float(sparam.db(model_fit.at(frequency, s[:, 0, 0], FREQUENCY))),
-                         "nf_db": float(nf), "op1db_dbm": float(op1db)}
+    for name, place in places.items():
+        for lg, state in ((0, place), (1, place / LOW_GAIN)):
+            frequency, s = sparam.read_runs(state)
+            nf = noise.figure_db(noise.noise_factor(read_input_noise(state / "noise_50.txt")))
+            results[(name, lg)] = {
+                "s21": model_fit.at(frequency, s[:, 1, 0], FREQUENCY),
+                "s11_db": float(sparam.db(model_fit.at(frequency, s[:, 0, 0], FREQUENCY))),
+                "nf_db": float(nf)}
 
-    points = [two_tone.point(power, read_two_tone(behavioural / f"two_tone_{index}.txt"))
-              for index, power in enumerate(TONE_DBM)]
-    iip3 = two_tone.intercept(*points)
+    intercepts = {}
+    for lg, place in ((0, behavioural), (1, behavioural / LOW_GAIN)):
+        tones = TONE_LG_DBM if lg else TONE_DBM
+        points = [two_tone.point(power, read_two_tone(place / f"two_tone_{index}.txt"))
+                  for index, power in enumerate(tones)]
+        intercepts[lg] = two_tone.intercept(*points)
 
-    model_s21, transistor_s21 = results["model"]["s21"], results["transistor"]["s21"]
-    figures.update({
-        "s21_error_db": abs(float(sparam.db(model_s21) - sparam.db(transistor_s21))),
-        "s21_phase_error_deg": float(np.degrees(np.angle(model_s21 / transistor_s21))),
-        "s21_db": float(sparam.db(model_s21)),
-        "transistor_s21_db": float(sparam.db(transistor_s21)),
-        "iip3_dbm": iip3,
-        "oip3_dbm": iip3 + float(sparam.db(model_s21)),
-    })
-    for key in ("s11_db", "nf_db", "op1db_dbm"):
-        figures[key] = results["model"][key]
-        figures[f"transistor_{key}"] = results["transistor"][key]
+    for lg, state in ((0, ""), (1, "_lg")):
+        model_s21, transistor_s21 = results[("model", lg)]["s21"], results[("transistor", lg)]["s21"]
+        figures.update({
+            f"s21{state}_error_db": abs(float(sparam.db(model_s21) - sparam.db(transistor_s21))),
+            f"s21{state}_phase_error_deg": float(np.degrees(np.angle(model_s21 / transistor_s21))),
+            f"s21{state}_db": float(sparam.db(model_s21)),
+            f"transistor_s21{state}_db": float(sparam.db(transistor_s21)),
+            f"iip3{state}_dbm": intercepts[lg],
+            f"oip3{state}_dbm": intercepts[lg] + float(sparam.db(model_s21)),
+        })
+        for key in ("s11", "nf"):
+            figures[f"{key}{state}_db"] = results[("model", lg)][f"{key}_db"]
+            figures[f"transistor_{key}{state}_db"] = results[("transistor", lg)][f"{key}_db"]
+    figures["gain_step_db"] = figures["s21_db"] - figures["s21_lg_db"]
+    figures["transistor_gain_step_db"] = figures["transistor_s21_db"] - figures["transistor_s21_lg_db"]
+
+    # OP1dB in both states
+    figures["op1db_dbm"] = searches["model"][(0, MAIN_MHZ)].op1db_dbm()
+    figures["transistor_op1db_dbm"] = searches["transistor"][(0, MAIN_MHZ)].op1db_dbm()
+    errors = []
+    for lg, state in ((0, ""), (1, "lg_")):
+        for mhz in SEARCH_MHZ:
+            label = f"{state}{SEARCH_LABELS[mhz]}"
+            model_op1db = searches["model"][(lg, mhz)].op1db_dbm()
+            transistor_op1db = searches["transistor"][(lg, mhz)].op1db_dbm()
+            figures[f"op1db_{label}_dbm"] = model_op1db
+            figures[f"transistor_op1db_{label}_dbm"] = transistor_op1db
+            figures[f"op1db_error_{label}_db"] = model_op1db - transistor_op1db
+            errors.append(abs(model_op1db - transistor_op1db))
+    figures["op1db_error_max_db"] = max(errors)
     return figures, []
 
 

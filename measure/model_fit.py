@@ -1,10 +1,10 @@
 """Parameters of the Verilog-A model (model/lna.va) from transistor runs, and its equations."""
 
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq, least_squares, minimize_scalar
 
 from measure import MeasureError
 
@@ -17,6 +17,15 @@ FIT_TOLERANCE = 0.1
 NOISE_TOLERANCE = 0.01
 SMALL_SIGNAL_SPAN_DB = 10
 ONE_DB = 10 ** (-1 / 20)
+TANGENT_DB = 0.02
+
+# the collector's capacitance is read below this, where its swing clips first
+COLLECTOR_HIGH = 0.3e9
+
+# A rounding of a tenth of the limit keeps the swing within 0.05 dB of linear up to 0.6 of
+# the limit, as the transistors' collector does at 150 MHz, and clips as hard beyond it.
+SWING_SOFTNESS = 0.1
+SWING_RANGE = (0.01, 10.0)
 
 
 @dataclass
@@ -58,12 +67,19 @@ class Transfer:
     f_pole: float
     q_pole: float
 
-    def shape(self, frequency):
-        """From V(x) to the compression's input: one high-pass and a pole pair."""
+    def pole_pair(self, frequency):
+        """From V(x) to the compression's input."""
         s = 2j * np.pi * np.asarray(frequency)
-        w_high_pass = 2 * np.pi * self.f_high_pass
         w_pole = 2 * np.pi * self.f_pole
-        return s / (s + w_high_pass) * w_pole ** 2 / (s ** 2 + s * w_pole / self.q_pole + w_pole ** 2)
+        return w_pole ** 2 / (s ** 2 + s * w_pole / self.q_pole + w_pole ** 2)
+
+    def high_pass(self, frequency):
+        """Share of the array's current that leaves the collector through C1."""
+        s = 2j * np.pi * np.asarray(frequency)
+        return s / (s + 2 * np.pi * self.f_high_pass)
+
+    def shape(self, frequency):
+        return self.pole_pair(frequency) * self.high_pass(frequency)
 
     def y21(self, frequency, output):
         return self.gm * self.shape(frequency) * output.divider(frequency)
@@ -107,27 +123,104 @@ def _describing_function(function, amplitude, points=512):
 
 
 @dataclass
+class Collector:
+    c_col: float
+    v_swing: float
+    swing_softness: float
+
+    def swing(self, v):
+        """The collector's voltage clipped smoothly at +-v_swing, with a slope of 1 at 0."""
+        v = np.asarray(v, dtype=float)
+        width = self.swing_softness * self.v_swing
+        slope = 1 - 2 / (1 + math.exp(1 / self.swing_softness))
+        return (v - width * (np.logaddexp(0, (v - self.v_swing) / width)
+                             - np.logaddexp(0, (-v - self.v_swing) / width))) / slope
+
+    def describing_function(self, amplitude, points=512):
+        return _describing_function(self.swing, amplitude, points)
+
+    def impedance(self, frequency, transfer):
+        """Collector voltage per ampere of array current."""
+        s = 2j * np.pi * np.asarray(frequency)
+        return 1 / (self.c_col * (s + 2 * np.pi * transfer.f_high_pass))
+
+
+@dataclass
+class Attenuator:
+    r_att: float
+    c_att: float
+    g_att_in: float
+    c_att_in: float
+    g_att_out: float
+    c_att_out: float
+
+    def _arms(self, frequency, behind):
+        s = 2j * np.pi * np.asarray(frequency)
+        series = 1 / (1 / self.r_att + s * self.c_att)
+        return s, series, self.g_att_out + s * self.c_att_out + behind
+
+    def admittance(self, frequency, behind):
+        """Input admittance with the amplifier's admittance behind the attenuator."""
+        s, series, node = self._arms(frequency, behind)
+        return self.g_att_in + s * self.c_att_in + 1 / (series + 1 / node)
+
+    def ratio(self, frequency, behind):
+        """V(pad) over V(rfin)."""
+        _, series, node = self._arms(frequency, behind)
+        return 1 / (1 + series * node)
+
+
+@dataclass
 class Model:
     input: InputNetwork
     transfer: Transfer
     output: OutputNetwork
     noise: Noise
     compression: Compression
+    collector: Collector = None
+    attenuator: Attenuator = None
 
-    def parameters(self):
-        values = {}
-        for part in (self.input, self.transfer, self.output, self.noise, self.compression):
+    def parameters(self, lg=0):
+        values = {"lg": int(lg)}
+        for part in (self.attenuator, self.input, self.transfer, self.compression,
+                     self.collector, self.output, self.noise):
             values.update(asdict(part))
         return values
 
-    def s21(self, frequency):
-        return unilateral_s21(self.input.admittance(frequency),
-                              self.transfer.y21(frequency, self.output),
+    def input_admittance(self, frequency, lg=0):
+        behind = self.input.admittance(frequency)
+        return self.attenuator.admittance(frequency, behind) if lg else behind
+
+    def input_ratio(self, frequency, lg=0):
+        """V(x) over V(rfin), noise aside."""
+        if not lg:
+            return np.ones_like(np.asarray(frequency, dtype=complex))
+        return self.attenuator.ratio(frequency, self.input.admittance(frequency))
+
+    def s21(self, frequency, lg=0):
+        return unilateral_s21(self.input_admittance(frequency, lg),
+                              self.transfer.y21(frequency, self.output) * self.input_ratio(frequency, lg),
                               self.output.admittance(frequency))
 
-    def compression_gain(self, frequency):
+    def compression_gain(self, frequency, lg=0):
         """From the source EMF behind Z0 to the compression's input."""
-        return self.transfer.shape(frequency) / (1 + Z0 * self.input.admittance(frequency))
+        return (self.transfer.pole_pair(frequency) * self.input_ratio(frequency, lg)
+                / (1 + Z0 * self.input_admittance(frequency, lg)))
+
+    def collector_gain(self, frequency):
+        """From the compression's input, per unit of its describing function, to col."""
+        return abs(self.transfer.gm * self.collector.impedance(frequency, self.transfer))
+
+    def describing_function(self, emf, frequency, lg=0):
+        """Fundamental gain at a source EMF over its small-signal value, both limits in turn.
+
+        The array's current limit drives the collector, so the swing limit sees the
+        current limit's fundamental. Their harmonics are left out.
+        """
+        current_input = np.asarray(emf, dtype=float) * abs(self.compression_gain(frequency, lg))
+        current = self.compression.describing_function(current_input)
+        swing = current_input * current * self.collector_gain(frequency)
+        return current * self.collector.describing_function(swing)
 
 
 def unilateral_s21(y11, y21, y22, z0=Z0):
@@ -235,6 +328,50 @@ def fit_transfer(frequency, y21, output):
     return best
 
 
+def fit_collector(frequency, col_gain, transfer):
+    """Collector capacitance from the transistors' col voltage over V(p1), port 1 driven.
+
+    The model's col is gm pole_pair V(x) / (c_col (s + w_high_pass)), so each frequency
+    up to COLLECTOR_HIGH gives one value of c_col, and their geometric mean is taken.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    inside = (frequency >= FIT_LOW) & (frequency <= COLLECTOR_HIGH)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than 3 frequencies from {FIT_LOW:.3g} to {COLLECTOR_HIGH:.3g} Hz "
+                           "for the collector")
+    points = frequency[inside]
+    gain = np.abs(np.asarray(col_gain)[inside])
+    if np.any(gain <= 0):
+        raise MeasureError("the collector's voltage is zero somewhere in the band")
+    s = 2j * np.pi * points
+    values = np.abs(transfer.gm * transfer.pole_pair(points)) / (gain * np.abs(s + 2 * np.pi * transfer.f_high_pass))
+    return float(np.exp(np.mean(np.log(values))))
+
+
+def fit_attenuator(frequency, y_low_gain, amplifier):
+    """The low-gain attenuator from y11 and y21 in low gain, the high-gain model behind it."""
+    y_low_gain = np.asarray(y_low_gain)
+    band, y11 = _band(frequency, y_low_gain[:, 0, 0])
+    _, y21 = _band(frequency, y_low_gain[:, 1, 0])
+    behind = amplifier.input.admittance(band)
+    forward = amplifier.transfer.y21(band, amplifier.output)
+    target = np.concatenate([y11, y21])
+
+    # 7 dB pi of 50 ohm: shunts of 1/130 S, series near 45 ohm
+    starts = [[r_series, c_series, 1 / 130, 0.1e-12, 1 / 130, 0.1e-12]
+              for r_series in (20.0, 45.0, 90.0) for c_series in (0.03e-12, 0.3e-12)]
+    low = [1.0, 1e-16, 1e-5, 1e-16, 1e-5, 1e-16]
+    high = [1e3, 1e-11, 1.0, 1e-11, 1.0, 1e-11]
+
+    def admittances(values, points):
+        attenuator = Attenuator(*values)
+        return np.concatenate([attenuator.admittance(points, behind),
+                               forward * attenuator.ratio(points, behind)])
+
+    values, worst = _fit(admittances, starts, low, high, band, target, "low-gain attenuator")
+    return Attenuator(*values), worst
+
+
 def y_from_s(s, z0=Z0):
     """Y-matrices (n, 2, 2) of S-matrices with equal real port impedances."""
     s = np.asarray(s, dtype=complex)
@@ -310,13 +447,14 @@ def one_db_emf(emf, change_db):
     return float(np.exp(log_emf))
 
 
-def fit_compression(cubic_db, one_db_amplitude, scale):
+def fit_compression(cubic_db, one_db_amplitude, scale, target=ONE_DB):
     """v_limit and knee from the transistors' cubic term and 1 dB point.
 
     cubic_db is k of gain_change_db (dB per EMF^2), one_db_amplitude the 1 dB EMF, and scale
     the magnitude from the EMF to the compression's input at the sweep's frequency. A
     describing function of x + c3 x^3 is 1 + 3/4 c3 A^2, and the model's c3 is
-    (knee - 1/3)/v_limit^2.
+    (knee - 1/3)/v_limit^2. target is the describing function the curve must reach at the
+    1 dB point, below ONE_DB when another limit takes part of the decibel.
     """
     if scale <= 0 or one_db_amplitude <= 0:
         raise MeasureError("compression scale and 1 dB amplitude must be positive")
@@ -327,7 +465,7 @@ def fit_compression(cubic_db, one_db_amplitude, scale):
         return 1 / 3 + c3 * (amplitude / ratio) ** 2
 
     def miss(ratio):
-        return Compression(amplitude / ratio, knee(ratio)).describing_function(amplitude) - ONE_DB
+        return Compression(amplitude / ratio, knee(ratio)).describing_function(amplitude) - target
 
     ratios = np.geomspace(0.05, 20, 200)
     misses = []
@@ -339,5 +477,60 @@ def fit_compression(cubic_db, one_db_amplitude, scale):
         if np.all(np.isfinite(pair)) and pair[0] * pair[1] <= 0:
             ratio = brentq(miss, ratios[index], ratios[index + 1], xtol=1e-12)
             return Compression(amplitude / ratio, knee(ratio))
+
+    # With a strongly negative knee the curves of one cubic term can all stop just short of
+    # the target, the nearest touching it. The nearest is taken if it is within TANGENT_DB.
+    if np.any(np.isfinite(misses)):
+        index = int(np.nanargmin(np.abs(misses)))
+        low, high = ratios[max(index - 1, 0)], ratios[min(index + 1, len(ratios) - 1)]
+        nearest = minimize_scalar(lambda ratio: abs(miss(ratio)), bounds=(low, high),
+                                  method="bounded", options={"xatol": 1e-10})
+        ratio = float(nearest.x)
+        if knee(ratio) > -0.8 and abs(20 * math.log10(1 + miss(ratio) / target)) <= TANGENT_DB:
+            return Compression(amplitude / ratio, knee(ratio))
     raise MeasureError(f"no compression curve of the model has a cubic term {c3:.4g} /V^2 "
                        f"and its 1 dB point at {amplitude:.4g} V")
+
+
+def fit_swing(model, one_db_emf, frequency, small_emf=0.0):
+    """v_swing that puts the model's 1 dB point at one_db_emf, both limits taking part.
+
+    The gain drop is taken against the gain at small_emf, as the search takes it. Where the
+    current limit alone already compresses 1 dB at that EMF, the swing is left at the top
+    of SWING_RANGE and never clips, so the bench's OP1dB error shows the miss.
+    """
+    def miss(log_swing):
+        trial = replace(model, collector=replace(model.collector, v_swing=math.exp(log_swing)))
+        reference = trial.describing_function(small_emf, frequency) if small_emf > 0 else 1.0
+        return trial.describing_function(one_db_emf, frequency) / reference - ONE_DB
+
+    low, high = (math.log(value) for value in SWING_RANGE)
+    if miss(high) <= 0:
+        return SWING_RANGE[1]
+    if miss(low) >= 0:
+        raise MeasureError(f"no swing limit above {SWING_RANGE[0]} V puts the 1 dB point at "
+                           f"{one_db_emf:.4g} V EMF at {frequency / 1e6:g} MHz")
+    return math.exp(brentq(miss, low, high, xtol=1e-9))
+
+
+def fit_limits(model, cubic_db, high_band, low_band, small_emf=0.0, rounds=4):
+    """Current limit at the high band's 1 dB point, swing limit at the low band's.
+
+    high_band and low_band are (frequency, 1 dB EMF) in high gain, the drop taken against
+    the gain at small_emf. The two limits act in turn, so each is fitted with the other
+    held, a few rounds over.
+    """
+    (high_frequency, high_emf), (low_frequency, low_emf) = high_band, low_band
+    scale = abs(model.compression_gain(high_frequency))
+    model = replace(model, collector=replace(model.collector, v_swing=SWING_RANGE[1]),
+                    compression=fit_compression(cubic_db, high_emf, scale))
+    for _ in range(rounds):
+        current_input = high_emf * scale
+        swing = (current_input * model.compression.describing_function(current_input)
+                 * model.collector_gain(high_frequency))
+        reference = model.describing_function(small_emf, high_frequency) if small_emf > 0 else 1.0
+        target = ONE_DB * reference / model.collector.describing_function(swing)
+        model = replace(model, compression=fit_compression(cubic_db, high_emf, scale, target))
+        v_swing = fit_swing(model, low_emf, low_frequency, small_emf)
+        model = replace(model, collector=replace(model.collector, v_swing=v_swing))
+    return model.compression, model.collector

@@ -6,10 +6,22 @@
 module lna_model(rfin, rfout, vss);
     inout rfin, rfout, vss;
     electrical rfin, rfout, vss;
+    electrical pad, attenuator_current;
     electrical x, series, shunt, inductor_current;
-    electrical high_pass_state, pole, pole_rate;
+    electrical pole, pole_rate, col;
     electrical out;
     electrical unit_noise_1, unit_noise_2;
+
+    // gain state: 0 high gain, 1 low gain with the input attenuator in the path
+    parameter integer lg = 0 from [0:1];
+
+    // input attenuator in low gain: shunt, series r_att || c_att, shunt
+    parameter real r_att = 40 from (0:inf);
+    parameter real c_att = 0.3e-12 from [0:inf);
+    parameter real g_att_in = 7e-3 from [0:inf);
+    parameter real c_att_in = 0.1e-12 from [0:inf);
+    parameter real g_att_out = 9e-3 from [0:inf);
+    parameter real c_att_out = 0 from [0:inf);
 
     // input network
     parameter real c_in_pad = 0.5e-12 from [0:inf);
@@ -25,9 +37,14 @@ module lna_model(rfin, rfout, vss);
     parameter real f_pole = 4e9 from (0:inf);
     parameter real q_pole = 1 from (0:inf);
 
-    // odd compression of the output current
+    // odd compression of the array's current
     parameter real v_limit = 1 from (0:inf);
     parameter real knee = 0 from (-0.8:inf);
+
+    // collector: capacitance, swing limit and the width of its rounding as a share of it
+    parameter real c_col = 7e-12 from (0:inf);
+    parameter real v_swing = 0.8 from (0:inf);
+    parameter real swing_softness = 0.1 from (0:1);
 
     // output network
     parameter real c_out_series = 100e-12 from (0:inf);
@@ -35,15 +52,28 @@ module lna_model(rfin, rfout, vss);
     parameter real c_out = 1e-12 from [0:inf);
 
     // input-referred noise in chain form
-    parameter real noise_v = 0 from [0:inf);    // V^2/Hz in series with rfin
+    parameter real noise_v = 0 from [0:inf);    // V^2/Hz in series with pad
     parameter real noise_i = 0 from [0:inf);    // A^2/Hz from x to vss
     parameter real noise_rho = 0 from [-1:1];   // correlation of the two
 
-    real w_high_pass, w_pole, control, z;
+    real thermal, r_series, w_pole, z, i_array, width, past_top, past_bottom, swing;
 
     analog begin
-        w_high_pass = 2 * `M_PI * f_high_pass;
+        thermal = 4 * `P_K * $temperature;
         w_pole = 2 * `M_PI * f_pole;
+
+        // attenuator: V(rfin, pad) = r_series (i - c_att dV/dt), a short in high gain
+        r_series = lg ? r_att : 0;
+        I(rfin, pad) <+ V(attenuator_current, vss);
+        I(attenuator_current, vss) <+ V(rfin, pad) - r_series * V(attenuator_current, vss);
+        if (lg) begin
+            I(attenuator_current, vss) <+ r_att * c_att * ddt(V(rfin, pad));
+            I(attenuator_current, vss) <+ white_noise(thermal * r_att, "r_att");
+            I(rfin, vss) <+ g_att_in * V(rfin, vss) + c_att_in * ddt(V(rfin, vss));
+            I(rfin, vss) <+ white_noise(thermal * g_att_in, "g_att_in");
+            I(pad, vss) <+ g_att_out * V(pad, vss) + c_att_out * ddt(V(pad, vss));
+            I(pad, vss) <+ white_noise(thermal * g_att_out, "g_att_out");
+        end
 
         // unit noise nodes, 1 V^2/Hz each across 1 ohm
         I(unit_noise_1, vss) <+ V(unit_noise_1, vss);
@@ -51,8 +81,8 @@ module lna_model(rfin, rfout, vss);
         I(unit_noise_2, vss) <+ V(unit_noise_2, vss);
         I(unit_noise_2, vss) <+ white_noise(1, "unit_2");
 
-        // en = sqrt(noise_v) u1 in series with the pin
-        V(rfin, x) <+ sqrt(noise_v) * V(unit_noise_1, vss);
+        // en = sqrt(noise_v) u1 in series with the amplifier's input
+        V(pad, x) <+ sqrt(noise_v) * V(unit_noise_1, vss);
 
         // in from x to vss, correlated with en through u1
         I(x, vss) <+ sqrt(noise_i) * (noise_rho * V(unit_noise_1, vss)
@@ -66,18 +96,32 @@ module lna_model(rfin, rfout, vss);
                                     - l_in * ddt(V(inductor_current, vss));
         I(shunt, vss) <+ g_in * V(shunt, vss) + c_in * ddt(V(shunt, vss));
 
-        // control = s/(s + w_high_pass) V(x)
-        I(high_pass_state, vss) <+ V(high_pass_state, x) + ddt(V(high_pass_state, vss)) / w_high_pass;
-
-        // pole = control w_pole^2 / (s^2 + s w_pole/q_pole + w_pole^2)
-        control = V(x, vss) - V(high_pass_state, vss);
+        // pole = V(x) w_pole^2 / (s^2 + s w_pole/q_pole + w_pole^2)
         I(pole, vss) <+ ddt(V(pole, vss)) / w_pole - V(pole_rate, vss);
         I(pole_rate, vss) <+ V(pole, vss) + V(pole_rate, vss) / q_pole
-                             + ddt(V(pole_rate, vss)) / w_pole - control;
+                             + ddt(V(pole_rate, vss)) / w_pole - V(x, vss);
 
-        // i = gm v_limit tanh(z + knee z^3/(1 + z^2)), z = pole/v_limit
+        // array current, i = gm v_limit tanh(z + knee z^3/(1 + z^2)), z = pole/v_limit
         z = V(pole, vss) / v_limit;
-        I(out, vss) <+ gm * v_limit * tanh(z + knee * z * z * z / (1 + z * z));
+        i_array = gm * v_limit * tanh(z + knee * z * z * z / (1 + z * z));
+
+        // collector swing, the array current into c_col and its resistance,
+        // g_col = 2 pi f_high_pass c_col
+        I(col, vss) <+ c_col * ddt(V(col, vss)) + 2 * `M_PI * f_high_pass * c_col * V(col, vss)
+                       - i_array;
+
+        // swing clipped at +-v_swing, rounded by a softplus of the given width and scaled
+        // to a slope of 1 at the operating point
+        // The softplus is written as max(y, 0) + ln(1 + exp(-|y|)), which cannot overflow.
+        width = swing_softness * v_swing;
+        past_top = (V(col, vss) - v_swing) / width;
+        past_bottom = (-V(col, vss) - v_swing) / width;
+        swing = (V(col, vss) - width * (max(past_top, 0) + ln(1 + exp(-abs(past_top)))
+                                        - max(past_bottom, 0) - ln(1 + exp(-abs(past_bottom)))))
+                / (1 - 2 / (1 + exp(1 / swing_softness)));
+
+        // output current, the current through C1 as the clipped collector moves
+        I(out, vss) <+ c_col * ddt(swing);
 
         // Yout = 1 / (1/(s c_out_series) + 1/(g_out + s c_out))
         I(out, vss) <+ g_out * V(out, vss) + c_out * ddt(V(out, vss));

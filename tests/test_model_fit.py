@@ -1,17 +1,19 @@
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.integrate import quad
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, model_fit  # noqa: E402
 from measure.model_fit import (  # noqa: E402
-    Compression, InputNetwork, Model, Noise, OutputNetwork, Transfer)
+    Attenuator, Collector, Compression, InputNetwork, Model, Noise, OutputNetwork, Transfer)
 
 Z0 = 50.0
 FREQUENCY = np.logspace(6, 10, 161)
@@ -21,6 +23,9 @@ OUTPUT = OutputNetwork(c_out_series=35e-12, g_out=17e-3, c_out=0.7e-12)
 OTHER_INPUT = InputNetwork(c_in_pad=0.2e-12, c_in_series=60e-12, l_in=0.8e-9, r_in=30.0, g_in=8e-3, c_in=2.5e-12)
 OTHER_TRANSFER = Transfer(gm=-0.12, f_high_pass=80e6, f_pole=3e9, q_pole=1.4)
 OTHER_OUTPUT = OutputNetwork(c_out_series=12e-12, g_out=25e-3, c_out=1.6e-12)
+COLLECTOR = Collector(c_col=7e-12, v_swing=0.8, swing_softness=0.1)
+ATTENUATOR = Attenuator(r_att=40.0, c_att=0.35e-12, g_att_in=7e-3, c_att_in=0.08e-12,
+                        g_att_out=9.5e-3, c_att_out=0.05e-12)
 
 
 def s_from_y(y, z0=Z0):
@@ -310,3 +315,122 @@ def test_sweep_shape_refused(steps, message):
 def test_compression_fit_refuses(cubic_db, amplitude, scale, message):
     with pytest.raises(MeasureError, match=message):
         model_fit.fit_compression(cubic_db, amplitude, scale)
+
+
+# collector swing
+
+def test_swing_is_odd_linear_and_clips_at_its_limit():
+    v = np.linspace(-0.3, 0.3, 7)
+    assert np.allclose(COLLECTOR.swing(v), v, rtol=1e-3)
+    assert np.allclose(COLLECTOR.swing(-v), -COLLECTOR.swing(v), rtol=0, atol=1e-15)
+    # the slope's scaling lifts the limit by 1e-4
+    assert COLLECTOR.swing(5.0) == pytest.approx(0.8, rel=1e-4)
+    assert COLLECTOR.swing(-50.0) == pytest.approx(-0.8, rel=1e-4)
+
+
+def test_swing_describing_function_against_quadrature():
+    amplitude = 1.1 * COLLECTOR.v_swing
+
+    def integrand(angle):
+        return float(COLLECTOR.swing(amplitude * math.cos(angle))) * math.cos(angle)
+
+    fundamental = quad(integrand, 0, 2 * math.pi, limit=200)[0] / math.pi
+    assert COLLECTOR.describing_function(amplitude) == pytest.approx(fundamental / amplitude, rel=1e-6)
+
+
+def test_swing_below_six_tenths_of_its_limit_is_nearly_linear():
+    assert db(COLLECTOR.describing_function(0.6 * COLLECTOR.v_swing)) > -0.05
+
+
+def test_collector_capacitance_fits_back():
+    transfer = Transfer(gm=0.27, f_high_pass=80e6, f_pole=2.6e9, q_pole=1.2)
+    col = transfer.gm * transfer.pole_pair(FREQUENCY) * COLLECTOR.impedance(FREQUENCY, transfer)
+    assert model_fit.fit_collector(FREQUENCY, col, transfer) == pytest.approx(COLLECTOR.c_col, rel=1e-9)
+
+
+def test_collector_needs_the_low_band():
+    frequency = np.logspace(9, 10, 20)
+    with pytest.raises(MeasureError, match="fewer than 3 frequencies"):
+        model_fit.fit_collector(frequency, np.ones(20), TRANSFER)
+
+
+# attenuator
+
+def abcd_pi(attenuator, frequency):
+    s = 2j * np.pi * frequency
+    shunt_in = attenuator.g_att_in + s * attenuator.c_att_in
+    series = 1 / (1 / attenuator.r_att + s * attenuator.c_att)
+    shunt_out = attenuator.g_att_out + s * attenuator.c_att_out
+    return (np.array([[1, 0], [shunt_in, 1]]) @ np.array([[1, series], [0, 1]])
+            @ np.array([[1, 0], [shunt_out, 1]]))
+
+
+def test_attenuator_against_its_chain_matrix():
+    frequency = 1.3e9
+    behind = INPUT.admittance(frequency)
+    (a, b), (c, d) = abcd_pi(ATTENUATOR, frequency)
+    assert ATTENUATOR.admittance(frequency, behind) == pytest.approx((c + d * behind) / (a + b * behind), rel=1e-12)
+    assert ATTENUATOR.ratio(frequency, behind) == pytest.approx(1 / (a + b * behind), rel=1e-12)
+
+
+def low_gain_y(amplifier):
+    y = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
+    y[:, 0, 0] = amplifier.input_admittance(FREQUENCY, 1)
+    y[:, 1, 0] = amplifier.transfer.y21(FREQUENCY, amplifier.output) * amplifier.input_ratio(FREQUENCY, 1)
+    y[:, 1, 1] = amplifier.output.admittance(FREQUENCY)
+    return y
+
+
+def test_attenuator_fits_back():
+    amplifier = Model(INPUT, TRANSFER, OUTPUT, None, None, COLLECTOR, ATTENUATOR)
+    with np.errstate(all="raise", under="ignore"):
+        fitted, miss = model_fit.fit_attenuator(FREQUENCY, low_gain_y(amplifier), amplifier)
+    check_fields(fitted, ATTENUATOR, 0.01)
+    assert miss < 1e-6
+
+
+def test_attenuator_fit_refuses_a_gain_that_rises():
+    amplifier = Model(INPUT, TRANSFER, OUTPUT, None, None, COLLECTOR, ATTENUATOR)
+    y = low_gain_y(amplifier)
+    y[:, 1, 0] = 3 * amplifier.transfer.y21(FREQUENCY, amplifier.output)
+    with pytest.raises(MeasureError, match="low-gain attenuator fit misses"):
+        model_fit.fit_attenuator(FREQUENCY, y, amplifier)
+
+
+# both limits
+
+def amplifier_with(compression, collector=COLLECTOR):
+    transfer = Transfer(gm=0.27, f_high_pass=80e6, f_pole=2.6e9, q_pole=1.2)
+    return Model(INPUT, transfer, OUTPUT, None, compression, collector, ATTENUATOR)
+
+
+def one_db_of(amplifier, frequency, lg=0):
+    return brentq(lambda emf: amplifier.describing_function(emf, frequency, lg) - model_fit.ONE_DB,
+                  1e-4, 10.0, xtol=1e-12)
+
+
+def test_limits_fit_back():
+    amplifier = amplifier_with(Compression(0.05, 0.17))
+    high, low = one_db_of(amplifier, 1e9), one_db_of(amplifier, 150e6)
+    scale = abs(amplifier.compression_gain(1e9))
+    cubic_db = 20 / math.log(10) * 0.75 * cubic(amplifier.compression) * scale ** 2
+    start = replace(amplifier, compression=None, collector=replace(COLLECTOR, v_swing=3.0))
+    with np.errstate(all="raise", under="ignore"):
+        compression, collector = model_fit.fit_limits(start, cubic_db, (1e9, high), (150e6, low))
+    assert compression.v_limit == pytest.approx(0.05, rel=1e-4)
+    assert compression.knee == pytest.approx(0.17, abs=1e-4)
+    assert collector.v_swing == pytest.approx(0.8, rel=1e-4)
+
+
+def test_swing_limit_is_left_open_where_the_current_limit_compresses_first():
+    amplifier = amplifier_with(Compression(0.05, 0.17), replace(COLLECTOR, v_swing=10.0))
+    low = one_db_of(amplifier, 150e6)
+    assert model_fit.fit_swing(amplifier, 1.05 * low, 150e6) == model_fit.SWING_RANGE[1]
+
+
+def test_low_gain_compresses_at_the_same_output_as_high_gain():
+    # the attenuator sits ahead of both limits and is linear
+    amplifier = amplifier_with(Compression(0.05, 0.17))
+    for frequency in (150e6, 0.5e9, 1e9, 2e9):
+        outputs = [abs(amplifier.s21(frequency, lg)) * one_db_of(amplifier, frequency, lg) for lg in (0, 1)]
+        assert outputs[1] == pytest.approx(outputs[0], rel=1e-6), frequency
