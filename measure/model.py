@@ -5,6 +5,7 @@ header and the cells that sign-off supplies, and the model decks load model/lna.
 by OpenVAF in the run's own folder.
 """
 
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -61,11 +62,29 @@ def model_name(lg=0):
     return f"{MODEL_NAME}_lg" if lg else MODEL_NAME
 
 
-def model_lines(card, lg=0):
-    """The compiled model from the card's folder, in the gain state lg."""
+def model_lines(card, lg=0, temperature=None):
+    """The compiled model from the card's folder, in the gain state lg.
+
+    The attenuator's thermal noise follows the simulator's temperature, so the bench runs
+    the model at its corner's.
+    """
     card = Path(card).resolve()
-    return [".control", f"pre_osdi {card.parent / 'lna.osdi'}", ".endc", f".include {card}",
-            f"ndut p1 p2 0 {model_name(lg)}"]
+    lines = [".control", f"pre_osdi {card.parent / 'lna.osdi'}", ".endc", f".include {card}",
+             f"ndut p1 p2 0 {model_name(lg)}"]
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
+    return lines
+
+
+def corner_temperature(header):
+    """The .temp of the corner's header, in degrees Celsius."""
+    found = re.findall(r"^\s*\.temp\s+(\S+)", Path(header).read_text(), re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{header}: {len(found)} .temp lines, where the model's runs need one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{header}: .temp {found[0]} is not a number") from None
 
 
 def control(lines):
@@ -467,7 +486,8 @@ def measure(folder):
     compile_model(behavioural)
 
     # model
-    dut = {lg: model_lines(card, lg) for lg in (0, 1)}
+    temperature = corner_temperature(header)
+    dut = {lg: model_lines(card, lg, temperature) for lg in (0, 1)}
     for lg, place in ((0, behavioural), (1, behavioural / LOW_GAIN)):
         title = "model, low gain" if lg else "model"
         simulate(place, "sp", sp_deck(title, dut[lg]))

@@ -515,3 +515,21 @@ def test_compile_into_a_relative_folder(monkeypatch, tmp_path):
     folder.mkdir()
     model.compile_model(folder)
     assert (tmp_path / "model/lna.osdi").is_file()
+
+
+def test_corner_temperature_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold\n.option seed=1\n.temp -40\n.param vdd=1.8\n")
+    assert model.corner_temperature(header) == -40
+    header.write_text("* no temperature\n.param vdd=1.8\n")
+    with pytest.raises(MeasureError, match="0 .temp lines"):
+        model.corner_temperature(header)
+
+
+def test_compiled_model_noise_in_low_gain_follows_the_temperature(tmp_path):
+    dut = compiled(tmp_path, MODEL, lg=1)
+    card = Path(dut[3].split()[1])
+    cold = model.model_lines(card, 1, -40)
+    model.simulate(tmp_path, "noise", model.noise_deck("model", cold, 50, "noise.txt"))
+    inoise = model.read_input_noise(tmp_path / "noise.txt")
+    assert inoise == pytest.approx(input_noise_low_gain(MODEL, 50, temperature=233.15), rel=1e-5)
