@@ -1,5 +1,6 @@
 """Model IIP3 and OP1dB from 0.15 to 2 GHz at every corner, written to doc/model_records.md."""
 
+import os
 import re
 import subprocess
 import sys
@@ -24,21 +25,27 @@ SPACING = 4e6
 OUT = ROOT / "build/model_records"
 RECORD = ROOT / "doc/model_records.md"
 PLOT = ROOT / "doc/img/model_records.png"
-FIGURES = re.compile(r"^model (\w+): (.*)$", re.MULTILINE)
+FIGURES = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+JOBS = int(os.environ.get("MODEL_RECORDS_JOBS", "4"))
 
 
 def fit_every_corner():
-    """One signoff run of the model bench at the four corners; its printed figures by corner."""
+    """One signoff run of the model bench at the four corners; its printed figures by corner.
+
+    The figures are read from each corner's command log, because signoff's summary line
+    shortens a long list.
+    """
     command = ["signoff", "sim", CONFIG, "model", "--corner", ",".join(CORNERS),
-               "--samples", "0", "-j", "4", "--out", str((OUT / "fit").relative_to(ROOT))]
+               "--samples", "0", "-j", str(JOBS), "--out", str((OUT / "fit").relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / "fit.log").write_text(result.stdout + result.stderr)
     printed = {}
-    for corner, text in FIGURES.findall(result.stdout):
-        pairs = [item.strip().split("=") for item in text.split(",")]
-        if not all(len(pair) == 2 for pair in pairs):
-            raise SystemExit(f"model_records: model at {corner} printed '{text.strip()}'")
-        printed[corner] = {name: float(value) for name, value in pairs}
+    for corner in CORNERS:
+        log = OUT / "fit/spec/model" / corner / "command.log"
+        if log.is_file():
+            figures = {name: float(value) for name, value in FIGURES.findall(log.read_text())}
+            if figures:
+                printed[corner] = figures
     missing = [corner for corner in CORNERS if corner not in printed]
     if missing:
         raise SystemExit(f"model_records: no model figures at {', '.join(missing)}; "
@@ -96,10 +103,12 @@ def write_record(command, started, seconds, printed, records):
         f"(`design/model_records.py`), run at {started} on commit {commit} in {seconds / 60:.1f} min. "
         f"The fit came from `{command}`.",
         "",
-        "The model's compression is fitted to the transistors' power sweep at 1 GHz and is "
-        "memoryless, so away from 1 GHz it follows only the model's gain shape. Below about "
-        "0.5 GHz the transistors compress earlier than the model, because the stage-1 collector "
-        "swing clips there (compare the OP1dB of the extracted core at 0.15 GHz in the datasheet).",
+        "The model compresses on two limits in turn. The array's current limit is fitted to "
+        "the transistors' compression at 1 GHz, and the collector's swing limit to their "
+        "compression at 150 MHz, where the swing i/(w Ctot) clips first. Between and beyond "
+        "those frequencies the model's OP1dB follows its own equations, and the sign-off bench "
+        "compares it with the transistors at 0.15, 0.5, 1 and 2 GHz in both gain states. The "
+        "tables below are for high gain.",
         "",
         f"IIP3 is taken from two tones {SPACING / 1e6:g} MHz apart at {model.TONE_DBM[0]} and "
         f"{model.TONE_DBM[1]} dBm per tone, and OP1dB from a single-tone sweep of available power.",
@@ -116,7 +125,9 @@ def write_record(command, started, seconds, printed, records):
               "| figure at 1 GHz | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for label, name in (("IIP3, model (dBm)", "iip3_dbm"), ("OP1dB, model (dBm)", "op1db_dbm"),
                         ("OP1dB, transistors (dBm)", "transistor_op1db_dbm"),
-                        ("S21 error, model against transistors (dB)", "s21_error_db")):
+                        ("S21 error, model against transistors (dB)", "s21_error_db"),
+                        ("IIP3 in low gain, model (dBm)", "iip3_lg_dbm"),
+                        ("OP1dB error at 0.15 to 2 GHz, both states, worst (dB)", "op1db_error_max_db")):
         lines.append(f"| {label} | " + " | ".join(f"{printed[corner][name]:.2f}" for corner in CORNERS)
                      + " |")
     failures = [(corner, key, mhz, value) for corner in CORNERS for key in ("iip3", "op1db")

@@ -163,7 +163,7 @@ Every parameter is in SI units (F, H, ohm, S, Hz, V, V^2/Hz, A^2/Hz).
 
 The model bench (`measure/model.py`) simulates the whole amplifier at the corner, converts its S-parameters to Y-parameters, and fits Yin, Yout and y21 from 0.1 to 2.5 GHz by least squares on the relative complex error. In the run above the worst relative error over that band was 0.9 to 1.6% for Yin, 1.1 to 1.7% for y21 and 0.2 to 0.3% for Yout, and the bench fails above 10%. The noise sources come from the input noise at 1 GHz with source resistances of 25, 50, 100 and 200 ohm, which is exactly quadratic in the source resistance, so the model's noise figure at 1 GHz equals the transistors' by construction. The compression takes its third-order term from the small-signal part of the transistors' 1 GHz power sweep and its 1 dB point from the same sweep. The bench then compiles the model with OpenVAF, simulates it in ngspice, and compares. IIP3 comes from two tones at 998 and 1002 MHz of -50 and -40 dBm each from a 50 ohm source. The intercept is taken at -50 dBm from slopes of 1 and 3, and the bench fails unless the measured slopes are within 0.1 and 0.3 of those and the two powers agree within 1 dB.
 
-The model is fitted from 0.1 to 2.5 GHz. Above about 3 GHz it rolls off earlier than the transistors, and it holds no S12 and none of the servo's behaviour below 10 MHz, so stability out of band must be judged on the Touchstone files or the transistors. The compression is fitted at 1 GHz and is memoryless, so away from 1 GHz the model's OP1dB follows only its gain shape. It does not show the stage-1 collector clipping that lowers the transistors' OP1dB at 150 MHz. `make model-records` runs the model's IIP3 and OP1dB from 0.15 to 2 GHz at every corner and writes `doc/model_records.md`, failures included. `make s2p` writes Touchstone files of the amplifier at the four corners into `build/s2p/` for board and system simulators.
+The model is fitted from 0.1 to 2.5 GHz. Above about 3 GHz it rolls off earlier than the transistors, and it holds no S12 and none of the servo's behaviour below 10 MHz, so stability out of band must be judged on the Touchstone files or the transistors. The model has a parameter lg for the gain state, and the bench writes one card for each (lna_fit with lg=0 and lna_fit_lg with lg=1). In low gain the attenuator is a pi section of its own ahead of the same amplifier, fitted to the transistors' low-gain S-parameters, with the thermal noise of its resistors. The compression has two limits in turn. The array's current limit is fitted at 1 GHz, and the collector's swing limit at 150 MHz, where the swing i/(w Ctot) clips first, so the model's OP1dB follows the transistors' across the band (the model_op1db_error row compares them at 0.15, 0.5, 1 and 2 GHz in both states). `make model-records` runs the model's IIP3 and OP1dB from 0.15 to 2 GHz at every corner and writes `doc/model_records.md`, failures included. `make s2p` writes Touchstone files of the amplifier at the four corners into `build/s2p/` for board and system simulators.
 
 ![IIP3 and OP1dB of the model from 0.15 to 2 GHz at every corner, from make model-records](img/model_records.png)
 
