@@ -22,9 +22,10 @@ TANGENT_DB = 0.02
 # the collector's capacitance is read below this, where its swing clips first
 COLLECTOR_HIGH = 0.3e9
 
-# A rounding of a tenth of the limit keeps the swing within 0.05 dB of linear up to 0.6 of
-# the limit, as the transistors' collector does at 150 MHz, and clips as hard beyond it.
-SWING_SOFTNESS = 0.1
+# The swing's rounding is a fifth of its limit, because the transistors' collector already
+# costs a few tenths of a dB at 0.5 GHz, where it swings about half as far as at 150 MHz.
+# A tenth left the model up to 0.6 dB optimistic there at ff_cold.
+SWING_SOFTNESS = 0.2
 SWING_RANGE = (0.01, 10.0)
 
 

@@ -44,7 +44,7 @@ module lna_model(rfin, rfout, vss);
     // collector: capacitance, swing limit and the width of its rounding as a share of it
     parameter real c_col = 7e-12 from (0:inf);
     parameter real v_swing = 0.8 from (0:inf);
-    parameter real swing_softness = 0.1 from (0:1);
+    parameter real swing_softness = 0.2 from (0:1);
 
     // output network
     parameter real c_out_series = 100e-12 from (0:inf);

@@ -338,8 +338,11 @@ def test_swing_describing_function_against_quadrature():
     assert COLLECTOR.describing_function(amplitude) == pytest.approx(fundamental / amplitude, rel=1e-6)
 
 
-def test_swing_below_six_tenths_of_its_limit_is_nearly_linear():
-    assert db(COLLECTOR.describing_function(0.6 * COLLECTOR.v_swing)) > -0.05
+def test_swing_rounding_of_the_fit():
+    # a few tenths of a dB at half the limit, about 0.8 dB at the limit
+    collector = replace(COLLECTOR, swing_softness=model_fit.SWING_SOFTNESS)
+    assert -0.2 < db(collector.describing_function(0.5 * collector.v_swing)) < -0.05
+    assert -0.9 < db(collector.describing_function(collector.v_swing)) < -0.7
 
 
 def test_collector_capacitance_fits_back():
