@@ -140,6 +140,13 @@ class Collector:
     def describing_function(self, amplitude, points=512):
         return _describing_function(self.swing, amplitude, points)
 
+    def cubic(self):
+        """c3 of swing(v) = v + c3 v^3 + ..., from the softplus's third derivative."""
+        width = self.swing_softness * self.v_swing
+        sigma = 1 / (1 + math.exp(1 / self.swing_softness))
+        slope = 1 - 2 * sigma
+        return -sigma * (1 - sigma) * (1 - 2 * sigma) / (3 * width ** 2 * slope)
+
     def impedance(self, frequency, transfer):
         """Collector voltage per ampere of array current."""
         s = 2j * np.pi * np.asarray(frequency)
@@ -211,6 +218,11 @@ class Model:
     def collector_gain(self, frequency):
         """From the compression's input, per unit of its describing function, to col."""
         return abs(self.transfer.gm * self.collector.impedance(frequency, self.transfer))
+
+    def cubic(self, frequency):
+        """Small-signal c3 of both limits together, referred to the compression's input."""
+        current = (self.compression.knee - 1 / 3) / self.compression.v_limit ** 2
+        return current + self.collector.cubic() * self.collector_gain(frequency) ** 2
 
     def describing_function(self, emf, frequency, lg=0):
         """Fundamental gain at a source EMF over its small-signal value, both limits in turn.
@@ -526,12 +538,15 @@ def fit_limits(model, cubic_db, high_band, low_band, small_emf=0.0, rounds=4):
     model = replace(model, collector=replace(model.collector, v_swing=SWING_RANGE[1]),
                     compression=fit_compression(cubic_db, high_emf, scale))
     for _ in range(rounds):
+        # the swing's own cubic term is taken out of the one measured
+        swing_cubic = model.collector.cubic() * model.collector_gain(high_frequency) ** 2
+        current_cubic = cubic_db - 20 / math.log(10) * 0.75 * swing_cubic * scale ** 2
         current_input = high_emf * scale
         swing = (current_input * model.compression.describing_function(current_input)
                  * model.collector_gain(high_frequency))
         reference = model.describing_function(small_emf, high_frequency) if small_emf > 0 else 1.0
         target = ONE_DB * reference / model.collector.describing_function(swing)
-        model = replace(model, compression=fit_compression(cubic_db, high_emf, scale, target))
+        model = replace(model, compression=fit_compression(current_cubic, high_emf, scale, target))
         v_swing = fit_swing(model, low_emf, low_frequency, small_emf)
         model = replace(model, collector=replace(model.collector, v_swing=v_swing))
     return model.compression, model.collector

@@ -28,11 +28,11 @@ MODEL = Model(InputNetwork(c_in_pad=0.5e-12, c_in_series=22e-12, l_in=2.5e-9, r_
               OutputNetwork(c_out_series=35e-12, g_out=17e-3, c_out=0.7e-12),
               Noise(noise_v=1.2e-18, noise_i=4e-23, noise_rho=-0.45),
               Compression(v_limit=0.07, knee=-0.3),
-              Collector(c_col=7e-12, v_swing=0.8, swing_softness=0.1),
+              Collector(c_col=7e-12, v_swing=0.8, swing_softness=model_fit.SWING_SOFTNESS),
               Attenuator(r_att=40.0, c_att=0.35e-12, g_att_in=7e-3, c_att_in=0.08e-12,
                          g_att_out=9.5e-3, c_att_out=0.05e-12))
 LINEAR = replace(MODEL, noise=Noise(0.0, 0.0, 0.0), compression=Compression(1e3, 0.0),
-                 collector=Collector(7e-12, 1e3, 0.1))
+                 collector=Collector(7e-12, 1e3, model_fit.SWING_SOFTNESS))
 BOLTZMANN = 1.380649e-23
 TEMPERATURE = 300.15
 SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -303,7 +303,8 @@ def test_fit_from_transistor_runs(fitted):
             assert getattr(getattr(amplifier, part), name) == pytest.approx(value, rel=0.01), name
     for name, value in vars(MODEL.noise).items():
         assert getattr(amplifier.noise, name) == pytest.approx(value, rel=1e-6), name
-    assert amplifier.collector.c_col == pytest.approx(MODEL.collector.c_col, rel=0.01)
+    for name, value in vars(MODEL.collector).items():
+        assert getattr(amplifier.collector, name) == pytest.approx(value, rel=0.01), name
     assert max(misses.values()) < 1e-4
 
     # Six small-signal steps leave v_limit and knee a little apart, but the cubic term and the
@@ -469,10 +470,10 @@ def test_compiled_model_noise_in_low_gain(tmp_path, resistance):
 
 @pytest.mark.xfail(strict=True, reason=(
     "listed miss: the sweep's 12-period transient reads the small-signal steps 0.005 dB below "
-    "the describing function, and the last three steps (-10 to -6 dBm, 8 dB and more past the "
-    "1 dB point) up to 0.047 dB below it, outside 0.02 dB, because the current limit's harmonics "
-    "reach the collector's swing limit there and the describing function leaves them out; "
-    "OP1dB lands 0.014 dB off"))
+    "the describing function, and the steps from -20 dBm up lie further below it, by up to "
+    "0.141 dB at -6 dBm, outside 0.02 dB, because the current limit's harmonics reach the "
+    "collector's rounded swing limit and the describing function leaves them out; OP1dB lands "
+    "0.069 dB off"))
 def test_compiled_model_compresses_as_its_describing_function(tmp_path):
     model.simulate(tmp_path, "sweep", model.sweep_deck("model", compiled(tmp_path, MODEL), [1000]))
     pavs, vout = model.read_sweep(tmp_path / "sweep_1000.txt")
@@ -503,9 +504,9 @@ def test_compiled_model_two_tone_intercept(tmp_path, lg):
               for index, power in enumerate(powers)]
     iip3 = two_tone.intercept(*points)
 
-    # intercept EMF of the cubic at the compression input, referred back to the source
+    # intercept EMF of both limits' cubic at the compression input, referred back to the source
     scale = abs(MODEL.compression_gain(model.FREQUENCY, lg))
-    emf = math.sqrt(4 / (3 * abs(cubic(MODEL.compression)))) / scale
+    emf = math.sqrt(4 / (3 * abs(MODEL.cubic(model.FREQUENCY)))) / scale
     assert iip3 == pytest.approx(10 * math.log10(emf ** 2 / (8 * Z0) / 1e-3), abs=0.05)
 
 

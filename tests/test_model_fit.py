@@ -338,6 +338,13 @@ def test_swing_describing_function_against_quadrature():
     assert COLLECTOR.describing_function(amplitude) == pytest.approx(fundamental / amplitude, rel=1e-6)
 
 
+def test_swing_cubic_term_against_a_small_amplitude():
+    collector = replace(COLLECTOR, swing_softness=0.2)
+    amplitude = 0.02 * collector.v_swing
+    change = collector.describing_function(amplitude) - 1
+    assert change / amplitude ** 2 == pytest.approx(0.75 * collector.cubic(), rel=1e-3)
+
+
 def test_swing_rounding_of_the_fit():
     # a few tenths of a dB at half the limit, about 0.8 dB at the limit
     collector = replace(COLLECTOR, swing_softness=model_fit.SWING_SOFTNESS)
@@ -416,7 +423,7 @@ def test_limits_fit_back():
     amplifier = amplifier_with(Compression(0.05, 0.17))
     high, low = one_db_of(amplifier, 1e9), one_db_of(amplifier, 150e6)
     scale = abs(amplifier.compression_gain(1e9))
-    cubic_db = 20 / math.log(10) * 0.75 * cubic(amplifier.compression) * scale ** 2
+    cubic_db = 20 / math.log(10) * 0.75 * amplifier.cubic(1e9) * scale ** 2
     start = replace(amplifier, compression=None, collector=replace(COLLECTOR, v_swing=3.0))
     with np.errstate(all="raise", under="ignore"):
         compression, collector = model_fit.fit_limits(start, cubic_db, (1e9, high), (150e6, low))
