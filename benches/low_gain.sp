@@ -6,9 +6,9 @@ horizon-lna in both gain states: S-parameters and noise, and what the attenuator
 xcin rfin in_plate vss lna_coupling
 xlin in_plate in lna_inductor
 xcore in col e2 vg vdd vss lna_core
-xservo col in vg ibias start vb2 vdd vss lna_servo
-xout e2 vb2 out vdd vss lna_output
-xbias in vb2 ibias start vdd vss lna_bias
+xservo col in vg ibias start vb2 load_on asleep vdd vss lna_servo
+xout e2 vb2 out collector_off vdd vss lna_output
+xbias in vb2 ibias start en load_on asleep collector_off vdd vss lna_bias
 xcout rfout out vss lna_coupling
 .ends lna_without_attenuator
 
