@@ -28,8 +28,11 @@ xmshb shb gsh vss vss sg13_hv_nmos w=100u l=0.45u ng=2 as=34p ad=19p ps=201.36u 
 * does not load the path. It also slows the gate edges to about 0.3 us: the switches' overlap
 * charge reaches the array's base through the coupling capacitor, and with 20k a 1 ns lg edge
 * dipped VBE by 1.7 mV and kicked col by 0.17 V; with 200k the kick is 31 mV at tt.
-xrgser lgb gser vss rhigh w=0.5u l=60.8u
-xrgsh lgi gsh vss rhigh w=0.5u l=60.8u
+* Each 200k is two 100k pieces: one 60.8 um piece made ngspice's steps five times slower at ss_hot.
+xrgser1 lgb gserm vss rhigh w=0.5u l=30.4u
+xrgser2 gserm gser vss rhigh w=0.5u l=30.4u
+xrgsh1 lgi gshm vss rhigh w=0.5u l=30.4u
+xrgsh2 gshm gsh vss rhigh w=0.5u l=30.4u
 
 * DC path for b while both shunt arms are off, 20k, 0.01 dB of noise figure
 xrdc b vss vss rhigh w=0.5u l=6.08u
