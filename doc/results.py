@@ -142,9 +142,17 @@ def fault_table(report):
     return lines
 
 
-def printed(bench, corner):
-    """Every 'name = number' line that a bench's post script or command printed at a corner."""
+def printed(bench, corner, suffix=""):
+    """Every 'name = number' line that a bench's post script or command printed at a corner.
+
+    suffix picks a run at a row's own parameters, as a pattern after the corner's name.
+    """
     folder = RUN / "spec" / bench / corner
+    if suffix:
+        found = sorted((RUN / "spec" / bench).glob(corner + suffix))
+        if len(found) != 1:
+            raise SystemExit(f"results: {len(found)} runs of {bench} match {corner}{suffix}")
+        folder = found[0]
     path = folder / ("command.log" if (folder / "command.log").exists() else "post.log")
     require([path], "signoff/lna.toml")
     figures = {}
@@ -158,10 +166,10 @@ def printed(bench, corner):
 def corner_table(title, entries):
     """A table with a row per (label, bench, figure, format) and a column per corner."""
     lines = [f"| {title} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for label, bench, name, form in entries:
+    for label, bench, name, form, *suffix in entries:
         cells = []
         for corner in CORNERS:
-            figures = printed(bench, corner)
+            figures = printed(bench, corner, *suffix)
             if name not in figures:
                 raise SystemExit(f"results: {bench} printed no {name} at {corner}")
             cells.append(format(figures[name], form))
@@ -223,6 +231,40 @@ def datasheet_tables(report, stamp):
         ("OP1dB, model (dBm)", "model", "op1db_dbm", ".2f"),
         ("IIP3, model (dBm)", "model", "iip3_dbm", ".2f"),
         ("OIP3, model (dBm)", "model", "oip3_dbm", ".2f"),
+    ])
+    lines += corner_table("gain states, extracted core", [
+        ("gain at 1 GHz, high gain (dB)", "gain_states_p1db", "gain_hg_db", ".2f"),
+        ("gain at 1 GHz, low gain (dB)", "gain_states_p1db", "gain_lg_db", ".2f"),
+        ("gain step, least from 0.15 to 2 GHz (dB)", "low_gain", "gain_step_min_db", ".2f"),
+        ("noise figure, largest from 0.15 to 2 GHz, high gain (dB)", "low_gain", "hg_nf_max_db", ".2f"),
+        ("the same without the attenuator (dB)", "low_gain", "hg_nf_without_attenuator_db", ".2f"),
+        ("noise figure, largest, low gain (dB)", "low_gain", "lg_nf_max_db", ".2f"),
+        ("worse of S11 and S22, high gain (dB)", "low_gain", "hg_match_worst_db", ".2f"),
+        ("worse of S11 and S22, low gain (dB)", "low_gain", "lg_match_worst_db", ".2f"),
+        ("OP1dB at 0.15 GHz, high gain (dBm)", "model", "transistor_op1db_0g15_dbm", ".1f"),
+        ("OP1dB at 0.5 GHz, high gain (dBm)", "model", "transistor_op1db_0g5_dbm", ".1f"),
+        ("OP1dB at 1 GHz, high gain (dBm)", "model", "transistor_op1db_1g_dbm", ".1f"),
+        ("OP1dB at 2 GHz, high gain (dBm)", "model", "transistor_op1db_2g_dbm", ".1f"),
+        ("OP1dB at 0.15 GHz, low gain (dBm)", "model", "transistor_op1db_lg_0g15_dbm", ".1f"),
+        ("OP1dB at 0.5 GHz, low gain (dBm)", "model", "transistor_op1db_lg_0g5_dbm", ".1f"),
+        ("OP1dB at 1 GHz, low gain (dBm)", "model", "transistor_op1db_lg_1g_dbm", ".1f"),
+        ("OP1dB at 2 GHz, low gain (dBm)", "model", "transistor_op1db_lg_2g_dbm", ".1f"),
+        ("OP1dB at 0.15 GHz settled, low gain (dBm)", "compression", "op1db_dbm", ".2f", "_*lg_1*"),
+        ("input P1dB at 0.15 GHz settled, low gain (dBm)", "compression", "ip1db_dbm", ".2f", "_*lg_1*"),
+        ("input P1dB at 1 GHz, high gain (dBm)", "gain_states_p1db", "ip1db_hg_dbm", ".2f"),
+        ("input P1dB at 1 GHz, low gain (dBm)", "gain_states_p1db", "ip1db_lg_dbm", ".2f"),
+        ("IIP3 at 1 GHz, high gain, transistors (dBm)", "two_tone", "iip3_hg_dbm", ".2f"),
+        ("IIP3 at 1 GHz, low gain, transistors (dBm)", "two_tone", "iip3_lg_dbm", ".2f"),
+        ("IIP3 at 1 GHz, high gain, model (dBm)", "model", "iip3_dbm", ".2f"),
+        ("IIP3 at 1 GHz, low gain, model (dBm)", "model", "iip3_lg_dbm", ".2f"),
+        ("lg change settled, 2.2 V (us)", "lg_switch", "settle_us", ".2f", "_*vdd_2.2"),
+        ("col's excursion on an lg change, 2.2 V (V)", "lg_switch", "col_excursion_v", ".3f", "_*vdd_2.2"),
+    ])
+    lines += corner_table("power-down, extracted core", [
+        ("supply current with en low, own supply (uA)", "enable", "pd_current_ua", ".3f"),
+        ("wake-up from en rising, own supply (us)", "enable", "wake_settle_us", ".2f"),
+        ("current under 1% after en falls, own supply (us)", "enable", "off_time_us", ".3f"),
+        ("largest VCE while conducting over the en edges, own supply (V)", "enable", "vce_max_v", ".3f"),
     ])
     lines += parameter_table()
     return lines

@@ -4,39 +4,43 @@ horizon-lna is a wideband low-noise amplifier for 150 MHz to 2 GHz on IHP SG13G2
 
 The input stage is an array of 80 identical npn13G2 units in common emitter with their emitters straight on ground. Paralleling brings the optimum noise resistance close to the source while keeping one device's NFmin. A cap_cmim Cf from base to collector adds to Cmu, and the collector mainly drives the interstage capacitor C1, so the input conductance is y21 (Cf + Cmu) / Ctot. It is noiseless and flat across the band, and there is no feedback resistor. A 406 ohm resistor R_col from the collector to ground keeps the collector resistive where the servo would make it inductive, so the input has no negative resistance at a few megahertz. C1 feeds a common-base stage whose rppd collector resistor sets the output match.
 
+Two CMOS-level pins set the mode. With en low every bias current is off and the amplifier draws well under 1 uA; the bias cell orders the edges so that no npn13G2 sees more than 1.5 V while it conducts at a 2.2 V supply. With lg high a switched 7 dB pi attenuator at the input pad takes the gain down by about 6.7 dB and raises the input intercept by as much, because the array's VBE is the port voltage and only less voltage at the port can raise it. The attenuator's series switch stays in the path in high gain and costs 0.36 to 0.80 dB of noise figure there, more than the 0.3 dB we allow (see `signoff/pending`).
+
 ## Block diagram
 
 ```
- rfin ──┤lna_coupling├──┤lna_inductor├──┬── in ──────────────────────────────┐
-         127 pF, plate     2.2 nH, Q 10   │                                   │
-         on the pad side                  │  lna_core                         │
-                                          │  80 x npn13G2 ──col──┬─ C1 ── e2 ─┤ lna_output
-                                          └── Cf ────────────────┤            │ 20 x npn13G2 (CB)
-                                                   PMOS load ────┤            │ Re 47, Rc 68 ohm
-                                                R_col to vss ────┤            │
-                                                      │ vg       │ col        │
-                                              ┌───────┴──────────┴──┐         │
-                                              │ lna_servo           │   out ──┴──┤lna_coupling├── rfout
-                                              │ RF lowpass, OTA,    │
-                                              │ ref = 0.7 vb2,      │
-                                              │ load preset         │
-                                              └──────┬──────────────┘
-                                                     │ ibias, start, vb2
-                                              ┌──────┴──────────────┐
-                                              │ lna_bias            │ constant-gm core with start-up,
-                                              │ in (through R_B),   │ array reference, vb2 replica
-                                              │ vb2, ibias, start   │
-                                              └─────────────────────┘
+ rfin ─┤lna_atten├───┤lna_coupling├──┤lna_inductor├──┬── in ──────────────────────────────┐
+   lg ─┘ 7 dB pi      127 pF, plate     2.4 nH, Q 10   │                                   │
+                     on the pad side                  │  lna_core                         │
+                                                      │  80 x npn13G2 ──col──┬─ C1 ── e2 ─┤ lna_output
+                                                      └── Cf ────────────────┤            │ 20 x npn13G2 (CB)
+                                                               PMOS load ────┤            │ Re 47, Rc 65 ohm
+                                                            R_col to vss ────┤            │
+                                                                  │ vg       │ col        │
+                                                          ┌───────┴──────────┴──┐         │
+                                                          │ lna_servo           │   out ──┴──┤lna_coupling├── rfout
+                                                          │ RF lowpass, OTA,    │
+                                                          │ ref = 0.7 vb2,      │
+                                                          │ load preset         │
+                                                          └──────┬──────────────┘
+                                                                 │ ibias, start, vb2
+                                                          ┌──────┴──────────────┐
+                                                          │ lna_bias            │ constant-gm core with start-up,
+                                                          │ in (through R_B),   │ array reference, vb2 replica
+                                                          │ vb2, ibias, start,  │
+                                                   en ────┤ enable sequence     │
+                                                          └─────────────────────┘
 ```
 
 | cell | file | contents |
 |---|---|---|
 | lna_core | `cells/lna_core.spice` | 80 npn13G2 Nx=1 units, Cf (14.8 um square), C1 (72 um square, 7.8 pF), R_col (rppd, 406 ohm from col to vss), sg13_hv PMOS load (1000/0.45 um in two halves), drawn by `layout/lna_core.py` |
-| lna_servo | `cells/lna_servo.spice` | RF lowpass (20k, 1 pF) from col, weak-inversion NMOS pair, two 60 uA tails, 1 Mohm degeneration, PMOS mirror, 34 pF on the load gate, reference at 0.7 vb2 from a 35k divider with 1 pF, load preset at start-up from a 1:20 replica of the load |
-| lna_output | `cells/lna_output.spice` | 20 npn13G2 units in common base, rppd Re and Rc, 17 pF base decoupling split 10 pF to vdd and 7 pF to vss |
-| lna_bias | `cells/lna_bias.spice` | delta-VBE core, start-up and flag, array reference with R_B = 2 kohm, vb2 replica with a 600 um cascode, 1.2k and 2k vb2 start-up divider, servo tail current, NMOS cascodes on the four reference devices |
+| lna_servo | `cells/lna_servo.spice` | RF lowpass (20k, 1 pF) from col, weak-inversion NMOS pair, two 60 uA tails, 1 Mohm degeneration, PMOS mirror, 34 pF on the load gate, reference at 0.7 vb2 from a 35k divider with 1 pF, load preset at start-up from a 1:20 replica of the load, a PMOS that pulls the load gate to vdd while en is low |
+| lna_output | `cells/lna_output.spice` | 20 npn13G2 units in common base, rppd Re and Rc, 17 pF base decoupling split 10 pF to vdd and 7 pF to vss, a 3000 um PMOS header above Rc that switches stage 2's collector supply |
+| lna_bias | `cells/lna_bias.spice` | delta-VBE core, start-up and flag, array reference with R_B = 2 kohm, vb2 replica with a 600 um cascode, 1.2k and 2k vb2 start-up divider, servo tail current, NMOS cascodes on the four reference devices, the enable sequence (load off first, the bias tens of nanoseconds later, the header last on and first off) with a switch or clamp on every path that would conduct while en is low |
+| lna_atten | `cells/lna_atten.spice` | 7 dB pi attenuator at the pad: 44.8 ohm series arm shorted in high gain by a 700 um sg13_hv NMOS, two shunt arms switched in for low gain, gates fed through 200k, an lg buffer |
 | lna_coupling | `cells/lna_coupling.spice` | 15 cap_cmim of 75 by 75 um and the bottom plate's 0.669 pF to the substrate |
-| lna_inductor | `cells/lna_inductor.spice` | 2.2 nH with a loss resistor for Q = 10 at 1 GHz (the PDK has no inductor model) |
+| lna_inductor | `cells/lna_inductor.spice` | 2.4 nH with a loss resistor for Q = 10 at 1 GHz (the PDK has no inductor model) |
 | lna | `cells/lna.spice` | top level, wiring only |
 
 | port | use |
@@ -45,6 +49,8 @@ The input stage is an array of 80 identical npn13G2 units in common emitter with
 | rfout | 50 ohm output, AC-coupled |
 | vdd | 1.8 to 2.2 V, typical 2.0 V |
 | vss | ground and substrate |
+| en | CMOS level, high: amplifier on, low: powered down |
+| lg | CMOS level, high: low gain |
 
 ## Results
 
@@ -135,7 +141,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | `make crossings` | runs the short benches once at the crossings of `design/crossings.toml` and writes `doc/crossings.md` |
 | `make plots` | redraws the datasheet's curves from the last sign-off run, the model's among them |
 | `make results` | rewrites the results tables above and in the datasheet from the last sign-off run |
-| `make s2p` | runs the sp bench at the four corners and writes Touchstone files of the amplifier into `build/s2p/` |
+| `make s2p` | runs the sp bench at the four corners in both gain states and writes Touchstone files of the amplifier into `build/s2p/` |
 | `make model-records` | fits the model at the four corners and runs its IIP3 and OP1dB from 0.15 to 2 GHz, written to `doc/model_records.md` |
 | `make rules` | measures LU.b and the spacing beside wide lines (Metal1 to Metal5, TopMetal2) on the drawn core with `layout/rules.py`, and fails on any violation |
 
@@ -146,7 +152,7 @@ The project needs `signoff`, the sign-off command installed on the project's mac
 | folder | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block |
-| `benches/` | plain ngspice testbenches: sp, noise, p1db, idle, function, loop, carrier, carrier cut, stepped 150 MHz compression, and the bias cell's own bench |
+| `benches/` | plain ngspice testbenches: sp, noise, p1db, idle, function, loop, carrier, carrier cut, stepped 150 MHz compression, supply step, both gain states (S-parameters and noise, 1 GHz compression, two tones, lg switching), en switching, and the bias cell's own bench |
 | `measure/` | Python measurement code used by the benches' post scripts (S-parameters, noise figure, mu-factor, compression, settling, phase margin, VCE and power), the bias cell's loop bench, which breaks each of its three local loops at a follower's gate, and the model bench with its fit and two-tone intercept |
 | `model/` | the Verilog-A model of the amplifier, `lna.va`, compiled by OpenVAF in the model bench |
 | `design/` | device tables and their generator, the sizing budget, the bias cell's corner driver, the crossings driver and its configuration, the Touchstone writer and the model records driver |
