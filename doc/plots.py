@@ -165,6 +165,46 @@ def model_two_tone(run, corner="tt"):
     save(figure, "model_two_tone.png")
 
 
+def mode_changes(run, corner="tt"):
+    """en stepped at the corner's own supply, and lg stepped at 2.2 V, both at one corner."""
+    from measure import post_supply_step
+    figure, axes = plt.subplots(2, 2, figsize=(8, 4.8), sharex="col")
+
+    enable = spicedata.read(folder(run, "enable", corner) / "enable.txt", ["i(vdd)", "v(col)", "v(e2)", "v(in)"])
+    time = spicedata.scale(enable)
+    keep = np.arange(0, len(time), max(1, len(time) // STARTUP_POINTS))
+    axes[0, 0].plot(time[keep] * 1e6, -1e3 * enable["i(vdd)"][keep], color="k", linewidth=1)
+    for name in ("v(col)", "v(e2)", "v(in)"):
+        axes[1, 0].plot(time[keep] * 1e6, enable[name][keep], linewidth=1, label=name)
+    axes[0, 0].set(title=f"en stepped, {corner}", ylabel="supply current (mA)")
+    axes[1, 0].set(xlabel="time (us)", ylabel="V")
+    axes[1, 0].legend(fontsize=7)
+
+    runs = sorted((run / "lg_switch").glob(f"{corner}_*vdd_2.2"))
+    if len(runs) != 1:
+        raise SystemExit(f"plots: expected one lg_switch run at {corner} and 2.2 V, found {len(runs)}")
+    switch = spicedata.read(runs[0] / "lg_switch.txt", ["v(rfout)", "v(col)"])
+    values = spicedata.read_values(runs[0] / "lg_switch_run.txt", ["tone_frequency", "tone_emf"])
+    time = spicedata.scale(switch)
+    ends, gains = post_supply_step.window_gains(time, switch["v(rfout)"], values["tone_frequency"],
+                                                values["tone_emf"], 0.2e-6, time[-1])
+    axes[0, 1].plot(ends * 1e6, gains, color="k", linewidth=1)
+    keep = np.arange(0, len(time), max(1, len(time) // STARTUP_POINTS))
+    means = [transient_mean(time, switch["v(col)"], 1 / values["tone_frequency"], end) for end in ends]
+    axes[1, 1].plot(ends * 1e6, means, linewidth=1, label="v(col), 10 ns mean")
+    axes[0, 1].set(title=f"lg stepped under a -30 dBm tone, {corner}, 2.2 V", ylabel="gain at 1 GHz (dB)")
+    axes[1, 1].set(xlabel="time (us)", ylabel="V")
+    axes[1, 1].legend(fontsize=7)
+    for axis in axes.flat:
+        axis.grid(True, linewidth=0.3)
+    save(figure, "mode_changes.png")
+
+
+def transient_mean(time, values, period, end):
+    from measure import transient
+    return transient.window_mean(time, values, end - 10 * period, end)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", type=Path, default=RUN,
@@ -177,6 +217,7 @@ def main():
         compression_curves(run)
         op1db_frequency(run)
         startup(run)
+        mode_changes(run)
         model_s21(run)
         model_two_tone(run)
     except MeasureError as error:
