@@ -233,6 +233,7 @@ def datasheet_tables(report, stamp):
         ("OIP3, model (dBm)", "model", "oip3_dbm", ".2f"),
     ])
     lines += corner_table("gain states, extracted core", [
+        ("supply current, either state (mA)", "low_gain", "supply_current_ma", ".2f"),
         ("gain at 1 GHz, high gain (dB)", "gain_states_p1db", "gain_hg_db", ".2f"),
         ("gain at 1 GHz, low gain (dB)", "gain_states_p1db", "gain_lg_db", ".2f"),
         ("gain step, least from 0.15 to 2 GHz (dB)", "low_gain", "gain_step_min_db", ".2f"),

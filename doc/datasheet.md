@@ -12,6 +12,8 @@ Every figure on this page comes from `signoff run signoff/lna.toml` of 2026-12-2
 | rfout | RF output | 50 ohm, AC-coupled on chip through 127 pF |
 | vdd | supply | 1.8 to 2.2 V |
 | vss | ground | ground and substrate |
+| en | CMOS input | high: amplifier on; low: every bias current off |
+| lg | CMOS input | high: low gain, the input attenuator in the path |
 
 ## Operating conditions
 
@@ -24,6 +26,22 @@ Every figure on this page comes from `signoff run signoff/lna.toml` of 2026-12-2
 | start-up | settled within 3.97 us (ss_cold) of the start of a 1 us supply ramp, extracted core |
 
 The four corners are tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with the PDK's worst-case resistor, capacitor and HBT corners at ss and best-case at ff.
+
+## Modes
+
+en and lg are CMOS-level inputs between vss and vdd, and the two are independent. The table below gives each state; its figures are in the tables under Results (gain states and power-down), by corner.
+
+| state | en | lg | what changes |
+|---|---|---|---|
+| high gain | high | low | the attenuator's series switch shorts its 44.8 ohm arm, its shunt arms are off |
+| low gain | high | high | the 7 dB pi attenuator at the input pad is in the path; the amplifier behind it is biased as in high gain |
+| powered down | low | either | every bias current off, the load's gate at vdd, stage 2's collector supply off, col held low by R_col |
+
+On en falling the load goes off within about 10 ns, stage 2's collector header about 10 ns later, and the array's bias, stage 2's base and the mirrors some 45 ns after en. On en rising the start-up runs as from a supply ramp and the header comes on only after stage 2's base is up, so stage 2 never sits across the whole supply while it conducts. An lg edge reaches the switch gates through 200k, so the gates move over about 0.3 us and the charge they inject into the input moves col by some tens of millivolts only.
+
+Low gain raises the input intercept by the attenuator's loss because the array's emitters are grounded and its input is matched, so its VBE is the port voltage. For the same reason the attenuator's series switch is in the signal path in high gain, and it costs 0.36 dB (ff_cold) to 0.80 dB (ss_hot) of noise figure against the same amplifier without it, measured by the low_gain bench in one run. That is more than the 0.3 dB that high gain may lose, and at ss_hot the low-gain noise figure is then 2.5 dB above the step, against 2 dB allowed. Both stand in `signoff/pending`.
+
+![en stepped at tt (own 2.0 V supply) and lg stepped under a -30 dBm tone at tt and 2.2 V, extracted core, from the sign-off run](img/mode_changes.png)
 
 ## Results
 
