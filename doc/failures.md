@@ -244,3 +244,7 @@ With 20k into the switches' gates, a 1 ns lg edge moved the gates in about 60 ns
 ## lg switching bench read before the tone had settled
 
 The first lg switching bench started its -30 dBm tone at 0 and raised lg at 0.6 us. The tone's onset moves col by about 60 mV over most of a microsecond, and the post script refused the run (col moved 21.8 mV over the 0.5 us before lg rose). lg now rises at 1.2 us.
+
+## Planted input-inductor fault no longer caught on the model row
+
+With the attenuator in the top level the model bench's fit of the amplifier with a ten-times coil misses by 38.7% on the input admittance (12.5% on the attenuator's pi), so the bench refuses the run. signoff counts a refused run as no figure, not as a miss, so the fault on model_match was not caught (a one-corner check configuration, 2026-12-25 08:47 UTC). The same slip now names the transistors' match row, which it fails at every corner.
