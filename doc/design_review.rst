@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was built, and each finding below was f
    * - 1
      - At 7 mA a stage the card's terminal y21 (re of 28.5 ohm a unit, high injection), Ze2 of 7.7 ohm and a 2.7 pF collector put S21 at 10 to 13.6 dB.
      - fatal
-     - 80 units at 12 mA, 20-unit common-base stage at 9 mA, Rc = 68 ohm. C1 grew to 4 pF to keep k near 0.72 against the load's 0.6 pF drain (7.8 pF since finding 21).
+     - 80 units at 12 mA, 20-unit common-base stage at 9 mA, Rc = 68 ohm (65 ohm in series with the power-down header's 2.7 ohm since finding 28). C1 grew to 4 pF to keep k near 0.72 against the load's 0.6 pF drain (7.8 pF since finding 21).
      - sp at every corner (row s21); ``make budget`` gain rows
      - least S21 16.08 dB (ss_hot); budget 16.96 dB there (``make budget`` of 2026-12-25 05:19 UTC)
    * - 2
@@ -28,7 +28,7 @@ The plan was reviewed before any circuit was built, and each finding below was f
    * - 3
      - The coupling plate (0.60 to 0.76 pF) plus the Miller term gave 1.44 to 1.81 pF at the input, S11 of -6.2 to -6.8 dB at 2 GHz.
      - serious
-     - Pi section: pad-side plate, 1.6 nH lumped inductor with Q = 10 (2.2 nH since finding 21), amplifier input capacitance.
+     - Pi section: pad-side plate, 1.6 nH lumped inductor with Q = 10 (2.2 nH since finding 21, 2.4 nH since finding 26, for the attenuator's switch capacitance), amplifier input capacitance.
      - sp at every corner with the plate's 0.669 pF in the coupling cell (row match)
      - worst match -8.49 dB (S11 at ss_hot); S22 at most -9.21 dB
    * - 4
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was built, and each finding below was f
    * - 6
      - With Rc at its wcs value (82 to 83 ohm at ss) and 1.1 pF at the output, S22 is -6.8 to -6.9 dB.
      - serious
-     - Rc = 68 ohm nominal and at most 0.9 pF at the output.
+     - Rc = 68 ohm nominal (65 ohm beside the power-down header since finding 28) and at most 0.9 pF at the output.
      - sp at ss_cold and ss_hot (row match)
      - S22 -9.35 dB (ss_cold) and -9.21 dB (ss_hot)
    * - 7
