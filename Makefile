@@ -12,7 +12,7 @@ all: typical
 # every bench once at the typical corner, one line of figures each
 typical:
 	@set -e; for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep "^$$bench tt:"; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep "^$$bench tt[ :]"; \
 	done
 
 check: test rules signoff
