@@ -172,9 +172,11 @@ The model is a unilateral two-port. S12 of the amplifier is below -67 dB, so the
 | part | equation |
 |---|---|
 | input admittance | Yin = s c_in_pad + 1 / (1/(s c_in_series) + s l_in + r_in + 1/(g_in + s c_in)) |
-| transconductance | gm shape(s) V(x), shape = s/(s + w_high_pass) w_pole^2/(s^2 + s w_pole/q_pole + w_pole^2) |
-| compression | i = gm v_limit tanh(z + knee z^3/(1 + z^2)), z = shape(s) V(x)/v_limit |
-| output admittance | Yout = 1 / (1/(s c_out_series) + 1/(g_out + s c_out)), the current i flows behind c_out_series |
+| attenuator, low gain only | shunt g_att_in + s c_att_in at rfin, series r_att with r_att c_att s in its current, shunt g_att_out + s c_att_out ahead of the amplifier; a short in high gain |
+| array current | i = gm v_limit tanh(z + knee z^3/(1 + z^2)), z = pole(s) V(x)/v_limit, pole = w_pole^2/(s^2 + s w_pole/q_pole + w_pole^2) |
+| collector | i flows into c_col with g_col = 2 pi f_high_pass c_col, so V(col) = i/(g_col + s c_col) |
+| collector swing limit | swing = V(col) clipped smoothly at +-v_swing (softplus corners of width swing_softness v_swing, slope 1 at the operating point) |
+| output | the current s c_col swing flows behind Yout = 1 / (1/(s c_out_series) + 1/(g_out + s c_out)) |
 | noise | en (noise_v, V^2/Hz) in series with rfin, in (noise_i, A^2/Hz) at the input, correlation noise_rho |
 
 Every parameter is in SI units (F, H, ohm, S, Hz, V, V^2/Hz, A^2/Hz).
