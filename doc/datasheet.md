@@ -187,7 +187,7 @@ The model is fitted from 0.1 to 2.5 GHz. Above about 3 GHz it rolls off earlier 
 
 ![IIP3 and OP1dB of the model from 0.15 to 2 GHz at every corner, from make model-records](img/model_records.png)
 
-The model records above were made on commit 6eb92d9, the circuit of the sign-off run above, with the model fitted to the extracted core (`make model-records` of 2026-12-25 05:18 UTC).
+The model records above were made on commit bb7e9a0, the circuit of the sign-off run above, with the model fitted to the extracted core (`make model-records` of 2026-12-25 09:02 UTC, high gain).
 
 ![S21 of the model and of the extracted core](img/model_s21.png)
 
