@@ -24,22 +24,26 @@ xrshb b shb vss rppd w=10u l=3.97u
 xmshb shb gsh vss vss sg13_hv_nmos w=100u l=0.45u ng=2 as=34p ad=19p ps=201.36u pd=100.76u
 
 * gate feeds
-* 200k into each gate lets the gates follow the channel at RF, so the switches' gate capacitance
-* does not load the path. It also slows the gate edges to about 0.3 us: the switches' overlap
-* charge reaches the array's base through the coupling capacitor, and with 20k a 1 ns lg edge
-* dipped VBE by 1.7 mV and kicked col by 0.17 V; with 200k the kick is 31 mV at tt.
-* Each 200k is two 100k pieces: one 60.8 um piece made ngspice's steps five times slower at ss_hot.
-xrgser1 lgb gserm vss rhigh w=0.5u l=30.4u
-xrgser2 gserm gser vss rhigh w=0.5u l=30.4u
-xrgsh1 lgi gshm vss rhigh w=0.5u l=30.4u
-xrgsh2 gshm gsh vss rhigh w=0.5u l=30.4u
+* 20k into each gate lets the gates follow the channel at RF, so the switches' gate capacitance
+* does not load the path.
+xrgser lgb_slow gser vss rhigh w=0.5u l=6.08u
+xrgsh lgi_slow gsh vss rhigh w=0.5u l=6.08u
 
 * DC path for b while both shunt arms are off, 20k, 0.01 dB of noise figure
 xrdc b vss vss rhigh w=0.5u l=6.08u
 
-* lg buffer: the pin sees one small gate, and the two gate nets get clean rail-to-rail edges
+* lg buffer
+* The pin sees one small gate. The switches' overlap charge reaches the array's base through the
+* coupling capacitor, and with the gates driven hard a 1 ns lg edge dipped VBE by 1.7 mV and kicked
+* col by 0.17 V. The last stage is therefore weak, about 10 uA into each gate, so the gates ramp
+* over about 0.3 us. A 200k gate resistor did the same, but ngspice then lost the DC operating
+* point of some mismatch samples and slowed five times at ss_hot.
 xminv1p lgb lg vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xminv1n lgb lg vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xminv2p lgi lgb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xminv2n lgi lgb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmslowserp lgb_slow lgi vdd vdd sg13_hv_pmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmslowsern lgb_slow lgi vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmslowshp lgi_slow lgb vdd vdd sg13_hv_pmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmslowshn lgi_slow lgb vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends lna_atten

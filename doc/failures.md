@@ -239,7 +239,7 @@ Low gain puts a 7 dB pi attenuator at the input pad, and in high gain its series
 
 ## Charge from the attenuator's gates kicked col (lg switching bench)
 
-With 20k into the switches' gates, a 1 ns lg edge moved the gates in about 60 ns, and their overlap charge went into the coupling capacitor and the array's base. VBE dipped 1.7 mV, the array lost about 6% of its current for some tens of nanoseconds, and col rose 0.17 V before the servo brought it back in 0.38 us (tt, 2.0 V). The gate resistors are now 200k, so the gates take about 0.3 us: the kick is 31 mV and the state change settles in 0.39 us at tt and 2.2 V. 100k gave 53 mV and 0.41 us.
+With 20k into the switches' gates from ordinary inverters, a 1 ns lg edge moved the gates in about 60 ns, and their overlap charge went into the coupling capacitor and the array's base. VBE dipped 1.7 mV, the array lost about 6% of its current for some tens of nanoseconds, and col rose 0.17 V before the servo brought it back in 0.38 us (tt, 2.0 V). Gate resistors of 100k and 200k slowed the gates to about 0.3 us and cut the kick to 53 and 31 mV. The 200k resistors, one 60.8 um rhigh each, then made ngspice five times slower at ss_hot (the p1db bench ran past its 30 minutes in a fresh-clone CI run), and two 100k pieces in series, though fast, lost the DC operating point of mismatch samples 2 and 3 at ff_cold in the sp bench, which converge without the attenuator or with 20k. The gates now keep 20k and are driven by weak inverters (about 10 uA, 8 um channels), which ramp them over about 0.3 us: the kick is 54 mV and the change settles in 0.50 us at tt and 2.2 V, and the sp bench's 20 samples at tt and at ff_cold all converge (signoff sim, 2026-12-25 10:10 UTC).
 
 ## lg switching bench read before the tone had settled
 
