@@ -38,7 +38,7 @@ Two CMOS-level pins set the mode. With en low every bias current is off and the 
 | lna_servo | `cells/lna_servo.spice` | RF lowpass (20k, 1 pF) from col, weak-inversion NMOS pair, two 60 uA tails, 1 Mohm degeneration, PMOS mirror, 34 pF on the load gate, reference at 0.7 vb2 from a 35k divider with 1 pF, load preset at start-up from a 1:20 replica of the load, a PMOS that pulls the load gate to vdd while en is low |
 | lna_output | `cells/lna_output.spice` | 20 npn13G2 units in common base, rppd Re and Rc, 17 pF base decoupling split 10 pF to vdd and 7 pF to vss, a 3000 um PMOS header above Rc that switches stage 2's collector supply |
 | lna_bias | `cells/lna_bias.spice` | delta-VBE core, start-up and flag, array reference with R_B = 2 kohm, vb2 replica with a 600 um cascode, 1.2k and 2k vb2 start-up divider, servo tail current, NMOS cascodes on the four reference devices, the enable sequence (load off first, the bias tens of nanoseconds later, the header last on and first off) with a switch or clamp on every path that would conduct while en is low |
-| lna_atten | `cells/lna_atten.spice` | 7 dB pi attenuator at the pad: 44.8 ohm series arm shorted in high gain by a 700 um sg13_hv NMOS, two shunt arms switched in for low gain, gates fed through 200k, an lg buffer |
+| lna_atten | `cells/lna_atten.spice` | 7 dB pi attenuator at the pad: 44.8 ohm series arm shorted in high gain by a 700 um sg13_hv NMOS, two shunt arms switched in for low gain, gates ramped over about 0.3 us by weak inverters through 20k |
 | lna_coupling | `cells/lna_coupling.spice` | 15 cap_cmim of 75 by 75 um and the bottom plate's 0.669 pF to the substrate |
 | lna_inductor | `cells/lna_inductor.spice` | 2.4 nH with a loss resistor for Q = 10 at 1 GHz (the PDK has no inductor model) |
 | lna | `cells/lna.spice` | top level, wiring only |

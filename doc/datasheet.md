@@ -37,7 +37,7 @@ en and lg are CMOS-level inputs between vss and vdd, and the two are independent
 | low gain | high | high | the 7 dB pi attenuator at the input pad is in the path; the amplifier behind it is biased as in high gain |
 | powered down | low | either | every bias current off, the load's gate at vdd, stage 2's collector supply off, col held low by R_col |
 
-On en falling the load goes off within about 10 ns, stage 2's collector header about 10 ns later, and the array's bias, stage 2's base and the mirrors some 45 ns after en. On en rising the start-up runs as from a supply ramp and the header comes on only after stage 2's base is up, so stage 2 never sits across the whole supply while it conducts. An lg edge reaches the switch gates through 200k, so the gates move over about 0.3 us and the charge they inject into the input moves col by some tens of millivolts only.
+On en falling the load goes off within about 10 ns, stage 2's collector header about 10 ns later, and the array's bias, stage 2's base and the mirrors some 45 ns after en. On en rising the start-up runs as from a supply ramp and the header comes on only after stage 2's base is up, so stage 2 never sits across the whole supply while it conducts. An lg edge reaches the switch gates through weak inverters, so the gates ramp over about 0.3 us and the charge they inject into the input moves col by some tens of millivolts only.
 
 Low gain raises the input intercept by the attenuator's loss because the array's emitters are grounded and its input is matched, so its VBE is the port voltage. For the same reason the attenuator's series switch is in the signal path in high gain, and it costs 0.36 dB (ff_cold) to 0.80 dB (ss_hot) of noise figure against the same amplifier without it, measured by the low_gain bench in one run. That is more than the 0.3 dB that high gain may lose, and at ss_hot the low-gain noise figure is then 2.5 dB above the step, against 2 dB allowed. Both stand in `signoff/pending`.
 
