@@ -293,6 +293,6 @@ The low-gain state: attenuator or bypass
 
 Finding 26 leaves two ways to raise the input intercept: a switched attenuator ahead of the input coupling, or a matched bypass from rfin to rfout with the amplifier powered down through en. We worked both by hand before building either.
 
-The bypass is the better amplifier in high gain. Its switch is off there, so it adds only its off capacitance at both pads, about 0.3 pF a side for a 700 um sg13_hv NMOS, which the input coil and the output's pi section can absorb, and no series resistance. In low gain it passes the signal with about 0.5 dB of loss, so the step and the intercept rise are some 16 dB. It fails on the way back. The array's base recharges through R_B (1.97 kohm) into the 127 pF coupling, 0.25 us a time constant, and reaching 2 mV of its VBE takes about six of them. The servo then slews the load's gate about 1.2 V at 1.8 V/us. That is about 2.2 us in all (finding 34), against the 1 us that a change of state may take.
+The bypass is the better amplifier in high gain. Its switch is off there, so it adds only its off capacitance at both pads, about 0.3 pF a side for a 700 um sg13_hv NMOS, which the input coil and the output's pi section can absorb, and no series resistance. In low gain it passes the signal with about 0.5 dB of loss, so the step is some 17 dB and the intercept becomes the switch's own. It fails on the way back. The array's base recharges through R_B (1.97 kohm) into the 127 pF coupling, 0.25 us a time constant, and reaching 2 mV of its VBE takes about six of them. The servo then slews the load's gate about 1.2 V at 1.8 V/us. That is about 2.2 us in all (finding 34), against the 1 us that a change of state may take.
 
 The attenuator keeps the amplifier biased in both states, so a change of state moves only the switches. It costs high gain its series switch. By on-resistance alone that is about 0.25 dB of noise figure for 1.5 mm at ss_hot. In the PDK's model the on switch also loses signal to the substrate through its channel and junctions, and that loss grows with frequency. Between 50 ohm ports no width from 700 to 2000 um dissipates less than 0.38 dB at 2.15 GHz at tt. We chose the attenuator, because it meets the 1 us change (0.50 us at tt and 2.2 V, lg_switch bench) and the bypass cannot, and we carry its noise cost as a miss. High gain loses 0.36 to 0.80 dB of largest noise figure against the same amplifier without the attenuator (hg_nf_cost, limit 0.3 dB), and at ss_hot the low-gain noise figure then sits 2.5 dB above the step (lg_noise, limit 2 dB). Both are in ``signoff/pending`` with three recorded attempts in the failures log.
