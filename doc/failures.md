@@ -248,3 +248,7 @@ The first lg switching bench started its -30 dBm tone at 0 and raised lg at 0.6 
 ## Planted input-inductor fault no longer caught on the model row
 
 With the attenuator in the top level the model bench's fit of the amplifier with a ten-times coil misses by 38.7% on the input admittance (12.5% on the attenuator's pi), so the bench refuses the run. signoff counts a refused run as no figure, not as a miss, so the fault on model_match was not caught (a one-corner check configuration, 2026-12-25 08:47 UTC). The same slip now names the transistors' match row, which it fails at every corner.
+
+## Carrier run at ff_cold, 85 C past its 30 minutes (vce_carrier_30dbm)
+
+In the fresh-clone CI run of 2026-12-25 10:20 UTC on commit 832bfee, the carrier bench's run at ff_cold, 85 C and 2.2 V with a -30 dBm carrier held 6 us printed its operating point and then ran past signoff's 30 minutes, so the row had no figure there. A single run of the same case on the same commit was still in its transient after 12 CPU-minutes. On the circuit before the modes it took under 2 minutes (CI run of 06:09 UTC). The other 35 carrier runs of the same CI run, ff_cold at -40 C among them, finished. The cause is not found yet. The case is new to the modes' circuit (the attenuator's weak gate drivers, the enable logic and the stage-2 header are the parts added), and it is listed in `signoff/pending`.
