@@ -167,7 +167,7 @@ The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divide
 Third round: the amplifier as built, and the plan's new sections
 ----------------------------------------------------------------
 
-After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-25 06:09 UTC, with the core drawn and extracted, unless another run is named. The modes and the drawing of every block are not built yet, so findings 26 to 28, 30 and 32 to 34 have no covering run. They stand in ``signoff/pending`` under mode_en (27, 28, 32, 33), mode_lg (26, 34), and lna_top and the four layout keys of the undrawn blocks (30).
+After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-25 06:09 UTC, with the core drawn and extracted, unless another run is named. The drawing of every block is not built yet, so finding 30 has no covering run. It stands in ``signoff/pending`` under lna_top and the four layout keys of the undrawn blocks. Findings 26 to 28 and 32 to 34 cite the fresh-clone CI run of 2026-12-25 10:20 UTC on commit 832bfee, read from its bench folders; the other rows still cite the run of 06:09 UTC on the circuit before the modes.
 
 .. list-table::
    :header-rows: 1
@@ -218,21 +218,21 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
    * - 26
      - A gain step at or after the array cannot raise the input intercept, because the array's VBE is the port voltage.
      - serious
-     - lg acts on the port side (a switched attenuator ahead of the input coupling).
-     - the low-gain rows and a transistor two-tone bench, not built yet
-     - not built
+     - lg switches a 7 dB pi attenuator (``lna_atten``) in at the pad, ahead of the input coupling, with the amplifier biased in both states; the section below says why not a bypass.
+     - low_gain (rows gain_step, lg_match, lg_noise, lg_mu_wide, hg_nf_cost, hg_match_cost), gain_states_p1db (ip1db_rise), two_tone (iip3_transistors, iip3_rise) and compression in low gain (op1db_150mhz_lg), every corner
+     - CI run of 2026-12-25 10:20 UTC: gain step at least 6.37 dB (ss_hot), input P1dB at 1 GHz raised by at least 6.58 dB, IIP3 by at least 6.51 dB, settled OP1dB at 150 MHz in low gain at least -6.09 dBm (tt), S11 and S22 in low gain at most -9.10 dB, mu and mu' at least 1, all met; missed and pending: high gain loses 0.36 (ff_cold) to 0.80 dB (ss_hot) of noise figure to the attenuator (limit 0.3 dB, hg_nf_cost), and the low-gain noise figure reaches the step plus 2.54 dB (ss_hot, limit 2 dB, lg_noise); the match loses at most 0.23 dB
    * - 27
      - Power-down leaves 7 to 50 uA flowing through the cascode-gate divider, the start-up pull-up and floating follower gates.
      - serious
-     - Each path switched or clamped by en.
-     - the power-down current row, not built yet
-     - not built
+     - Each path switched or clamped by en: a header on the cascode divider, the start-up pull-up's gate on the late enable, x1, x2, k, vbb, vb2, sense and ibias clamped low, the mirror gates and y1 to y3 pulled to vdd.
+     - enable at 2.2 V, -40 and 85 C, every corner (row pd_current)
+     - CI run of 2026-12-25 10:20 UTC: met, at most 0.137 uA with en low (ss_cold, 85, 5 runs)
    * - 28
      - Stage 2 and the array conduct above 1.5 V VCE on en edges at 2.2 V.
      - serious
-     - Stage 2's collector supply switched on after its base bias and off first, col held low while off.
-     - the en edge bench, not built yet
-     - not built
+     - Stage 2's collector supply switched by a 3000 um PMOS header above Rc (Rc trimmed to 65 ohm), on only after its base bias is up and off first; col held low by R_col while off.
+     - enable, en stepped 0-1-0 with 1 ns edges at 2.2 V, -40 and 85 C, every corner (row vce_enable); wake_settle_us and off_time_us at each corner's own supply
+     - CI run of 2026-12-25 10:20 UTC: met at 2.2 V, at most 1.333 V while conducting (tt, -40); settled within 3.44 us of en rising, current under 1% within 0.073 us of en falling. At ss_cold's own 1.8 V stage 2 reads 1.777 V (signoff sim) on en rising, the vb2 release of finding 22 (pending as vb2_release_order, not a row)
    * - 29
      - A slower servo cannot follow the array's mean current, and a -27 dBm carrier that leaves lifts col by up to a volt for microseconds.
      - serious
@@ -255,20 +255,20 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - Power-down with R_col leaves the load on, 5.7 mA at ff_cold.
      - serious
      - An sg13_hv PMOS from vdd to vg, on while en is low.
-     - the power-down current row, not built yet
-     - not built
+     - enable, every corner (row pd_current)
+     - CI run of 2026-12-25 10:20 UTC: met, at most 0.137 uA with en low (ss_cold, 85)
    * - 33
      - On en falling col passes 1.5 V while the array still conducts.
      - serious
-     - The load off first, the array's bias a few tens of ns later.
-     - the en edge bench, not built yet
-     - not built
+     - The load off first (vg at vdd within about 10 ns), the header next, the array's bias about 45 ns after en; R_col then holds col low.
+     - enable at 2.2 V, every corner, ff_cold and ss_cold among them (row vce_enable)
+     - CI run of 2026-12-25 10:20 UTC: met, at most 1.333 V while conducting over both edges (tt, -40)
    * - 34
      - A bypass with the amplifier powered down cannot return to high gain within 1 us.
      - serious
-     - lg acts through a switched attenuator, with the amplifier biased in both states.
-     - the lg settling row, not built yet
-     - not built
+     - lg acts through a switched attenuator at the port, with the amplifier biased in both states; the switch gates ramp over about 0.3 us so their charge moves col only some tens of mV.
+     - lg_switch, lg stepped up and back under a -30 dBm tone at 1 GHz at 2.2 V, every corner (rows lg_switch_settle_us, vce_lg_switch)
+     - CI run of 2026-12-25 10:20 UTC: met in 3 of 4 corners, settled within 0.56 us (ss_cold), col's excursion at most 82 mV, VCE at most 1.246 V
    * - 35
      - R_col placed at the top level would miss the loop bench, which copies the top level's wiring.
      - minor

@@ -252,3 +252,5 @@ With the attenuator in the top level the model bench's fit of the amplifier with
 ## Carrier run at ff_cold, 85 C past its 30 minutes (vce_carrier_30dbm)
 
 In the fresh-clone CI run of 2026-12-25 10:20 UTC on commit 832bfee, the carrier bench's run at ff_cold, 85 C and 2.2 V with a -30 dBm carrier held 6 us printed its operating point and then ran past signoff's 30 minutes, so the row had no figure there. A single run of the same case on the same commit was still in its transient after 12 CPU-minutes. On the circuit before the modes it took under 2 minutes (CI run of 06:09 UTC). The other 35 carrier runs of the same CI run, ff_cold at -40 C among them, finished. The cause is not found yet. The case is new to the modes' circuit (the attenuator's weak gate drivers, the enable logic and the stage-2 header are the parts added), and it is listed in `signoff/pending`.
+
+The same CI run shows the slowness at ss_hot as well: the two-tone, two-state compression and lg switching benches there were still running after 22 to 28 minutes, against 4 to 7 minutes with the gates on two 100k pieces. Every slow gate drive tried so far (one 200k rhigh, 20k from weak inverters) has made the transients at 85 C slow, and the two that are fast there (20k from ordinary inverters, two 100k pieces) either kick col by 0.17 V or lose the DC operating point of mismatch samples. This is open and listed in `signoff/pending` (slow_hot_transients).
