@@ -220,19 +220,19 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - lg switches a 7 dB pi attenuator (``lna_atten``) in at the pad, ahead of the input coupling, with the amplifier biased in both states; the section below says why not a bypass.
      - low_gain (rows gain_step, lg_match, lg_noise, lg_mu_wide, hg_nf_cost, hg_match_cost), gain_states_p1db (ip1db_rise), two_tone (iip3_transistors, iip3_rise) and compression in low gain (op1db_150mhz_lg), every corner
-     - CI run of 2026-12-25 10:20 UTC: gain step at least 6.37 dB (ss_hot), input P1dB at 1 GHz raised by at least 6.58 dB, IIP3 by at least 6.51 dB, settled OP1dB at 150 MHz in low gain at least -6.09 dBm (tt), S11 and S22 in low gain at most -9.10 dB, mu and mu' at least 1, all met; missed and pending: high gain loses 0.36 (ff_cold) to 0.80 dB (ss_hot) of noise figure to the attenuator (limit 0.3 dB, hg_nf_cost), and the low-gain noise figure reaches the step plus 2.54 dB (ss_hot, limit 2 dB, lg_noise); the match loses at most 0.23 dB
+     - CI run of 2026-12-25 10:20 UTC: gain step at least 6.37 dB (ss_hot), input P1dB at 1 GHz raised by at least 6.58 dB, IIP3 by at least 6.51 dB (tt, ss_cold and ff_cold; ss_hot had not finished in that run), settled OP1dB at 150 MHz in low gain at least -6.09 dBm (tt), S11 and S22 in low gain at most -9.10 dB, mu and mu' at least 1, all met; missed and pending: high gain loses 0.36 (ff_cold) to 0.80 dB (ss_hot) of noise figure to the attenuator (limit 0.3 dB, hg_nf_cost), and the low-gain noise figure reaches the step plus 2.54 dB (ss_hot, limit 2 dB, lg_noise); the match loses at most 0.23 dB
    * - 27
      - Power-down leaves 7 to 50 uA flowing through the cascode-gate divider, the start-up pull-up and floating follower gates.
      - serious
      - Each path switched or clamped by en: a header on the cascode divider, the start-up pull-up's gate on the late enable, x1, x2, k, vbb, vb2, sense and ibias clamped low, the mirror gates and y1 to y3 pulled to vdd.
      - enable at 2.2 V, -40 and 85 C, every corner (row pd_current)
-     - CI run of 2026-12-25 10:20 UTC: met, at most 0.137 uA with en low (ss_cold, 85, 5 runs)
+     - CI run of 2026-12-25 10:20 UTC: met, at most 0.137 uA with en low (ss_hot, 85, 8 runs)
    * - 28
      - Stage 2 and the array conduct above 1.5 V VCE on en edges at 2.2 V.
      - serious
      - Stage 2's collector supply switched by a 3000 um PMOS header above Rc (Rc trimmed to 65 ohm), on only after its base bias is up and off first; col held low by R_col while off.
      - enable, en stepped 0-1-0 with 1 ns edges at 2.2 V, -40 and 85 C, every corner (row vce_enable); wake_settle_us and off_time_us at each corner's own supply
-     - CI run of 2026-12-25 10:20 UTC: met at 2.2 V, at most 1.333 V while conducting (tt, -40); settled within 3.44 us of en rising, current under 1% within 0.073 us of en falling. At ss_cold's own 1.8 V stage 2 reads 1.777 V (signoff sim) on en rising, the vb2 release of finding 22 (pending as vb2_release_order, not a row)
+     - CI run of 2026-12-25 10:20 UTC: met at 2.2 V, at most 1.352 V while conducting (ff_cold, -40); settled within 3.44 us of en rising, current under 1% within 0.073 us of en falling. At ss_cold's own 1.8 V stage 2 reads 1.777 V on en rising, the vb2 release of finding 22 (pending as vb2_release_order, not a row)
    * - 29
      - A slower servo cannot follow the array's mean current, and a -27 dBm carrier that leaves lifts col by up to a volt for microseconds.
      - serious
@@ -256,19 +256,19 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - An sg13_hv PMOS from vdd to vg, on while en is low.
      - enable, every corner (row pd_current)
-     - CI run of 2026-12-25 10:20 UTC: met, at most 0.137 uA with en low (ss_cold, 85)
+     - CI run of 2026-12-25 10:20 UTC: met, at most 0.137 uA with en low (ss_hot, 85)
    * - 33
      - On en falling col passes 1.5 V while the array still conducts.
      - serious
      - The load off first (vg at vdd within about 10 ns), the header next, the array's bias about 45 ns after en; R_col then holds col low.
      - enable at 2.2 V, every corner, ff_cold and ss_cold among them (row vce_enable)
-     - CI run of 2026-12-25 10:20 UTC: met, at most 1.333 V while conducting over both edges (tt, -40)
+     - CI run of 2026-12-25 10:20 UTC: met, at most 1.352 V while conducting over both edges (ff_cold, -40)
    * - 34
      - A bypass with the amplifier powered down cannot return to high gain within 1 us.
      - serious
      - lg acts through a switched attenuator at the port, with the amplifier biased in both states; the switch gates ramp over about 0.3 us so their charge moves col only some tens of mV.
      - lg_switch, lg stepped up and back under a -30 dBm tone at 1 GHz at 2.2 V, every corner (rows lg_switch_settle_us, vce_lg_switch)
-     - CI run of 2026-12-25 10:20 UTC: met in 3 of 4 corners, settled within 0.56 us (ss_cold), col's excursion at most 82 mV, VCE at most 1.246 V
+     - CI run of 2026-12-25 10:20 UTC: met at tt, ss_cold and ff_cold (ss_hot had not finished in that run), settled within 0.56 us (ss_cold), col's excursion at most 82 mV, VCE at most 1.246 V
    * - 35
      - R_col placed at the top level would miss the loop bench, which copies the top level's wiring.
      - minor

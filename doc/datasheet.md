@@ -39,7 +39,7 @@ en and lg are CMOS-level inputs between vss and vdd, and the two are independent
 
 On en falling the load goes off within about 10 ns, stage 2's collector header about 10 ns later, and the array's bias, stage 2's base and the mirrors some 45 ns after en. On en rising the start-up runs as from a supply ramp and the header comes on only after stage 2's base is up, so stage 2 never sits across the whole supply while it conducts. An lg edge reaches the switch gates through weak inverters, so the gates ramp over about 0.3 us and the charge they inject into the input moves col by some tens of millivolts only.
 
-Low gain raises the input intercept by the attenuator's loss because the array's emitters are grounded and its input is matched, so its VBE is the port voltage. For the same reason the attenuator's series switch is in the signal path in high gain, and it costs 0.36 dB (ff_cold) to 0.80 dB (ss_hot) of noise figure against the same amplifier without it, measured by the low_gain bench in one run. That is more than the 0.3 dB that high gain may lose, and at ss_hot the low-gain noise figure is then 2.5 dB above the step, against 2 dB allowed. Both stand in `signoff/pending`.
+Low gain raises the input intercept by the attenuator's loss because the array's emitters are grounded and its input is matched, so its VBE is the port voltage. For the same reason the attenuator's series switch is in the signal path in high gain, and it costs 0.36 dB (ff_cold) to 0.80 dB (ss_hot) of noise figure against the same amplifier without it, measured by the low_gain bench in one run (fresh-clone CI run of 2026-12-25 10:20 UTC on 832bfee, extracted core; the tables under Results are still from the 06:09 UTC run on the circuit before the modes). That is more than the 0.3 dB that high gain may lose, and at ss_hot the low-gain noise figure is then 2.5 dB above the step, against 2 dB allowed. Both stand in `signoff/pending`.
 
 ![en stepped at tt (own 2.0 V supply) and lg stepped under a -30 dBm tone at tt and 2.2 V, extracted core, from the sign-off run](img/mode_changes.png)
 
