@@ -51,10 +51,11 @@ def measure(folder):
 
     # noise in both states, and without the attenuator
     noise_frequency, nf_high = noise_figure(folder, "high_noise.txt")
-    _, nf_reference = noise_figure(folder, "reference_noise.txt")
+    reference_noise_frequency, nf_reference = noise_figure(folder, "reference_noise.txt")
     low_noise_frequency, nf_low = noise_figure(folder, "low_noise.txt")
-    if len(low_noise_frequency) != len(noise_frequency) or not np.allclose(low_noise_frequency, noise_frequency):
-        raise MeasureError("the noise runs were swept at different frequencies")
+    for other in (reference_noise_frequency, low_noise_frequency):
+        if len(other) != len(noise_frequency) or not np.allclose(other, noise_frequency):
+            raise MeasureError("the noise runs were swept at different frequencies")
     step_at_noise = np.interp(np.log(noise_frequency), np.log(frequency), step_db)
     nf_over_step = band.within(noise_frequency, nf_low - step_at_noise, *NOISE_BAND).max()
 
@@ -62,6 +63,8 @@ def measure(folder):
     nf_reference_max = band.within(noise_frequency, nf_reference, *NOISE_BAND).max()
 
     mu, mu_prime = sparam.mu_factors(low)
+    high_match = match_worst(frequency, high)
+    reference_match = match_worst(reference_frequency, reference)
     figures = {
         "gain_step_min_db": step_min,
         "lg_s21_min_db": band.within(frequency, sparam.db(low[:, 1, 0]), *GAIN_BAND).min(),
@@ -72,9 +75,9 @@ def measure(folder):
         "hg_nf_max_db": nf_high_max,
         "hg_nf_without_attenuator_db": nf_reference_max,
         "hg_nf_loss_db": nf_high_max - nf_reference_max,
-        "hg_match_worst_db": match_worst(frequency, high),
-        "hg_match_without_attenuator_db": match_worst(reference_frequency, reference),
-        "hg_match_loss_db": match_worst(frequency, high) - match_worst(reference_frequency, reference),
+        "hg_match_worst_db": high_match,
+        "hg_match_without_attenuator_db": reference_match,
+        "hg_match_loss_db": high_match - reference_match,
     }
     return figures, []
 
