@@ -1,6 +1,10 @@
 horizon-lna carrier cut: npn13G2 VCE and col's return after a settled 150 MHz carrier is cut
 .include $ROOT/cells/lna.spice
 
+* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
+* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
+.option klu
+
 * carrier level as available power from 50 ohm
 .param carrier_dbm=-27
 .param carrier_frequency=150meg carrier_start=1u carrier_hold=8u after_cut=20u

@@ -1,6 +1,10 @@
 horizon-lna compression at 150 MHz: a stepped carrier, each step held until the servo and base network settle
 .include $ROOT/cells/lna.spice
 
+* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
+* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
+.option klu
+
 * available power of each step from 50 ohm: a small-signal reference, then steps around compression
 * The last step is held longest. At -21 dBm the array saturates at the bottom of every cycle, so
 * col's mean follows the load's current about six times less than at small signal and the servo

@@ -1,6 +1,10 @@
 horizon-lna enable: en stepped up and down with 1 ns edges on a supply already up, from the DC operating point with en low
 .include $ROOT/cells/lna.spice
 
+* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
+* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
+.option klu
+
 * en edges
 * The run starts powered down, wakes at wake_at and sleeps again at sleep_at. The power-down
 * current is read from a microsecond after sleep_at to the end.

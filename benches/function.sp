@@ -1,6 +1,10 @@
 horizon-lna function: 1 us supply ramp, then a -30 dBm tone at 1 GHz
 .include $ROOT/cells/lna.spice
 
+* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
+* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
+.option klu
+
 * -30 dBm available from 50 ohm is 20 mV of EMF, peak
 .param tone_start=6u tone_frequency=1g tone_emf=0.02
 

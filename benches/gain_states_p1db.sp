@@ -1,6 +1,10 @@
 horizon-lna input compression at 1 GHz in both gain states, swept available power
 .include $ROOT/cells/lna.spice
 
+* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
+* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
+.option klu
+
 * supply, source and load
 vsup vdd 0 dc {vdd}
 vsrc src 0 dc 0 sin(0 1m 1g)

@@ -1,6 +1,10 @@
 horizon-lna idle: supply power and npn13G2 VCE from a 1 us supply ramp, no signal
 .include $ROOT/cells/lna.spice
 
+* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
+* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
+.option klu
+
 * supply, terminated ports
 .param ramp=1u
 vsup vdd 0 pwl(0 0 {ramp} {vdd})

@@ -1,6 +1,10 @@
 horizon-lna gain-state change: npn13G2 VCE and 1 GHz gain as lg steps up and back under a -30 dBm tone, from the DC operating point
 .include $ROOT/cells/lna.spice
 
+* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
+* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
+.option klu
+
 * lg steps up and back with the amplifier settled, 1 ns edges
 * The run starts from the DC operating point, which the post script checks. The tone's onset
 * moves col by about 60 mV for most of a microsecond, so lg rises only at 1.2 us; each state is

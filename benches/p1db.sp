@@ -1,6 +1,10 @@
 horizon-lna output compression, swept available power at 0.15, 0.5, 1 and 2 GHz
 .include $ROOT/cells/lna.spice
 
+* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
+* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
+.option klu
+
 * supply, source and load
 vsup vdd 0 dc {vdd}
 vsrc src 0 dc 0 sin(0 1m 1g)

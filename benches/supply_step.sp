@@ -1,6 +1,10 @@
 horizon-lna supply step: npn13G2 VCE and 1 GHz gain through 0.4 V supply steps in 10 ns, from the DC operating point
 .include $ROOT/cells/lna.spice
 
+* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
+* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
+.option klu
+
 * supply steps down and back up with the amplifier settled
 * The run starts from the DC operating point, which the post script checks, because the supply
 * ramp is the idle bench's case and a ramp here would cost most of the run.

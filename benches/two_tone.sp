@@ -1,6 +1,10 @@
 horizon-lna two-tone third-order intercept at 1 GHz on transistors, in both gain states
 .include $ROOT/cells/lna.spice
 
+* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
+* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
+.option klu
+
 * tones 10 MHz apart, so the 200 ns window holds a whole number of cycles of both tones and
 * both products; each state is read at two powers per tone in its small-signal region
 .param low_tone=995meg high_tone=1005meg settle=100n window=200n

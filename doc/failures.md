@@ -249,8 +249,15 @@ The first lg switching bench started its -30 dBm tone at 0 and raised lg at 0.6 
 
 With the attenuator in the top level the model bench's fit of the amplifier with a ten-times coil misses by 38.7% on the input admittance (12.5% on the attenuator's pi), so the bench refuses the run. signoff counts a refused run as no figure, not as a miss, so the fault on model_match was not caught (a one-corner check configuration, 2026-12-25 08:47 UTC). The same slip now names the transistors' match row, which it fails at every corner.
 
-## Carrier run at ff_cold, 85 C past its 30 minutes (vce_carrier_30dbm)
+## Transients at 85 C past their 30 minutes (SPARSE 1.3's fill-in)
 
-In the fresh-clone CI run of 2026-12-25 10:20 UTC on commit 832bfee, the carrier bench's run at ff_cold, 85 C and 2.2 V with a -30 dBm carrier held 6 us printed its operating point and then ran past signoff's 30 minutes, so the row had no figure there. A single run of the same case on the same commit was still in its transient after 12 CPU-minutes. On the circuit before the modes it took under 2 minutes (CI run of 06:09 UTC). The other 35 carrier runs of the same CI run, ff_cold at -40 C among them, finished. The cause is not found yet. The case is new to the modes' circuit (the attenuator's weak gate drivers, the enable logic and the stage-2 header are the parts added), and it is listed in `signoff/pending`.
+In the fresh-clone CI run of 2026-12-25 10:20 UTC on commit 832bfee, the carrier bench's run at ff_cold, 85 C and 2.2 V with a -30 dBm carrier held 6 us printed its operating point and then ran past signoff's 30 minutes (under 2 minutes on the circuit before the modes, CI run of 06:09 UTC). At ss_hot the two-tone, two-state compression and lg switching benches were still running after 22 to 28 minutes. Each slow gate drive tried for the attenuator seemed to bring it, so the gate drive was first taken for the cause.
 
-The same CI run shows the slowness at ss_hot as well: the two-tone, two-state compression and lg switching benches there were still running after 22 to 28 minutes, against 4 to 7 minutes with the gates on two 100k pieces. Every slow gate drive tried so far (one 200k rhigh, 20k from weak inverters) has made the transients at 85 C slow, and the two that are fast there (20k from ordinary inverters, two 100k pieces) either kick col by 0.17 V or lose the DC operating point of mismatch samples. This is open and listed in `signoff/pending` (slow_hot_transients).
+Cause: the simulator's linear solver, not the circuit. A 20 ns two-tone deck at ss_hot, timed on the same case with the attenuator's gate drives swapped, took the same 5266 Newton iterations and 1011 time points with every variant, but from 10 to 152 s; the amplifier with the attenuator replaced by a wire took 148 s. `perf` put most of the time in SPARSE 1.3's row elimination: SPARSE picks its pivot order from the matrix's values at the first factorization, and for some of these netlists that order fills the factors in, so each factorization costs ten to twenty times more. A different relative or absolute pivot threshold changed which variants were slow, not whether one was. KLU, which orders the matrix from its structure alone, ran every variant in about 5 s.
+
+Fix: the transient benches use KLU (`.option klu`). The two-tone run at tt gave the same three figures to six digits as SPARSE had in the CI run, and the lg switching run at tt the same settling time and VCE. KLU could not replace SPARSE everywhere: it has no absolute pivot threshold, and it lost the operating point of 4 of the 20 carrier mismatch samples at ff_cold (singular pivots on the MOS models' internal nodes, then NaN), where SPARSE finds all of them; a relative threshold of 0.1 lost 7. The carrier bench therefore chooses its solver by a parameter, and its mismatch row keeps SPARSE, which is not slow at -40 C. The benches with a noise analysis (noise, low_gain) keep SPARSE, because KLU does not serve `.noise`. The attenuator keeps its weak gate drivers.
+
+
+## Low-gain compression at ff_cold read before it had settled (op1db_150mhz_lg)
+
+The project's CI run of commit fed1108 refused the compression bench's low-gain run at ff_cold: col's one-period mean moved 3.45 mV over the last 0.5 us of the -14 dBm step, against the 2.5 mV allowed. The step starts a slow settling of the servo, as the -21 dBm step does in high gain: col's mean jumps to about 1.02 V and decays towards 0.92 V with a time constant of about 2.4 us, so after the 6 us hold it still moved 2.44 mV in a rerun with KLU (signoff sim, 2026-12-25 13:30 UTC), a pass by 0.06 mV. The low-gain row now holds its last step 10 us; the same run then read -6.49 dBm against -6.48 dBm with 6 us.
