@@ -1,13 +1,11 @@
 horizon-lna carrier: npn13G2 VCE under a steady 150 MHz carrier, from the DC operating point until settled
 .include $ROOT/cells/lna.spice
 
-* solver: KLU, unless a row sets solver_klu=0
-* SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty times
-* longer at 85 C. KLU has no absolute pivot threshold, and it lost the operating point of 4 of
-* the 20 mismatch samples at ff_cold (singular pivots on the MOS models' internal nodes), where
-* SPARSE finds all of them; the mismatch row therefore keeps SPARSE.
-.param solver_klu=1
-.csparam solver_klu={solver_klu}
+* solver: KLU at 0 C and above, SPARSE below
+* SPARSE 1.3 orders this matrix with heavy fill-in, and its transients at 85 C ran ten to twenty
+* times longer than KLU's. KLU has no absolute pivot threshold, and at -40 C it lost the DC
+* operating point of some runs (the ss_cold corner at 1.8 V, carrier mismatch samples at
+* ff_cold), all of which SPARSE finds. KLU does not serve .noise, which this deck does not run.
 
 * carrier level as available power from 50 ohm, set by the rows through at
 .param carrier_dbm=-35
@@ -34,14 +32,14 @@ rload out 0 50
 
 .control
 set num_threads=1
+if $temp >= 0
+  option klu
+end
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vsup) v(xdut.col) v(xdut.in) v(xdut.vg) v(xdut.start) v(xdut.out) v(xdut.e2) v(xdut.vb2)
 + v(xdut.xbias.a) v(xdut.xbias.c8) v(xdut.xbias.e0) v(xdut.xbias.cr) v(xdut.xbias.rb)
 + v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r)
-if solver_klu > 0.5
-  option klu
-end
 tran 2n $&run_stop
 
 * VCE and VBE of each npn13G2 group, the bias cell's five included

@@ -1,9 +1,11 @@
 horizon-lna enable: en stepped up and down with 1 ns edges on a supply already up, from the DC operating point with en low
 .include $ROOT/cells/lna.spice
 
-* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
-* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
-.option klu
+* solver: KLU at 0 C and above, SPARSE below
+* SPARSE 1.3 orders this matrix with heavy fill-in, and its transients at 85 C ran ten to twenty
+* times longer than KLU's. KLU has no absolute pivot threshold, and at -40 C it lost the DC
+* operating point of some runs (the ss_cold corner at 1.8 V, carrier mismatch samples at
+* ff_cold), all of which SPARSE finds. KLU does not serve .noise, which this deck does not run.
 
 * en edges
 * The run starts powered down, wakes at wake_at and sleeps again at sleep_at. The power-down
@@ -25,6 +27,9 @@ rload out 0 50
 .options method=gear
 .control
 set num_threads=1
+if $temp >= 0
+  option klu
+end
 set wr_singlescale
 set wr_vecnames
 save i(vsup) v(xdut.col) v(xdut.in) v(xdut.out) v(xdut.e2) v(xdut.vb2)

@@ -1,9 +1,11 @@
 horizon-lna gain-state change: npn13G2 VCE and 1 GHz gain as lg steps up and back under a -30 dBm tone, from the DC operating point
 .include $ROOT/cells/lna.spice
 
-* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
-* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
-.option klu
+* solver: KLU at 0 C and above, SPARSE below
+* SPARSE 1.3 orders this matrix with heavy fill-in, and its transients at 85 C ran ten to twenty
+* times longer than KLU's. KLU has no absolute pivot threshold, and at -40 C it lost the DC
+* operating point of some runs (the ss_cold corner at 1.8 V, carrier mismatch samples at
+* ff_cold), all of which SPARSE finds. KLU does not serve .noise, which this deck does not run.
 
 * lg steps up and back with the amplifier settled, 1 ns edges
 * The run starts from the DC operating point, which the post script checks. The tone's onset
@@ -30,6 +32,9 @@ rload out 0 50
 
 .control
 set num_threads=1
+if $temp >= 0
+  option klu
+end
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vsup) v(out) v(xdut.col) v(xdut.in) v(xdut.vg) v(xdut.start) v(xdut.out) v(xdut.e2) v(xdut.vb2)

@@ -1,9 +1,11 @@
 horizon-lna two-tone third-order intercept at 1 GHz on transistors, in both gain states
 .include $ROOT/cells/lna.spice
 
-* KLU: SPARSE 1.3 orders this matrix with heavy fill-in, and its transients ran ten to twenty
-* times longer at 85 C. This deck has no noise analysis, which KLU does not serve.
-.option klu
+* solver: KLU at 0 C and above, SPARSE below
+* SPARSE 1.3 orders this matrix with heavy fill-in, and its transients at 85 C ran ten to twenty
+* times longer than KLU's. KLU has no absolute pivot threshold, and at -40 C it lost the DC
+* operating point of some runs (the ss_cold corner at 1.8 V, carrier mismatch samples at
+* ff_cold), all of which SPARSE finds. KLU does not serve .noise, which this deck does not run.
 
 * tones 10 MHz apart, so the 200 ns window holds a whole number of cycles of both tones and
 * both products; each state is read at two powers per tone in its small-signal region
@@ -30,6 +32,9 @@ rload out 0 50
 
 .control
 set num_threads=1
+if $temp >= 0
+  option klu
+end
 set wr_singlescale
 set wr_vecnames
 save v(out)

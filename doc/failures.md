@@ -255,7 +255,7 @@ In the fresh-clone CI run of 2026-12-25 10:20 UTC on commit 832bfee, the carrier
 
 Cause: the simulator's linear solver, not the circuit. A 20 ns two-tone deck at ss_hot, timed on the same case with the attenuator's gate drives swapped, took the same 5266 Newton iterations and 1011 time points with every variant, but from 10 to 152 s; the amplifier with the attenuator replaced by a wire took 148 s. `perf` put most of the time in SPARSE 1.3's row elimination: SPARSE picks its pivot order from the matrix's values at the first factorization, and for some of these netlists that order fills the factors in, so each factorization costs ten to twenty times more. A different relative or absolute pivot threshold changed which variants were slow, not whether one was. KLU, which orders the matrix from its structure alone, ran every variant in about 5 s.
 
-Fix: the transient benches use KLU (`.option klu`). The two-tone run at tt gave the same three figures to six digits as SPARSE had in the CI run, and the lg switching run at tt the same settling time and VCE. KLU could not replace SPARSE everywhere: it has no absolute pivot threshold, and it lost the operating point of 4 of the 20 carrier mismatch samples at ff_cold (singular pivots on the MOS models' internal nodes, then NaN), where SPARSE finds all of them; a relative threshold of 0.1 lost 7. The carrier bench therefore chooses its solver by a parameter, and its mismatch row keeps SPARSE, which is not slow at -40 C. The benches with a noise analysis (noise, low_gain) keep SPARSE, because KLU does not serve `.noise`. The attenuator keeps its weak gate drivers.
+Fix: the transient benches choose KLU at 0 C and above and keep SPARSE below. The two-tone run at tt gave the same three figures to six digits as SPARSE had in the CI run, and the lg switching run at tt the same settling time and VCE. KLU could not replace SPARSE everywhere: it has no absolute pivot threshold, and at -40 C it lost the DC operating point (singular pivots on the MOS models' internal nodes, then NaN) in 4 of the 20 carrier mismatch samples at ff_cold and, in the fresh-clone CI run of 2026-12-25 14:21 UTC with KLU in every transient, in the p1db, two-tone, two-state compression and compression benches at ss_cold (1.8 V, -40 C); SPARSE finds all of these, and it was slow only at 85 C. A relative pivot threshold of 0.1 or 0.01, more gmin steps, source stepping alone, or nodesets on the amplifier's top-level nets each mended some of these cases and broke others. Nodesets on every net of the netlist mended all eight cases tried, but they name the extracted core's nets, which change with its layout. The benches with a noise analysis (noise, low_gain) and the sp bench keep SPARSE, because KLU does not serve `.noise`. The attenuator keeps its weak gate drivers.
 
 
 ## Low-gain compression at ff_cold read before it had settled (op1db_150mhz_lg)
