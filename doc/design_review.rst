@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was built, and each finding below was fixed in the plan. This table keeps each finding's failing case, its severity, the fix, and the test or run in the project that now covers it, with that run's result. Results are from ``signoff run signoff/lna.toml`` of 2026-12-25 06:09 UTC (the fresh-clone CI run, with the core drawn and extracted and the other blocks as schematics) unless stated, and "every corner" means tt, ss_cold, ss_hot and ff_cold. A fix describes the plan's change; where a later finding changed a size, the row says so.
+The plan was reviewed before any circuit was built, and each finding below was fixed in the plan. This table keeps each finding's failing case, its severity, the fix, and the test or run in the project that now covers it, with that run's result. Results are from ``signoff run signoff/lna.toml`` of the fresh-clone CI run of 2026-12-25 15:13 UTC on commit d8a172a (the core drawn and extracted, the other blocks as schematics, the modes built), read from its values and bench folders, unless stated, and "every corner" means tt, ss_cold, ss_hot and ff_cold. A fix describes the plan's change; where a later finding changed a size, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ The plan was reviewed before any circuit was built, and each finding below was f
      - fatal
      - 80 units at 12 mA, 20-unit common-base stage at 9 mA, Rc = 68 ohm (65 ohm in series with the power-down header's 2.7 ohm since finding 28). C1 grew to 4 pF to keep k near 0.72 against the load's 0.6 pF drain (7.8 pF since finding 21).
      - sp at every corner (row s21); ``make budget`` gain rows
-     - least S21 16.08 dB (ss_hot); budget 16.96 dB there (``make budget`` of 2026-12-25 05:19 UTC)
+     - least S21 15.48 dB (ss_hot); budget 16.96 dB there (``make budget`` of 2026-12-25 05:19 UTC)
    * - 2
      - Output current at compression follows the PTAT Ic1, so OP1dB falls about 2 dB at -40 C, to -10.2 dBm at ss_cold with the old sizing.
      - fatal
      - Stage 1 sized for the cold corners, stage 2 temperature-flat.
      - p1db at every corner (row op1db); the budget's array power sweep at -40 C
-     - least OP1dB at 1 GHz -1.995 dBm (ss_cold)
+     - least OP1dB at 1 GHz -1.709 dBm (ss_cold)
    * - 3
      - The coupling plate (0.60 to 0.76 pF) plus the Miller term gave 1.44 to 1.81 pF at the input, S11 of -6.2 to -6.8 dB at 2 GHz.
      - serious
      - Pi section: pad-side plate, 1.6 nH lumped inductor with Q = 10 (2.2 nH since finding 21, 2.4 nH since finding 26, for the attenuator's switch capacitance), amplifier input capacitance.
      - sp at every corner with the plate's 0.669 pF in the coupling cell (row match)
-     - worst match -8.49 dB (S11 at ss_hot); S22 at most -9.21 dB
+     - worst match -9.09 dB (S11 at ss_cold); S11 at most -9.09 dB, S22 at most -9.10 dB
    * - 4
      - A PTAT stage-2 current gave vce2 of 1.52 V at 2.2 V and -40 C; a VCE read over the whole ramp equals vdd before the bias starts.
      - serious
      - Temperature-flat stage-2 current, Ve2 near 0.42 V. The idle bench now reads VCE from the start of the ramp for every group whose VBE is above 0.55 V, which is stricter than the settled reading, and a switched divider holds vb2 near 0.59 vdd until the replica is up.
      - idle at 2.2 V, -40 and 85 C, every corner (row vce)
-     - met: at most 1.372 V (output stage, ss_cold, -40 C), settled at most 1.176 V; the row was missed at 2.20 V by the bias cell's array reference during start-up until the fix of finding 14
+     - met: at most 1.281 V (output stage, ff_cold, -40 C), settled at most 1.180 V; the row was missed at 2.20 V by the bias cell's array reference during start-up until the fix of finding 14
    * - 5
      - One 120 pF cap_cmim breaks MIM.g (5625 um2 at most, about 8.4 pF).
      - serious
@@ -48,7 +48,7 @@ The plan was reviewed before any circuit was built, and each finding below was f
      - serious
      - Rc = 68 ohm nominal (65 ohm beside the power-down header since finding 28) and at most 0.9 pF at the output.
      - sp at ss_cold and ss_hot (row match)
-     - S22 -9.35 dB (ss_cold) and -9.21 dB (ss_hot)
+     - S22 -9.32 dB (ss_cold) and -9.10 dB (ss_hot)
    * - 7
      - A loop gain of 30 with a 0.5 us lowpass left 44 deg against the collector pole; the lowpass holds the load gate at vdd at power-up, and tau is 1.6 times longer at ss_cold.
      - serious
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was built, and each finding below was f
      - serious
      - The reference runs two units at the array's density through a 40 times larger base resistor, so both bases see the same drop.
      - ``make bias`` (the bias cell's bench at four corners); idle and its 20 mismatch samples (rows power, current_mismatch)
-     - array 11.98 mA at tt in the bias bench (``make bias`` of 2026-12-25 05:17 UTC); supply 49.1 mW at tt, at most 52.4 mW over the samples
+     - array 11.98 mA at tt in the bias bench (``make bias`` of 2026-12-25 05:17 UTC); supply 49.1 mW at tt, at most 54.3 mW over the samples
    * - 9
      - Series degeneration of about 13 kohm a leg drops 1.3 V and cuts the servo pair off.
      - serious
@@ -72,7 +72,7 @@ The plan was reviewed before any circuit was built, and each finding below was f
      - serious
      - Compression recorded at 0.15, 0.5, 1 and 2 GHz; C1 as large as the Miller term allows.
      - p1db at every corner (recorded figures, datasheet)
-     - OP1dB at 0.15 GHz -5.7 to -6.6 dBm from 12 periods and -5.56 to -6.40 dBm settled (row op1db_150mhz, met), at 0.5 GHz -1.2 to -2.3 dBm
+     - OP1dB at 0.15 GHz -5.6 to -6.6 dBm from 12 periods and -5.40 to -6.43 dBm settled (row op1db_150mhz, met), at 0.5 GHz -1.2 to -2.2 dBm
    * - 11
      - The base node charges through R_B into the coupling capacitor in 8.5 R_B Cc, 5.2 us at ss_cold with 3.5 kohm.
      - minor
@@ -84,7 +84,7 @@ The plan was reviewed before any circuit was built, and each finding below was f
      - minor
      - M chosen for gain and input capacitance, Ropt recorded.
      - noise at every corner (row nf); ``make budget`` prints Ropt and NFmin
-     - NF at most 1.36 dB (ss_hot); Ropt 102 ohm, NFmin 0.28 dB at tt (budget)
+     - NF at most 2.16 dB (ss_hot); Ropt 102 ohm, NFmin 0.28 dB at tt (budget)
 
 Second review of the plan
 -------------------------
@@ -106,14 +106,14 @@ A later reading of the plan raised one case, checked here by simulation.
      - serious
      - VCE is read from the start of the ramp for conducting devices. The servo reference is 0.7 vb2 (about 0.88 V at every supply) instead of vdd/2, and it stays at zero until the bias is up, so the load comes on after the array. A project row adds the 150 MHz carrier.
      - idle (row vce) and carrier (row vce_carrier) at 2.2 V, -40 and 85 C, every corner
-     - The case held before the fix: 1.50 V with the carrier at tt and 1.79 V collector overshoot at ss_cold. With the fix the array and output stage reach at most 1.46 V (idle) and 1.49 V (carrier, ff_cold, -40 C). Both rows were then still missed, because the bias cell's reference device reached 2.20 V during start-up. Since the fix of finding 14 both are met (1.372 V idle and 1.215 V with the carrier held until settled).
+     - The case held before the fix: 1.50 V with the carrier at tt and 1.79 V collector overshoot at ss_cold. With the fix the array and output stage reach at most 1.46 V (idle) and 1.49 V (carrier, ff_cold, -40 C). Both rows were then still missed, because the bias cell's reference device reached 2.20 V during start-up. Since the fix of finding 14 both are met (1.281 V idle and 1.219 V with the carrier held until settled).
 
 No clamp was added on the stage-1 collector, because the lower reference alone keeps the carrier case under 1.5 V.
 
 Review of the bias cell and servo as built
 ------------------------------------------
 
-The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of 2026-12-25 06:09 UTC (the fresh-clone CI run), with the core drawn and extracted and the other blocks as schematics. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
+The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and the bias cell's three follower loops were read by a reviewer who had no part in them. Each finding below was first run as its shortest case, then mended where it failed and kept as a row. Results are from ``signoff run signoff/lna.toml`` of the fresh-clone CI run of 2026-12-25 15:13 UTC, with the core drawn and extracted and the other blocks as schematics. The failing cases before the fix are from ``signoff sim`` runs of the schematic, which the failures log gives in full.
 
 .. list-table::
    :header-rows: 1
@@ -130,25 +130,25 @@ The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and th
      - serious
      - An sg13_hv NMOS cascode on Qr's collectors with its gate on a 0.85 vdd divider, and a 400k bleed that keeps it conducting before Qr does.
      - idle and carrier at 2.2 V, -40 and 85 C, every corner (rows vce, vce_carrier)
-     - met: vce at most 1.372 V (ss_cold, -40 C), vce_carrier at most 1.215 V (ff_cold, -40 C), settled
+     - met: vce at most 1.281 V (ff_cold, -40 C), vce_carrier at most 1.219 V (ff_cold, -40 C), settled
    * - 15
      - The servo's offset is larger than the carrier case's margin: 20 samples of the carrier bench at ff_cold read 1.449 to 1.523 V, four above 1.5 V.
      - serious
      - The offset was left as it is. The margin came back instead: the servo senses col's mean through an RF lowpass, so col no longer walks up under the carrier, and C1 of 7.8 pF lowers the carrier's swing on col (findings 20, 21 and 24).
      - carrier from the DC operating point with 20 mismatch samples at ff_cold (row vce_carrier_mismatch)
-     - met: at most 1.252 V over the 20 samples (sample 10), 1.215 V without mismatch
+     - met: at most 1.251 V over the 20 samples (sample 9), 1.219 V without mismatch
    * - 16
      - A 100 ns supply ramp to 2.2 V puts conducting devices near vdd: 1.94 V on the output stage, 1.76 V on the core's eight-unit device and 2.20 V on the reference at tt, -40 C.
      - serious
      - Cascodes from the 0.85 vdd divider on the core's eight-unit device, the VBE/R device and the reference, and one on vdd for the stage-2 replica. The stage-2 base decoupling is split 10 pF to vdd and 7 pF to vss, in the start-up divider's ratio, so vb2 follows about 0.6 of a fast edge, and the divider is 1.2k and 2k (finding 23).
      - idle with a 100 ns ramp at 2.2 V, -40 and 85 C, every corner (row vce_fast_ramp)
-     - met: at most 1.440 V (output stage, ss_cold, -40 C)
+     - met: at most 1.281 V (output stage, ff_cold, -40 C)
    * - 17
      - Below the servo's unity gain col looks inductive, and Cf turns that into a negative input conductance: mu of -1.10 at tt, below 1 from about 1.3 to 5.3 MHz.
      - serious
      - R_col, a 406 ohm rppd from col to vss in the drawn core, keeps col resistive wherever the servo is inductive. Cf and C1 were resized with it and the crossover left at 0.5 to 0.9 MHz.
      - sp from 100 kHz to 20 GHz, every corner (row mu_wide) and 20 mismatch samples at ff_cold (row mu_wide_mismatch); the sp bench also prints the least input resistance from 0.5 to 10 MHz
-     - met: mu_wide 1.00003 at every corner and in every sample at ff_cold; the least input resistance from 0.5 to 10 MHz is 71 ohm (ff_cold) to 143 ohm (ss_hot)
+     - met: mu_wide at least 1.00003 at every corner and 1.00003 in every sample at ff_cold; the least input resistance from 0.5 to 10 MHz is 81 ohm (ff_cold) to 147 ohm (ss_hot)
    * - 18
      - The bias cell's three follower loops had no stability evidence.
      - serious
@@ -160,14 +160,14 @@ The integrating servo, its reference at 0.7 vb2, the vb2 start-up divider and th
      - serious
      - The load is preset from a 1:20 replica of the load on four array units until about 1.3 us after the start flag falls, so it follows the array's current as the base comes up. The preset's pass gate has a 200 um NMOS, so vg follows the replica at 1.8 V, the replica's sink is 4.5 times ibias, and the servo's reference divider is 35k with 1 pF, so the release does not kick ref (fourth attempt; the earlier ones are in the failures log). With the bias repairs of findings 23 and 25 the array still sits saturated for 0.04 us at ss_cold, where the vb2 divider's release (finding 22) pulls e2, and col through C1, down as the array comes up.
      - function and idle, every corner (rows startup, function, vce, startup_saturation_us, startup_overshoot_v)
-     - met: startup at most 3.97 us (ss_cold), startup_saturation_us 0.04 us at ss_cold and 0 at the other corners, startup_overshoot_v at most 0.125 V (ss_hot)
+     - met: startup at most 3.97 us (ss_cold), startup_saturation_us 0.08 us at ss_cold and 0 at the other corners, startup_overshoot_v at most 0.125 V (ss_hot)
 
 The cascodes, the stage-2 base decoupling to vdd and the stiffer start-up divider came in after this review. The third round of review read them: it found the cascodes sound and raised the divider and the decoupling as findings 22 and 23. Finding 23 is fixed, and finding 22 is open at 1.8 V (the failures log has the attempts).
 
 Third round: the amplifier as built, and the plan's new sections
 ----------------------------------------------------------------
 
-After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-25 06:09 UTC, with the core drawn and extracted, unless another run is named. The drawing of every block is not built yet, so finding 30 has no covering run. It stands in ``signoff/pending`` under lna_top and the four layout keys of the undrawn blocks. Findings 26 to 28 and 32 to 34 cite the fresh-clone CI run of 2026-12-25 10:20 UTC on commit 832bfee, read from its bench folders; the other rows still cite the run of 06:09 UTC on the circuit before the modes.
+After the core was drawn and the model fitted, the whole amplifier was read again by reviewers who had no part in it, and the plan's new sections (the servo's third version, the modes, the whole amplifier drawn) were read against the as-built netlists. Some findings came from simulations of the sign-off netlist run outside the project, and the first trials of the servo's third version added findings 31 to 37. Results are from ``signoff run signoff/lna.toml`` in the fresh-clone CI run of 2026-12-25 15:13 UTC, with the core drawn and extracted, unless another run is named. The drawing of every block is not built yet, so finding 30 has no covering run. It stands in ``signoff/pending`` under lna_top and the four layout keys of the undrawn blocks. Findings 26 to 28 and 32 to 34 cite the same run, read from its bench folders.
 
 .. list-table::
    :header-rows: 1
@@ -184,13 +184,13 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - An RF lowpass (20k rhigh, 1 pF cap_cmim, corner near 6 MHz) ahead of the pair, so it senses col's mean. The carrier bench starts from the DC operating point and holds the carrier until col, the base and vg have settled, and refuses a run that has not.
      - carrier, every corner, at -35 and -30 dBm (rows vce_carrier, vce_carrier_30dbm) and its mismatch row
-     - met: vce_carrier at most 1.215 V and vce_carrier_30dbm at most 1.388 V (both ff_cold, -40 C), with col's mean within 1 mV of its value before the carrier; vce_carrier_mismatch at most 1.252 V
+     - met: vce_carrier at most 1.219 V (ff_cold, -40 C) and vce_carrier_30dbm at most 1.376 V (ff_cold, -40 C), with col's mean within 1 mV of its value before the carrier; vce_carrier_mismatch at most 1.251 V
    * - 21
      - The low band compresses on col's swing, and the 12-period sweep reads it before the servo and base network settle: -12.9 dBm settled at tt against -10.4 dBm from 12 periods.
      - serious
      - C1 from 4.4 to 7.8 pF and Cf from 9.6 to 14.8 um, so Ctot grew by about 1.6 times with Rin held; the input coil went to 2.2 nH for the larger Miller term. A stepped-carrier bench reads the compression settled, with the -21 dBm step held 6 us and Gear integration.
      - compression, every corner (row op1db_150mhz); p1db records 0.15 to 2 GHz
-     - met: op1db_150mhz -6.09 dBm at tt, -5.56 at ss_cold, -6.40 at ss_hot and -6.39 at ff_cold, every step settled; the 12-period sweep at 1 GHz gives at least -1.995 dBm (row op1db)
+     - met: op1db_150mhz -6.13 dBm at tt, -5.40 at ss_cold, -6.28 at ss_hot and -6.43 at ff_cold, every step settled; the 12-period sweep at 1 GHz gives at least -1.709 dBm (row op1db)
    * - 22
      - The vb2 start-up divider lets go in the wrong order: 1.799 V on stage 2 at ss, -40 C, bcs passives, 1.8 V.
      - serious
@@ -202,13 +202,13 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - The 17 pF split 10 pF to vdd and 7 pF to vss, in the start-up divider's ratio, with the divider's top leg at 1.2k. A supply-step bench, started from the DC operating point, steps vdd 2.2 to 1.8 V in 10 ns and back with a -40 dBm tone at 1 GHz.
      - supply_step, every corner (rows vce_supply_step, supply_step_gain_recovery_us)
-     - met: at most 1.303 V while conducting (output stage, ss_cold); the gain within 0.5 dB in the first 10 ns window after either edge at every corner
+     - met: at most 1.304 V while conducting (output stage, ss_cold); the gain within 0.5 dB in the first 10 ns window after either edge at every corner
    * - 24
      - The array's VCE limit holds only for carriers below about -34 dBm.
      - serious
      - The mean-sensing servo (finding 20) and the larger collector capacitance (finding 21), with no clamp.
      - carrier at -30 dBm, every corner (row vce_carrier_30dbm)
-     - met: at most 1.389 V (ff_cold, -40 C)
+     - met: at most 1.376 V (ff_cold, -40 C)
    * - 25
      - The start switch lifts vg only to a threshold below vdd, the stage-2 replica sits in soft saturation at ss_cold and 1.8 V, the VCE benches count conduction by VBE above 0.55 V, and CI stops on an externally managed Python.
      - minor
@@ -220,25 +220,25 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - lg switches a 7 dB pi attenuator (``lna_atten``) in at the pad, ahead of the input coupling, with the amplifier biased in both states; the section below says why not a bypass.
      - low_gain (rows gain_step, lg_match, lg_noise, lg_mu_wide, hg_nf_cost, hg_match_cost), gain_states_p1db (ip1db_rise), two_tone (iip3_transistors, iip3_rise) and compression in low gain (op1db_150mhz_lg), every corner
-     - CI run of 2026-12-25 10:20 UTC: gain step at least 6.37 dB (ss_hot), input P1dB at 1 GHz raised by at least 6.58 dB, IIP3 by at least 6.51 dB (tt, ss_cold and ff_cold; ss_hot had not finished in that run), settled OP1dB at 150 MHz in low gain at least -6.09 dBm (tt), S11 and S22 in low gain at most -9.10 dB, mu and mu' at least 1, all met; missed and pending: high gain loses 0.36 (ff_cold) to 0.80 dB (ss_hot) of noise figure to the attenuator (limit 0.3 dB, hg_nf_cost), and the low-gain noise figure reaches the step plus 2.54 dB (ss_hot, limit 2 dB, lg_noise); the match loses at most 0.23 dB
+     - CI run of 2026-12-25 15:13 UTC: gain step at least 6.37 dB (ss_hot), input P1dB at 1 GHz raised by at least 6.42 dB, IIP3 by at least 6.28 dB, settled OP1dB at 150 MHz in low gain at least -6.31 dBm (ss_hot; ff_cold refused as unsettled, pending), S11 and S22 in low gain at most -9.10 dB, mu and mu' at least 1, all met; missed and pending: high gain loses 0.36 (ff_cold) to 0.80 dB (ss_hot) of noise figure to the attenuator (limit 0.3 dB, hg_nf_cost), and the low-gain noise figure reaches the step plus 2.54 dB (ss_hot, limit 2 dB, lg_noise); the match loses at most 0.23 dB
    * - 27
      - Power-down leaves 7 to 50 uA flowing through the cascode-gate divider, the start-up pull-up and floating follower gates.
      - serious
      - Each path switched or clamped by en: a header on the cascode divider, the start-up pull-up's gate on the late enable, x1, x2, k, vbb, vb2, sense and ibias clamped low, the mirror gates and y1 to y3 pulled to vdd.
      - enable at 2.2 V, -40 and 85 C, every corner (row pd_current)
-     - CI run of 2026-12-25 10:20 UTC: met, at most 0.137 uA with en low (ss_hot, 85, 8 runs)
+     - CI run of 2026-12-25 15:13 UTC: met, at most 0.137 uA with en low (ss_hot, 85, 8 runs)
    * - 28
      - Stage 2 and the array conduct above 1.5 V VCE on en edges at 2.2 V.
      - serious
      - Stage 2's collector supply switched by a 3000 um PMOS header above Rc (Rc trimmed to 65 ohm), on only after its base bias is up and off first; col held low by R_col while off.
      - enable, en stepped 0-1-0 with 1 ns edges at 2.2 V, -40 and 85 C, every corner (row vce_enable); wake_settle_us and off_time_us at each corner's own supply
-     - CI run of 2026-12-25 10:20 UTC: met at 2.2 V, at most 1.352 V while conducting (ff_cold, -40); settled within 3.44 us of en rising, current under 1% within 0.073 us of en falling. At ss_cold's own 1.8 V stage 2 reads 1.777 V on en rising, the vb2 release of finding 22 (pending as vb2_release_order, not a row)
+     - CI run of 2026-12-25 15:13 UTC: met at 2.2 V, at most 1.352 V while conducting (ff_cold, -40); settled within 3.44 us of en rising, current under 1% within 0.073 us of en falling. At ss_cold's own 1.8 V stage 2 reads 1.777 V on en rising, the vb2 release of finding 22 (pending as vb2_release_order, not a row)
    * - 29
      - A slower servo cannot follow the array's mean current, and a -27 dBm carrier that leaves lifts col by up to a volt for microseconds.
      - serious
      - The servo stays fast, and R_col bounds the step.
      - carrier cut at ff_cold and ss_cold, -40 C, 2.2 V (rows vce_carrier_cut, carrier_cut_recovery_us); mu_wide
-     - met: VCE at most 1.176 V from three carrier periods after the cut (ss_cold), col back within 0.866 us (ff_cold)
+     - met: VCE at most 1.179 V from three carrier periods after the cut (ff_cold), col back within 0.846 us (ff_cold)
    * - 30
      - Drawing every block fails LVS on ideal elements in the schematics.
      - serious
@@ -256,19 +256,19 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - An sg13_hv PMOS from vdd to vg, on while en is low.
      - enable, every corner (row pd_current)
-     - CI run of 2026-12-25 10:20 UTC: met, at most 0.137 uA with en low (ss_hot, 85)
+     - CI run of 2026-12-25 15:13 UTC: met, at most 0.137 uA with en low (ss_hot, 85)
    * - 33
      - On en falling col passes 1.5 V while the array still conducts.
      - serious
      - The load off first (vg at vdd within about 10 ns), the header next, the array's bias about 45 ns after en; R_col then holds col low.
      - enable at 2.2 V, every corner, ff_cold and ss_cold among them (row vce_enable)
-     - CI run of 2026-12-25 10:20 UTC: met, at most 1.352 V while conducting over both edges (ff_cold, -40)
+     - CI run of 2026-12-25 15:13 UTC: met, at most 1.352 V while conducting over both edges (ff_cold, -40)
    * - 34
      - A bypass with the amplifier powered down cannot return to high gain within 1 us.
      - serious
      - lg acts through a switched attenuator at the port, with the amplifier biased in both states; the switch gates ramp over about 0.3 us so their charge moves col only some tens of mV.
      - lg_switch, lg stepped up and back under a -30 dBm tone at 1 GHz at 2.2 V, every corner (rows lg_switch_settle_us, vce_lg_switch)
-     - CI run of 2026-12-25 10:20 UTC: met at tt, ss_cold and ff_cold (ss_hot had not finished in that run), settled within 0.56 us (ss_cold), col's excursion at most 82 mV, VCE at most 1.246 V
+     - CI run of 2026-12-25 15:13 UTC: met at every corner, settled within 0.56 us (ss_cold), col's excursion at most 82 mV, VCE at most 1.246 V
    * - 35
      - R_col placed at the top level would miss the loop bench, which copies the top level's wiring.
      - minor
@@ -280,7 +280,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - minor
      - ``design/budget.py`` carries R_col, the preset's replica current and the new plate and coil sizes.
      - ``make budget`` (run once, not in CI); power row
-     - budget 50.0 mW at typical, servo crossover 0.675 MHz; power 49.1 mW at tt, at most 52.4 mW over 20 mismatch samples
+     - budget 50.0 mW at typical, servo crossover 0.675 MHz; power 49.1 mW at tt, at most 54.3 mW over 20 mismatch samples
    * - 37
      - The ramp-started carrier bench refuses both carrier rows at ss_cold, and a pending reason was stale.
      - serious

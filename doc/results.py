@@ -15,6 +15,8 @@ DATASHEET = ROOT / "doc/datasheet.md"
 BEGIN = "<!-- results: written by doc/results.py from the last sign-off run -->"
 END = "<!-- end of results -->"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+# a post script that refused its run (an unsettled large-signal run) leaves this mark
+REFUSED = "refused"
 
 
 def rows():
@@ -146,16 +148,20 @@ def printed(bench, corner, suffix=""):
     """Every 'name = number' line that a bench's post script or command printed at a corner.
 
     suffix picks a run at a row's own parameters, as a pattern after the corner's name.
+    A bench written "bench:run.log" reads what ngspice printed in the deck instead.
     """
+    bench, _, log = bench.partition(":")
     folder = RUN / "spec" / bench / corner
     if suffix:
         found = sorted((RUN / "spec" / bench).glob(corner + suffix))
         if len(found) != 1:
             raise SystemExit(f"results: {len(found)} runs of {bench} match {corner}{suffix}")
         folder = found[0]
-    path = folder / ("command.log" if (folder / "command.log").exists() else "post.log")
+    path = folder / (log or ("command.log" if (folder / "command.log").exists() else "post.log"))
     require([path], "signoff/lna.toml")
     figures = {}
+    if "MeasureError" in path.read_text():
+        figures[REFUSED] = 1.0
     for line in path.read_text().splitlines():
         name, equals, value = line.partition(" = ")
         if equals and name.isidentifier():
@@ -170,22 +176,25 @@ def corner_table(title, entries):
         cells = []
         for corner in CORNERS:
             figures = printed(bench, corner, *suffix)
-            if name not in figures:
+            if name in figures:
+                cells.append(format(figures[name], form))
+            elif REFUSED in figures:
+                cells.append("refused (pending)")
+            else:
                 raise SystemExit(f"results: {bench} printed no {name} at {corner}")
-            cells.append(format(figures[name], form))
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines + [""]
 
 
 def model_parameters():
-    """The fitted .model card of each corner, as {corner: {name: value}}."""
+    """The fitted high-gain .model card (lna_fit, lg=0) of each corner, as {corner: {name: value}}."""
     cards = {}
     for corner in CORNERS:
         path = RUN / "spec/model" / corner / "model/lna_fit.model"
         require([path], "signoff/lna.toml")
-        words = [line for line in path.read_text().splitlines() if line.startswith(".model")]
+        words = [line for line in path.read_text().splitlines() if line.startswith(".model lna_fit ")]
         if len(words) != 1:
-            raise SystemExit(f"results: {path} holds {len(words)} .model lines")
+            raise SystemExit(f"results: {path} holds {len(words)} high-gain .model lines")
         pairs = [word.split("=") for word in words[0].split()[3:]]
         cards[corner] = {name: float(value) for name, value in pairs}
     return cards
@@ -193,7 +202,7 @@ def model_parameters():
 
 def parameter_table():
     cards = model_parameters()
-    lines = ["| model parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    lines = ["| model parameter, high-gain card | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for name in cards["tt"]:
         lines.append(f"| {name} | " + " | ".join(f"{cards[corner][name]:.4g}" for corner in CORNERS)
                      + " |")
@@ -233,7 +242,7 @@ def datasheet_tables(report, stamp):
         ("OIP3, model (dBm)", "model", "oip3_dbm", ".2f"),
     ])
     lines += corner_table("gain states, extracted core", [
-        ("supply current, either state (mA)", "low_gain", "supply_current_ma", ".2f"),
+        ("supply current, either state (mA)", "low_gain:run.log", "supply_current_ma", ".2f"),
         ("gain at 1 GHz, high gain (dB)", "gain_states_p1db", "gain_hg_db", ".2f"),
         ("gain at 1 GHz, low gain (dB)", "gain_states_p1db", "gain_lg_db", ".2f"),
         ("gain step, least from 0.15 to 2 GHz (dB)", "low_gain", "gain_step_min_db", ".2f"),

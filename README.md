@@ -4,7 +4,7 @@ horizon-lna is a wideband low-noise amplifier for 150 MHz to 2 GHz on IHP SG13G2
 
 The input stage is an array of 80 identical npn13G2 units in common emitter with their emitters straight on ground. Paralleling brings the optimum noise resistance close to the source while keeping one device's NFmin. A cap_cmim Cf from base to collector adds to Cmu, and the collector mainly drives the interstage capacitor C1, so the input conductance is y21 (Cf + Cmu) / Ctot. It is noiseless and flat across the band, and there is no feedback resistor. A 406 ohm resistor R_col from the collector to ground keeps the collector resistive where the servo would make it inductive, so the input has no negative resistance at a few megahertz. C1 feeds a common-base stage whose rppd collector resistor sets the output match.
 
-Two CMOS-level pins set the mode. With en low every bias current is off and the amplifier draws well under 1 uA; the bias cell orders the edges so that no npn13G2 sees more than 1.5 V while it conducts at a 2.2 V supply. With lg high a switched 7 dB pi attenuator at the input pad takes the gain down by about 6.7 dB and raises the input intercept by as much, because the array's VBE is the port voltage and only less voltage at the port can raise it. The attenuator's series switch stays in the path in high gain and costs 0.36 to 0.80 dB of noise figure there (low_gain bench, fresh-clone CI run of 2026-12-25 10:20 UTC, extracted core), more than the 0.3 dB we allow (see `signoff/pending`). The results tables below are from the 06:09 UTC run on the circuit before the modes.
+Two CMOS-level pins set the mode. With en low every bias current is off and the amplifier draws well under 1 uA; the bias cell orders the edges so that no npn13G2 sees more than 1.5 V while it conducts at a 2.2 V supply. With lg high a switched 7 dB pi attenuator at the input pad takes the gain down by about 6.7 dB and raises the input intercept by as much, because the array's VBE is the port voltage and only less voltage at the port can raise it. The attenuator's series switch stays in the path in high gain and costs 0.36 to 0.80 dB of noise figure there (low_gain bench, fresh-clone CI run of 2026-12-25 15:13 UTC, extracted core), more than the 0.3 dB we allow (see `signoff/pending`).
 
 ## Block diagram
 
@@ -58,51 +58,70 @@ The tables below are written by `doc/results.py` from the last whole sign-off ru
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-25 06:09 UTC (verdict PASS, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
-| s21 | at least 14 dB | 16.99 | 16.08 (ss_hot) | extracted core | met |
-| nf | at most 4 dB | 0.931 | 1.362 (ss_hot) | extracted core | met |
-| match | at most -7 dB | -9.988 | -8.488 (ss_hot) | extracted core | met |
-| op1db | at least -9 dBm | -0.9473 | -1.995 (ss_cold) | extracted core | met |
-| mu | at least 1 | 1.007 | 1.007 (ss_hot) | extracted core | met |
-| vce | at most 1.5 V | 1.344 | 1.372 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
-| power | at most 60 mW | 49.1 | 49.1 (tt) | extracted core | met |
-| nf_1ghz | at most 2.5 dB | 0.7878 | 0.7878 (tt) | extracted core | stretch, met |
-| iip3 | at least -12 dBm | -6.901 | -7.857 (ff_cold) | model | stretch, met |
-| function_typical | at least 14 dB | 17.6 | 17.6 (tt) | extracted core | met |
-| function | at least 14 dB | 17.6 | 16.92 (ss_hot) | extracted core | met |
-| startup | at most 5 us | 2.464 | 3.965 (ss_cold) | extracted core | met |
-| servo_stability | at least 45 deg | 74.16 | 71.24 (ss_hot) | extracted core | met |
-| gain_mismatch | at least 14 dB | 16.54 | 16.54 (tt sample 2) | extracted core | met |
-| current_mismatch | at most 60 mW | 52.41 | 52.41 (tt sample 5) | extracted core | met |
-| model_agreement | at most 0.5 dB | 0.01098 | 0.0321 (ss_hot) | model | met |
-| vce_carrier | at most 1.5 V | 1.215 | 1.215 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_30dbm | at most 1.5 V | 1.321 | 1.388 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_fast_ramp | at most 1.5 V | 1.421 | 1.44 (ss_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_mismatch | at most 1.5 V | - | 1.252 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 10) | extracted core | met |
-| vce_carrier_cut | at most 1.5 V | - | 1.176 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
-| carrier_cut_recovery_us | at most 1 us | - | 0.8659 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
-| op1db_150mhz | at least -9 dBm | -6.092 | -6.404 (ss_hot) | extracted core | met |
-| startup_saturation_us | at most 0.1 us | 0 | 0.04 (ss_cold) | extracted core | met |
-| startup_overshoot_v | at most 0.15 V | 0.06578 | 0.125 (ss_hot) | extracted core | met |
+| s21 | at least 14 dB | 16.51 | 15.48 (ss_hot) | extracted core | met |
+| nf | at most 4 dB | 1.493 | 2.159 (ss_hot) | extracted core | met |
+| match | at most -7 dB | -10.07 | -9.09 (ss_cold) | extracted core | met |
+| op1db | at least -9 dBm | -0.8791 | -1.709 (ss_cold) | extracted core | met |
+| mu | at least 1 | 1.081 | 1.055 (ff_cold) | extracted core | met |
+| vce | at most 1.5 V | 1.274 | 1.281 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| power | at most 60 mW | 49.11 | 49.11 (tt) | extracted core | met |
+| nf_1ghz | at most 2.5 dB | 1.165 | 1.165 (tt) | extracted core | stretch, met |
+| iip3 | at least -12 dBm | -5.391 | -6.408 (ff_cold) | model | stretch, met |
+| function_typical | at least 14 dB | 17.09 | 17.09 (tt) | extracted core | met |
+| function | at least 14 dB | 17.09 | 16.26 (ss_hot) | extracted core | met |
+| startup | at most 5 us | 2.499 | 3.966 (ss_cold) | extracted core | met |
+| servo_stability | at least 45 deg | 74.17 | 71.24 (ss_hot) | extracted core | met |
+| gain_mismatch | at least 14 dB | 16.12 | 16.12 (tt sample 9) | extracted core | met |
+| current_mismatch | at most 60 mW | 54.29 | 54.29 (tt sample 8) | extracted core | met |
+| model_agreement | at most 0.5 dB | 0.0327 | 0.07172 (ss_hot) | model | met |
+| vce_carrier | at most 1.5 V | 1.219 | 1.219 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier_30dbm | at most 1.5 V | 1.311 | 1.376 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_fast_ramp | at most 1.5 V | 1.274 | 1.281 (ff_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier_mismatch | at most 1.5 V | - | 1.251 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 9) | extracted core | met |
+| vce_carrier_cut | at most 1.5 V | - | 1.179 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| carrier_cut_recovery_us | at most 1 us | - | 0.8457 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| op1db_150mhz | at least -9 dBm | -6.128 | -6.427 (ff_cold) | extracted core | met |
+| startup_saturation_us | at most 0.1 us | 0 | 0.08 (ss_cold) | extracted core | met |
+| startup_overshoot_v | at most 0.15 V | 0.06647 | 0.1251 (ss_hot) | extracted core | met |
 | mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
 | mu_wide_mismatch | at least 1 | - | 1 (ff_cold sample 1) | extracted core | met |
-| bias_reference_stability | at least 45 deg | 76.42 | 74.19 (ss_cold) | extracted core | met |
+| bias_reference_stability | at least 45 deg | 76.43 | 74.21 (ss_cold) | extracted core | met |
 | bias_vbe_r_stability | at least 45 deg | 68.92 | 68.03 (ff_cold) | extracted core | met |
-| bias_replica_stability | at least 45 deg | 63.18 | 58.57 (ff_cold) | extracted core | met |
+| bias_replica_stability | at least 45 deg | 63.16 | 58.56 (ff_cold) | extracted core | met |
 | bias_replica_headroom | at least 0.4 V | 0.6681 | 0.4502 (ss_cold) | extracted core | met |
-| model_s21 | at least 14 dB | 17.71 | 17.07 (ss_hot) | model | met |
-| model_match | at most -7 dB | -12.82 | -11.37 (ss_hot) | model | met |
-| model_op1db | at least -9 dBm | -0.978 | -2.047 (ss_cold) | model | met |
-| vce_supply_step | at most 1.5 V | 1.288 | 1.303 (ss_cold vdd=2.2) | extracted core | met |
+| model_s21 | at least 14 dB | 17.23 | 16.45 (ss_hot) | model | met |
+| model_match | at most -7 dB | -11.23 | -10.22 (ss_hot) | model | met |
+| model_op1db | at least -9 dBm | -0.7381 | -1.651 (ss_cold) | model | met |
+| model_op1db_error | at most 1 dB | 0.079 | 0.383 (ff_cold) | model | met |
+| model_lg_agreement | at most 0.5 dB | 0.03408 | 0.03965 (ss_cold) | model | met |
+| vce_supply_step | at most 1.5 V | 1.288 | 1.304 (ss_cold vdd=2.2) | extracted core | met |
 | supply_step_gain_recovery_us | at most 1 us | 0.01 | 0.01 (tt vdd=2.2) | extracted core | met |
+| gain_step | at least 6 dB | 6.589 | 6.367 (ss_hot) | extracted core | met |
+| lg_match | at most -7 dB | -10.1 | -9.097 (ss_hot) | extracted core | met |
+| lg_noise | at most 2 dB | 1.609 | 2.536 (ss_hot) | extracted core | missed (pending) |
+| lg_mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
+| hg_nf_cost | at most 0.3 dB | 0.5602 | 0.7987 (ss_hot) | extracted core | missed (pending) |
+| hg_match_cost | at most 1 dB | 0.02775 | 0.2251 (ss_cold) | extracted core | met |
+| iip3_transistors | at least -12 dBm | -5.799 | -6.994 (ss_cold) | extracted core | met |
+| iip3_rise | at least 6 dB | 6.507 | 6.283 (ss_hot) | extracted core | met |
+| ip1db_rise | at least 6 dB | 6.592 | 6.418 (ss_hot) | extracted core | met |
+| lg_switch_settle_us | at most 1 us | 0.504 | 0.557 (ss_cold vdd=2.2) | extracted core | met |
+| vce_lg_switch | at most 1.5 V | 1.227 | 1.246 (ff_cold vdd=2.2) | extracted core | met |
+| op1db_150mhz_lg | at least -9 dBm | - | - | not run | error (pending) |
+| pd_current | at most 1 uA | 0.07734 | 0.137 (ss_cold temp=85 vdd=2.2) | extracted core | met |
+| wake_settle_us | at most 5 us | 1.889 | 3.302 (ss_cold) | extracted core | met |
+| vce_enable | at most 1.5 V | 1.333 | 1.352 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| off_time_us | at most 2 us | 0.04759 | 0.068 (ss_cold) | extracted core | met |
 
 | planted fault | patch | result |
 |---|---|---|
-| servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -26.8172 dB (at least 14) at tt |
-| input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:model_match: -2.51359 dB (at most -7) at ff_cold; 4 values from -2.9472 to -2.5136, 4 outside |
+| servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -27.9367 dB (at least 14) at tt |
+| input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:match: -0.768108 dB (at most -7) at ff_cold; 4 values from -0.93041 to -0.76811, 4 outside |
+| attenuator_shunt_gates_on_the_wrong_driver | `tests/faults/attenuator_shunt_gates_on_the_wrong_driver.patch` | pass: caught by spec:gain_step: -0.476747 dB (at least 6) at ff_cold; 4 values from -0.47675 to 0.16849, 4 outside |
 
 From `signoff run signoff/lna_core.toml` of 2026-12-25 06:09 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
 

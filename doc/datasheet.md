@@ -2,7 +2,7 @@
 
 horizon-lna is a 150 MHz to 2 GHz low-noise amplifier on IHP SG13G2 for the downstream receiver of cable and fibre-access chips. It takes a 50 ohm source into a 50 ohm load with no feedback resistor. The input match comes from a paralleled npn13G2 array with capacitive feedback, and the output match from a common-base stage with a resistive collector load. A Verilog-A model (`model/lna.va`) comes with it for system simulation.
 
-Every figure on this page comes from `signoff run signoff/lna.toml` of 2026-12-25 06:09 UTC (the fresh-clone CI run) unless the line says otherwise. In that run the core (the input array, Cf, C1, R_col and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "model" come from the Verilog-A model, fitted in the same run at the same corner to the extracted core. Figures marked "budget" are estimates from `design/budget.py`. The tables under Results are written by `doc/results.py` from that run.
+Every figure on this page comes from `signoff run signoff/lna.toml` of the fresh-clone CI run of 2026-12-25 15:13 UTC on commit d8a172a (verdict FAIL there: the low-gain compression row's run at ff_cold was refused as unsettled, and that row is now in `signoff/pending`) unless the line says otherwise. In that run the core (the input array, Cf, C1, R_col and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "model" come from the Verilog-A model, fitted in the same run at the same corner to the extracted core. Figures marked "budget" are estimates from `design/budget.py`. The tables under Results are written by `doc/results.py` from that run.
 
 ## Pins
 
@@ -39,7 +39,7 @@ en and lg are CMOS-level inputs between vss and vdd, and the two are independent
 
 On en falling the load goes off within about 10 ns, stage 2's collector header about 10 ns later, and the array's bias, stage 2's base and the mirrors some 45 ns after en. On en rising the start-up runs as from a supply ramp and the header comes on only after stage 2's base is up, so stage 2 never sits across the whole supply while it conducts. An lg edge reaches the switch gates through weak inverters, so the gates ramp over about 0.3 us and the charge they inject into the input moves col by some tens of millivolts only.
 
-Low gain raises the input intercept by the attenuator's loss because the array's emitters are grounded and its input is matched, so its VBE is the port voltage. For the same reason the attenuator's series switch is in the signal path in high gain, and it costs 0.36 dB (ff_cold) to 0.80 dB (ss_hot) of noise figure against the same amplifier without it, measured by the low_gain bench in one run (fresh-clone CI run of 2026-12-25 10:20 UTC on 832bfee, extracted core; the tables under Results are still from the 06:09 UTC run on the circuit before the modes). That is more than the 0.3 dB that high gain may lose, and at ss_hot the low-gain noise figure is then 2.5 dB above the step, against 2 dB allowed. Both stand in `signoff/pending`.
+Low gain raises the input intercept by the attenuator's loss because the array's emitters are grounded and its input is matched, so its VBE is the port voltage. For the same reason the attenuator's series switch is in the signal path in high gain, and it costs 0.36 dB (ff_cold) to 0.80 dB (ss_hot) of noise figure against the same amplifier without it, measured by the low_gain bench in the same run (extracted core). That is more than the 0.3 dB that high gain may lose, and at ss_hot the low-gain noise figure is then 2.5 dB above the step, against 2 dB allowed. Both stand in `signoff/pending`.
 
 ![en stepped at tt (own 2.0 V supply) and lg stepped under a -30 dBm tone at tt and 2.2 V, extracted core, from the sign-off run](img/mode_changes.png)
 
@@ -49,105 +49,170 @@ The first table holds every row of the specification and every row of the projec
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-25 06:09 UTC (verdict PASS, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
-| s21 | at least 14 dB | 16.99 | 16.08 (ss_hot) | extracted core | met |
-| nf | at most 4 dB | 0.931 | 1.362 (ss_hot) | extracted core | met |
-| match | at most -7 dB | -9.988 | -8.488 (ss_hot) | extracted core | met |
-| op1db | at least -9 dBm | -0.9473 | -1.995 (ss_cold) | extracted core | met |
-| mu | at least 1 | 1.007 | 1.007 (ss_hot) | extracted core | met |
-| vce | at most 1.5 V | 1.344 | 1.372 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
-| power | at most 60 mW | 49.1 | 49.1 (tt) | extracted core | met |
-| nf_1ghz | at most 2.5 dB | 0.7878 | 0.7878 (tt) | extracted core | stretch, met |
-| iip3 | at least -12 dBm | -6.901 | -7.857 (ff_cold) | model | stretch, met |
-| function_typical | at least 14 dB | 17.6 | 17.6 (tt) | extracted core | met |
-| function | at least 14 dB | 17.6 | 16.92 (ss_hot) | extracted core | met |
-| startup | at most 5 us | 2.464 | 3.965 (ss_cold) | extracted core | met |
-| servo_stability | at least 45 deg | 74.16 | 71.24 (ss_hot) | extracted core | met |
-| gain_mismatch | at least 14 dB | 16.54 | 16.54 (tt sample 2) | extracted core | met |
-| current_mismatch | at most 60 mW | 52.41 | 52.41 (tt sample 5) | extracted core | met |
-| model_agreement | at most 0.5 dB | 0.01098 | 0.0321 (ss_hot) | model | met |
-| vce_carrier | at most 1.5 V | 1.215 | 1.215 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_30dbm | at most 1.5 V | 1.321 | 1.388 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_fast_ramp | at most 1.5 V | 1.421 | 1.44 (ss_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_mismatch | at most 1.5 V | - | 1.252 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 10) | extracted core | met |
-| vce_carrier_cut | at most 1.5 V | - | 1.176 (ss_cold temp=-40 vdd=2.2) | extracted core | met |
-| carrier_cut_recovery_us | at most 1 us | - | 0.8659 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
-| op1db_150mhz | at least -9 dBm | -6.092 | -6.404 (ss_hot) | extracted core | met |
-| startup_saturation_us | at most 0.1 us | 0 | 0.04 (ss_cold) | extracted core | met |
-| startup_overshoot_v | at most 0.15 V | 0.06578 | 0.125 (ss_hot) | extracted core | met |
+| s21 | at least 14 dB | 16.51 | 15.48 (ss_hot) | extracted core | met |
+| nf | at most 4 dB | 1.493 | 2.159 (ss_hot) | extracted core | met |
+| match | at most -7 dB | -10.07 | -9.09 (ss_cold) | extracted core | met |
+| op1db | at least -9 dBm | -0.8791 | -1.709 (ss_cold) | extracted core | met |
+| mu | at least 1 | 1.081 | 1.055 (ff_cold) | extracted core | met |
+| vce | at most 1.5 V | 1.274 | 1.281 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| power | at most 60 mW | 49.11 | 49.11 (tt) | extracted core | met |
+| nf_1ghz | at most 2.5 dB | 1.165 | 1.165 (tt) | extracted core | stretch, met |
+| iip3 | at least -12 dBm | -5.391 | -6.408 (ff_cold) | model | stretch, met |
+| function_typical | at least 14 dB | 17.09 | 17.09 (tt) | extracted core | met |
+| function | at least 14 dB | 17.09 | 16.26 (ss_hot) | extracted core | met |
+| startup | at most 5 us | 2.499 | 3.966 (ss_cold) | extracted core | met |
+| servo_stability | at least 45 deg | 74.17 | 71.24 (ss_hot) | extracted core | met |
+| gain_mismatch | at least 14 dB | 16.12 | 16.12 (tt sample 9) | extracted core | met |
+| current_mismatch | at most 60 mW | 54.29 | 54.29 (tt sample 8) | extracted core | met |
+| model_agreement | at most 0.5 dB | 0.0327 | 0.07172 (ss_hot) | model | met |
+| vce_carrier | at most 1.5 V | 1.219 | 1.219 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier_30dbm | at most 1.5 V | 1.311 | 1.376 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_fast_ramp | at most 1.5 V | 1.274 | 1.281 (ff_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier_mismatch | at most 1.5 V | - | 1.251 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 9) | extracted core | met |
+| vce_carrier_cut | at most 1.5 V | - | 1.179 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| carrier_cut_recovery_us | at most 1 us | - | 0.8457 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| op1db_150mhz | at least -9 dBm | -6.128 | -6.427 (ff_cold) | extracted core | met |
+| startup_saturation_us | at most 0.1 us | 0 | 0.08 (ss_cold) | extracted core | met |
+| startup_overshoot_v | at most 0.15 V | 0.06647 | 0.1251 (ss_hot) | extracted core | met |
 | mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
 | mu_wide_mismatch | at least 1 | - | 1 (ff_cold sample 1) | extracted core | met |
-| bias_reference_stability | at least 45 deg | 76.42 | 74.19 (ss_cold) | extracted core | met |
+| bias_reference_stability | at least 45 deg | 76.43 | 74.21 (ss_cold) | extracted core | met |
 | bias_vbe_r_stability | at least 45 deg | 68.92 | 68.03 (ff_cold) | extracted core | met |
-| bias_replica_stability | at least 45 deg | 63.18 | 58.57 (ff_cold) | extracted core | met |
+| bias_replica_stability | at least 45 deg | 63.16 | 58.56 (ff_cold) | extracted core | met |
 | bias_replica_headroom | at least 0.4 V | 0.6681 | 0.4502 (ss_cold) | extracted core | met |
-| model_s21 | at least 14 dB | 17.71 | 17.07 (ss_hot) | model | met |
-| model_match | at most -7 dB | -12.82 | -11.37 (ss_hot) | model | met |
-| model_op1db | at least -9 dBm | -0.978 | -2.047 (ss_cold) | model | met |
-| vce_supply_step | at most 1.5 V | 1.288 | 1.303 (ss_cold vdd=2.2) | extracted core | met |
+| model_s21 | at least 14 dB | 17.23 | 16.45 (ss_hot) | model | met |
+| model_match | at most -7 dB | -11.23 | -10.22 (ss_hot) | model | met |
+| model_op1db | at least -9 dBm | -0.7381 | -1.651 (ss_cold) | model | met |
+| model_op1db_error | at most 1 dB | 0.079 | 0.383 (ff_cold) | model | met |
+| model_lg_agreement | at most 0.5 dB | 0.03408 | 0.03965 (ss_cold) | model | met |
+| vce_supply_step | at most 1.5 V | 1.288 | 1.304 (ss_cold vdd=2.2) | extracted core | met |
 | supply_step_gain_recovery_us | at most 1 us | 0.01 | 0.01 (tt vdd=2.2) | extracted core | met |
+| gain_step | at least 6 dB | 6.589 | 6.367 (ss_hot) | extracted core | met |
+| lg_match | at most -7 dB | -10.1 | -9.097 (ss_hot) | extracted core | met |
+| lg_noise | at most 2 dB | 1.609 | 2.536 (ss_hot) | extracted core | missed (pending) |
+| lg_mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
+| hg_nf_cost | at most 0.3 dB | 0.5602 | 0.7987 (ss_hot) | extracted core | missed (pending) |
+| hg_match_cost | at most 1 dB | 0.02775 | 0.2251 (ss_cold) | extracted core | met |
+| iip3_transistors | at least -12 dBm | -5.799 | -6.994 (ss_cold) | extracted core | met |
+| iip3_rise | at least 6 dB | 6.507 | 6.283 (ss_hot) | extracted core | met |
+| ip1db_rise | at least 6 dB | 6.592 | 6.418 (ss_hot) | extracted core | met |
+| lg_switch_settle_us | at most 1 us | 0.504 | 0.557 (ss_cold vdd=2.2) | extracted core | met |
+| vce_lg_switch | at most 1.5 V | 1.227 | 1.246 (ff_cold vdd=2.2) | extracted core | met |
+| op1db_150mhz_lg | at least -9 dBm | - | - | not run | error (pending) |
+| pd_current | at most 1 uA | 0.07734 | 0.137 (ss_cold temp=85 vdd=2.2) | extracted core | met |
+| wake_settle_us | at most 5 us | 1.889 | 3.302 (ss_cold) | extracted core | met |
+| vce_enable | at most 1.5 V | 1.333 | 1.352 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| off_time_us | at most 2 us | 0.04759 | 0.068 (ss_cold) | extracted core | met |
 
 | small-signal, extracted core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S21, least from 0.15 to 2 GHz (dB) | 16.99 | 16.78 | 16.08 | 17.75 |
-| S21 at 1 GHz (dB) | 17.70 | 17.60 | 17.04 | 18.24 |
-| S11, largest from 0.2 to 2 GHz (dB) | -9.99 | -9.17 | -8.49 | -11.79 |
-| S22, largest from 0.2 to 2 GHz (dB) | -10.11 | -9.35 | -9.21 | -11.04 |
-| mu-factor, least from 10 MHz to 10 GHz | 1.007 | 1.007 | 1.007 | 1.008 |
+| S21, least from 0.15 to 2 GHz (dB) | 16.51 | 16.27 | 15.48 | 17.38 |
+| S21 at 1 GHz (dB) | 17.20 | 17.08 | 16.38 | 17.85 |
+| S11, largest from 0.2 to 2 GHz (dB) | -10.07 | -9.09 | -9.23 | -11.62 |
+| S22, largest from 0.2 to 2 GHz (dB) | -10.10 | -9.32 | -9.10 | -11.12 |
+| mu-factor, least from 10 MHz to 10 GHz | 1.081 | 1.078 | 1.120 | 1.055 |
 | least of mu and mu' from 100 kHz to 20 GHz | 1.00 | 1.00 | 1.00 | 1.00 |
-| noise figure, largest from 0.15 to 2 GHz (dB) | 0.93 | 0.83 | 1.36 | 0.60 |
-| noise figure at 1 GHz (dB) | 0.79 | 0.68 | 1.15 | 0.52 |
+| noise figure, largest from 0.15 to 2 GHz (dB) | 1.49 | 1.30 | 2.16 | 0.97 |
+| noise figure at 1 GHz (dB) | 1.16 | 0.99 | 1.73 | 0.74 |
 
 | OP1dB (dBm), extracted core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0.15 GHz | -6.2 | -5.7 | -6.2 | -6.6 |
-| 0.5 GHz | -1.2 | -2.3 | -1.2 | -1.8 |
-| 1 GHz | -0.9 | -2.0 | -1.2 | -1.2 |
-| 2 GHz | -1.1 | -1.9 | -1.1 | -1.0 |
+| 0.15 GHz | -6.1 | -5.6 | -6.1 | -6.6 |
+| 0.5 GHz | -1.2 | -2.2 | -1.2 | -1.9 |
+| 1 GHz | -0.9 | -1.7 | -1.0 | -1.0 |
+| 2 GHz | -1.0 | -2.3 | -1.2 | -1.5 |
 
 | at 1 GHz, model against extracted core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| S21, extracted core (dB) | 17.70 | 17.60 | 17.04 | 18.24 |
-| S21, model (dB) | 17.71 | 17.62 | 17.07 | 18.24 |
-| S21 error, magnitude (dB) | 0.011 | 0.018 | 0.032 | 0.002 |
-| S21 error, phase (deg) | 0.38 | 0.49 | 0.62 | 0.20 |
-| S11, extracted core (dB) | -12.79 | -12.00 | -11.36 | -14.08 |
-| S11, model (dB) | -12.82 | -12.02 | -11.37 | -14.12 |
-| noise figure, extracted core (dB) | 0.79 | 0.68 | 1.15 | 0.52 |
-| noise figure, model (dB) | 0.79 | 0.68 | 1.15 | 0.52 |
-| OP1dB, extracted core (dBm) | -0.95 | -2.00 | -1.19 | -1.19 |
-| OP1dB, model (dBm) | -0.98 | -2.05 | -1.24 | -1.24 |
-| IIP3, model (dBm) | -6.90 | -7.80 | -6.24 | -7.86 |
-| OIP3, model (dBm) | 10.81 | 9.82 | 10.83 | 10.38 |
+| S21, extracted core (dB) | 17.20 | 17.08 | 16.38 | 17.85 |
+| S21, model (dB) | 17.23 | 17.12 | 16.45 | 17.86 |
+| S21 error, magnitude (dB) | 0.033 | 0.042 | 0.072 | 0.008 |
+| S21 error, phase (deg) | 0.68 | 0.80 | 1.11 | 0.35 |
+| S11, extracted core (dB) | -11.24 | -10.33 | -10.24 | -12.54 |
+| S11, model (dB) | -11.23 | -10.32 | -10.22 | -12.55 |
+| noise figure, extracted core (dB) | 1.16 | 0.99 | 1.73 | 0.74 |
+| noise figure, model (dB) | 1.16 | 0.99 | 1.73 | 0.74 |
+| OP1dB, extracted core (dBm) | -0.77 | -1.70 | -0.95 | -0.99 |
+| OP1dB, model (dBm) | -0.74 | -1.65 | -0.87 | -0.98 |
+| IIP3, model (dBm) | -5.39 | -6.40 | -4.56 | -6.41 |
+| OIP3, model (dBm) | 11.84 | 10.73 | 11.89 | 11.45 |
 
-| model parameter | tt | ss_cold | ss_hot | ff_cold |
+| gain states, extracted core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| c_in_pad | 6.154e-13 | 6.209e-13 | 6.083e-13 | 6.184e-13 |
-| c_in_series | 3.934e-11 | 4.2e-11 | 3.934e-11 | 3.753e-11 |
-| l_in | 2.009e-09 | 2.033e-09 | 2.033e-09 | 1.961e-09 |
-| r_in | 7.835 | 6.937 | 6.994 | 10.07 |
-| g_in | 0.02452 | 0.02113 | 0.02175 | 0.03027 |
-| c_in | 2.179e-12 | 2.12e-12 | 2.374e-12 | 2.132e-12 |
-| gm | 0.2812 | 0.2551 | 0.2421 | 0.3326 |
-| f_high_pass | 8.311e+07 | 6.886e+07 | 7.778e+07 | 9.837e+07 |
-| f_pole | 2.604e+09 | 2.568e+09 | 2.437e+09 | 2.81e+09 |
-| q_pole | 1.21 | 1.336 | 1.355 | 1.027 |
-| c_out_series | 1.27e-10 | 1.397e-10 | 1.397e-10 | 1.144e-10 |
-| g_out | 0.01487 | 0.01366 | 0.01346 | 0.01654 |
-| c_out | 7.847e-13 | 7.911e-13 | 7.943e-13 | 7.769e-13 |
-| noise_v | 8.403e-20 | 7.399e-20 | 1.146e-19 | 5.674e-20 |
-| noise_i | 2.104e-23 | 1.744e-23 | 3.647e-23 | 1.214e-23 |
-| noise_rho | 0.1701 | 0.1635 | 0.1798 | 0.1688 |
-| v_limit | 0.04767 | 0.04488 | 0.05136 | 0.04124 |
-| knee | 0.1738 | 0.1767 | 0.1851 | 0.1651 |
+| supply current, either state (mA) | 24.55 | 19.82 | 24.36 | 24.26 |
+| gain at 1 GHz, high gain (dB) | 17.19 | 17.07 | 16.37 | 17.85 |
+| gain at 1 GHz, low gain (dB) | 10.56 | 10.34 | 9.99 | 10.99 |
+| gain step, least from 0.15 to 2 GHz (dB) | 6.59 | 6.71 | 6.37 | 6.81 |
+| noise figure, largest from 0.15 to 2 GHz, high gain (dB) | 1.49 | 1.30 | 2.16 | 0.97 |
+| the same without the attenuator (dB) | 0.93 | 0.83 | 1.36 | 0.61 |
+| noise figure, largest, low gain (dB) | 8.24 | 7.52 | 9.00 | 7.30 |
+| worse of S11 and S22, high gain (dB) | -10.07 | -9.09 | -9.10 | -11.12 |
+| worse of S11 and S22, low gain (dB) | -10.10 | -9.32 | -9.10 | -11.11 |
+| OP1dB at 0.15 GHz, high gain (dBm) | -6.0 | -5.6 | -6.1 | -6.5 |
+| OP1dB at 0.5 GHz, high gain (dBm) | -1.2 | -2.1 | -1.0 | -1.8 |
+| OP1dB at 1 GHz, high gain (dBm) | -0.8 | -1.7 | -0.9 | -1.0 |
+| OP1dB at 2 GHz, high gain (dBm) | -0.9 | -1.9 | -1.0 | -1.2 |
+| OP1dB at 0.15 GHz, low gain (dBm) | -6.1 | -5.6 | -6.1 | -6.7 |
+| OP1dB at 0.5 GHz, low gain (dBm) | -1.2 | -2.1 | -1.0 | -1.8 |
+| OP1dB at 1 GHz, low gain (dBm) | -0.8 | -1.8 | -1.0 | -1.0 |
+| OP1dB at 2 GHz, low gain (dBm) | -0.8 | -1.7 | -1.0 | -1.1 |
+| OP1dB at 0.15 GHz settled, low gain (dBm) | -6.12 | -5.50 | -6.31 | refused (pending) |
+| input P1dB at 0.15 GHz settled, low gain (dBm) | -15.77 | -15.14 | -15.67 | refused (pending) |
+| input P1dB at 1 GHz, high gain (dBm) | -17.07 | -17.78 | -16.41 | -17.86 |
+| input P1dB at 1 GHz, low gain (dBm) | -10.48 | -11.20 | -9.99 | -11.16 |
+| IIP3 at 1 GHz, high gain, transistors (dBm) | -5.80 | -6.99 | -5.26 | -6.78 |
+| IIP3 at 1 GHz, low gain, transistors (dBm) | 0.71 | -0.38 | 1.03 | -0.13 |
+| IIP3 at 1 GHz, high gain, model (dBm) | -5.39 | -6.40 | -4.56 | -6.41 |
+| IIP3 at 1 GHz, low gain, model (dBm) | 1.28 | 0.39 | 1.89 | 0.46 |
+| lg change settled, 2.2 V (us) | 0.50 | 0.56 | 0.47 | 0.23 |
+| col's excursion on an lg change, 2.2 V (V) | 0.054 | 0.068 | 0.034 | 0.082 |
+
+| power-down, extracted core | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| supply current with en low, own supply (uA) | 0.046 | 0.067 | 0.230 | 0.009 |
+| wake-up from en rising, own supply (us) | 1.89 | 3.30 | 2.69 | 2.21 |
+| current under 1% after en falls, own supply (us) | 0.048 | 0.068 | 0.051 | 0.050 |
+| largest VCE while conducting over the en edges, own supply (V) | 1.084 | 1.777 | 1.271 | 1.352 |
+
+| model parameter, high-gain card | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| lg | 0 | 0 | 0 | 0 |
+| r_att | 39.28 | 42.52 | 41.15 | 37.3 |
+| c_att | 4.248e-13 | 3.784e-13 | 4.566e-13 | 3.423e-13 |
+| g_att_in | 0.006611 | 0.006086 | 0.005233 | 0.008214 |
+| c_att_in | 1.192e-14 | 2.804e-14 | 1e-16 | 5.77e-14 |
+| g_att_out | 0.009265 | 0.008937 | 0.008545 | 0.009843 |
+| c_att_out | 2.051e-13 | 2.118e-13 | 3.179e-13 | 1.905e-14 |
+| c_in_pad | 1.186e-12 | 1.188e-12 | 1.168e-12 | 1.187e-12 |
+| c_in_series | 3.979e-11 | 4.239e-11 | 3.979e-11 | 3.795e-11 |
+| l_in | 2.104e-09 | 2.125e-09 | 2.147e-09 | 2.026e-09 |
+| r_in | 12.67 | 11.56 | 12.91 | 14.65 |
+| g_in | 0.02608 | 0.02224 | 0.02292 | 0.03328 |
+| c_in | 2.477e-12 | 2.38e-12 | 2.678e-12 | 2.53e-12 |
+| gm | 0.2662 | 0.2432 | 0.2247 | 0.3189 |
+| f_high_pass | 7.824e+07 | 6.517e+07 | 7.161e+07 | 9.408e+07 |
+| f_pole | 2.509e+09 | 2.472e+09 | 2.354e+09 | 2.701e+09 |
+| q_pole | 1.101 | 1.203 | 1.173 | 0.9657 |
+| v_limit | 0.05058 | 0.04818 | 0.05612 | 0.04338 |
+| knee | 0.213 | 0.2044 | 0.219 | 0.2083 |
+| c_col | 7.094e-12 | 7.852e-12 | 7.656e-12 | 6.513e-12 |
+| v_swing | 0.9246 | 0.8908 | 0.8131 | 1.004 |
+| swing_softness | 0.2 | 0.2 | 0.2 | 0.2 |
+| c_out_series | 1.269e-10 | 1.395e-10 | 1.393e-10 | 1.143e-10 |
+| g_out | 0.01487 | 0.01362 | 0.01331 | 0.0167 |
+| c_out | 7.876e-13 | 7.944e-13 | 7.989e-13 | 7.787e-13 |
+| noise_v | 1.334e-19 | 1.111e-19 | 2.033e-19 | 8.234e-20 |
+| noise_i | 3.207e-23 | 2.685e-23 | 5.167e-23 | 1.948e-23 |
+| noise_rho | 0.1585 | 0.1544 | 0.1827 | 0.1478 |
 
 
 <!-- end of results -->
 
-Below about 0.5 GHz the stage-1 collector swing, Ic1/(w Ctot), clips first, so OP1dB at 150 MHz is 3.6 to 5.2 dB lower than at 1 GHz. Read settled (the op1db_150mhz row: each step of a stepped 150 MHz carrier held until col, the array's base and vg stop moving, with the -21 dBm step held 6 us), it is -6.09 dBm at tt, -5.56 dBm at ss_cold, -6.40 dBm at ss_hot and -6.39 dBm at ff_cold, above the -9 dBm that the project sets for the low band. The 150 MHz line of the table above is the p1db bench's 12-period sweep, which lies 0.1 to 0.24 dB below the settled figures.
+Below about 0.5 GHz the stage-1 collector swing, Ic1/(w Ctot), clips first, so OP1dB at 150 MHz is 3.9 to 5.6 dB lower than at 1 GHz. Read settled (the op1db_150mhz row: each step of a stepped 150 MHz carrier held until col, the array's base and vg stop moving, with the -21 dBm step held 6 us), it is -6.13 dBm at tt, -5.40 dBm at ss_cold, -6.28 dBm at ss_hot and -6.43 dBm at ff_cold, above the -9 dBm that the project sets for the low band. The 150 MHz line of the table above is the p1db bench's 12-period sweep, which lies within 0.21 dB of the settled figures.
 
 ## Curves
 
@@ -163,7 +228,7 @@ Below about 0.5 GHz the stage-1 collector swing, Ic1/(w Ctot), clips first, so O
 
 ## Out-of-band stability
 
-The mu-factor stays just above 1 from 10 MHz to 10 GHz at every corner (the mu row), and from 100 kHz to 20 GHz too (mu_wide, and mu_wide_mismatch over 20 samples at ff_cold). It is close to 1/|S22| at both ends because the amplifier is almost unilateral (S12 below -67 dB), and near 100 kHz both ports are coupled through capacitors, so mu tends to 1 there. Below the servo's crossover (0.53 to 0.95 MHz) the servo makes the collector look inductive, and through Cf that would give the input a negative conductance at a few megahertz. R_col, a 406 ohm resistor from the collector to ground, keeps the collector resistive there: the least input resistance from 0.5 to 10 MHz is 71 ohm at ff_cold and 91 to 143 ohm at the other corners, so a reactive source at a few megahertz cannot make the amplifier oscillate.
+The mu-factor stays just above 1 from 10 MHz to 10 GHz at every corner (the mu row), and from 100 kHz to 20 GHz too (mu_wide, and mu_wide_mismatch over 20 samples at ff_cold). It is close to 1/|S22| at both ends because the amplifier is almost unilateral (S12 below -67 dB), and near 100 kHz both ports are coupled through capacitors, so mu tends to 1 there. Below the servo's crossover (0.53 to 0.95 MHz) the servo makes the collector look inductive, and through Cf that would give the input a negative conductance at a few megahertz. R_col, a 406 ohm resistor from the collector to ground, keeps the collector resistive there: the least input resistance from 0.5 to 10 MHz is 81 ohm at ff_cold and 96 to 147 ohm at the other corners, so a reactive source at a few megahertz cannot make the amplifier oscillate.
 
 ## Model
 
@@ -200,17 +265,17 @@ The model records above were made on commit bb7e9a0, the circuit of the sign-off
 | array current | 11.98 mA at tt, PTAT (8.43 mA at ss_cold, 12.9 mA at ss_hot), from the bias cell's own bench (`make bias`, schematic, 2026-12-25 05:17 UTC) |
 | stage-2 current | 8.2 to 9.9 mA over the corners, flat in temperature, from the same bench |
 | stage-1 collector | 0.7 vb2, about 0.88 V at tt, at every supply |
-| largest npn13G2 VCE at 2.2 V, from the start of a 1 us ramp | 1.372 V (output stage, ss_cold, -40 C) |
-| the same with a 100 ns ramp | 1.440 V (output stage, ss_cold, -40 C) |
-| with a carrier at 150 MHz, settled | 1.215 V at -35 dBm and 1.388 V at -30 dBm (ff_cold, -40 C); at most 1.252 V over 20 mismatch samples at -35 dBm (ff_cold) |
-| after a settled -27 dBm carrier is cut | at most 1.176 V from three carrier periods after the cut, col back within 0.87 us (ff_cold and ss_cold, -40 C) |
-| after a supply step of 2.2 to 1.8 V in 10 ns and back, from the DC operating point | at most 1.303 V while conducting (output stage, ss_cold); the 1 GHz gain within 0.5 dB of its settled value in the first 10 ns window after either edge, at every corner |
-| start-up, settled from the start of a 1 us ramp | 2.46 us (tt) to 3.97 us (ss_cold) |
-| array during start-up | the load is preset from its replica, so col rises once; the array sits saturated for 0.04 us at ss_cold and not at all at the other corners, and col overshoots its settled value by at most 0.125 V (ss_hot) |
+| largest npn13G2 VCE at 2.2 V, from the start of a 1 us ramp | 1.281 V (ff_cold, -40 C) |
+| the same with a 100 ns ramp | 1.281 V (ff_cold, -40 C) |
+| with a carrier at 150 MHz, settled | 1.219 V at -35 dBm (ff_cold, -40 C) and 1.376 V at -30 dBm (ff_cold, -40 C); at most 1.251 V over 20 mismatch samples at -35 dBm (ff_cold) |
+| after a settled -27 dBm carrier is cut | at most 1.179 V from three carrier periods after the cut, col back within 0.85 us (ff_cold and ss_cold, -40 C) |
+| after a supply step of 2.2 to 1.8 V in 10 ns and back, from the DC operating point | at most 1.304 V while conducting (ss_cold); the 1 GHz gain within 0.5 dB of its settled value within 0.01 us of either edge, at every corner |
+| start-up, settled from the start of a 1 us ramp | 2.50 us (tt) to 3.97 us (ss_cold) |
+| array during start-up | the load is preset from its replica, so col rises once; the array sits saturated for at most 0.08 us (ss_cold), and col overshoots its settled value by at most 0.125 V (ss_hot) |
 | servo phase margin | 71.2 deg (ss_hot) to 74.2 deg (tt), crossover 0.53 to 0.95 MHz |
-| bias cell loop margins | reference follower at least 74.2 deg (ss_cold), VBE/R loop at least 68.0 deg and stage-2 replica at least 58.6 deg (ff_cold) |
-| stage-2 replica VCE at the operating point | at least 0.450 V (ss_cold, 1.8 V), out of soft saturation |
-| supply power over 20 mismatch samples at tt | at most 52.4 mW |
+| bias cell loop margins | reference follower at least 74.2 deg (ss_cold), VBE/R loop at least 68.0 deg (ff_cold) and stage-2 replica at least 58.6 deg (ff_cold) |
+| stage-2 replica VCE at the operating point | at least 0.450 V (ss_cold), out of soft saturation |
+| supply power over 20 mismatch samples at tt | at most 54.3 mW |
 | array NFmin and Ropt at 1 GHz, tt (budget) | 0.28 dB, 102 ohm |
 
 Note that the array's VCE during start-up is judged on the nominal circuit only. On the circuit before R_col and the load preset, two of the 20 mismatch samples at tt (2.0 V) took col to 1.53 and 1.67 V for a moment during start-up; the mismatch samples have not been run through start-up on this circuit.

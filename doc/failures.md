@@ -255,9 +255,9 @@ In the fresh-clone CI run of 2026-12-25 10:20 UTC on commit 832bfee, the carrier
 
 Cause: the simulator's linear solver, not the circuit. A 20 ns two-tone deck at ss_hot, timed on the same case with the attenuator's gate drives swapped, took the same 5266 Newton iterations and 1011 time points with every variant, but from 10 to 152 s; the amplifier with the attenuator replaced by a wire took 148 s. `perf` put most of the time in SPARSE 1.3's row elimination: SPARSE picks its pivot order from the matrix's values at the first factorization, and for some of these netlists that order fills the factors in, so each factorization costs ten to twenty times more. A different relative or absolute pivot threshold changed which variants were slow, not whether one was. KLU, which orders the matrix from its structure alone, ran every variant in about 5 s.
 
-Fix: the transient benches choose KLU at 0 C and above and keep SPARSE below. The two-tone run at tt gave the same three figures to six digits as SPARSE had in the CI run, and the lg switching run at tt the same settling time and VCE. KLU could not replace SPARSE everywhere: it has no absolute pivot threshold, and at -40 C it lost the DC operating point (singular pivots on the MOS models' internal nodes, then NaN) in 4 of the 20 carrier mismatch samples at ff_cold and, in the fresh-clone CI run of 2026-12-25 14:21 UTC with KLU in every transient, in the p1db, two-tone, two-state compression and compression benches at ss_cold (1.8 V, -40 C); SPARSE finds all of these, and it was slow only at 85 C. A relative pivot threshold of 0.1 or 0.01, more gmin steps, source stepping alone, or nodesets on the amplifier's top-level nets each mended some of these cases and broke others. Nodesets on every net of the netlist mended all eight cases tried, but they name the extracted core's nets, which change with its layout. The benches with a noise analysis (noise, low_gain) and the sp bench keep SPARSE, because KLU does not serve `.noise`. The attenuator keeps its weak gate drivers.
+Fix: the transient benches choose KLU at 0 C and above and keep SPARSE below. The two-tone run at tt gave the same three figures to six digits as SPARSE had in the CI run, and the lg switching run at tt the same settling time and VCE. KLU could not replace SPARSE everywhere: it has no absolute pivot threshold, and at -40 C it lost the DC operating point (singular pivots on the MOS models' internal nodes, then NaN) in 4 of the 20 carrier mismatch samples at ff_cold and, in the fresh-clone CI run of 2026-12-25 14:21 UTC with KLU in every transient, in the p1db, two-tone, two-state compression and compression benches at ss_cold (1.8 V, -40 C); SPARSE finds all of these, and it was slow only at 85 C. A relative pivot threshold of 0.1 or 0.01, more gmin steps, source stepping alone, or nodesets on the amplifier's top-level nets each mended some of these cases and broke others. Nodesets on every net of the netlist mended all eight cases tried, but they name the extracted core's nets, which change with its layout. The benches with a noise analysis (noise, low_gain) and the sp bench keep SPARSE, because KLU does not serve `.noise`. The attenuator keeps its weak gate drivers. In the fresh-clone CI run of 2026-12-25 15:13 UTC with this choice every transient run finished: the longest were the compression bench in low gain (25 minutes at ff_cold on SPARSE, 10 us last hold, 11 to 18 minutes elsewhere) and in high gain (10 to 18 minutes), and CI took 74 minutes in all, still far over its aim of 30. The compression bench at -40 C and the carrier mismatch samples on SPARSE are most of it.
 
 
 ## Low-gain compression at ff_cold read before it had settled (op1db_150mhz_lg)
 
-The project's CI run of commit fed1108 refused the compression bench's low-gain run at ff_cold: col's one-period mean moved 3.45 mV over the last 0.5 us of the -14 dBm step, against the 2.5 mV allowed. The step starts a slow settling of the servo, as the -21 dBm step does in high gain: col's mean jumps to about 1.02 V and decays towards 0.92 V with a time constant of about 2.4 us, so after the 6 us hold it still moved 2.44 mV in a rerun with KLU (signoff sim, 2026-12-25 13:30 UTC), a pass by 0.06 mV. The low-gain row now holds its last step 10 us; the same run then read -6.49 dBm against -6.48 dBm with 6 us.
+The project's CI run of commit fed1108 refused the compression bench's low-gain run at ff_cold: col's one-period mean moved 3.45 mV over the last 0.5 us of the -14 dBm step, against the 2.5 mV allowed. The step starts a slow settling of the servo, as the -21 dBm step does in high gain: col's mean jumps to about 1.02 V and decays towards 0.92 V with a time constant of about 2.4 us, so after the 6 us hold it still moved 2.44 mV in a rerun with KLU (signoff sim, 2026-12-25 13:30 UTC), a pass by 0.06 mV. The low-gain row now holds its last step 10 us; the same run then read -6.49 dBm against -6.48 dBm with 6 us. That was not enough: in the fresh-clone CI run of 2026-12-25 15:13 UTC the run at ff_cold, on SPARSE at -40 C, was refused again at 2.67 mV. By then col had stopped decaying, but in this deep compression its one-period means jitter from period to period by 0.3 to 0.6 mV rms, with either solver, with the largest time step at a hundredth of a period and with reltol 1e-5 (single runs with a shortened plan), so over 75 periods the 2.5 mV test passes or fails by chance. The cause of the jitter is not found; the row stands in `signoff/pending` with no figure at ff_cold.
