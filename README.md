@@ -123,7 +123,7 @@ From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signo
 | input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:match: -0.768108 dB (at most -7) at ff_cold; 4 values from -0.93041 to -0.76811, 4 outside |
 | attenuator_shunt_gates_on_the_wrong_driver | `tests/faults/attenuator_shunt_gates_on_the_wrong_driver.patch` | pass: caught by spec:gain_step: -0.476747 dB (at least 6) at ff_cold; 4 values from -0.47675 to 0.16849, 4 outside |
 
-From `signoff run signoff/lna_core.toml` of 2026-12-25 06:09 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
+From `signoff run signoff/lna_core.toml` of 2026-12-25 18:00 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
 
 | check | result |
 |---|---|
@@ -131,10 +131,10 @@ From `signoff run signoff/lna_core.toml` of 2026-12-25 06:09 UTC (verdict PASS),
 | lvs | pass: 85 devices and 6 ports match |
 | pex | pass: 534.7 fF and 0 resistors of wiring in build/signoff/lna_core/netlists/lna_core.spice |
 | faults | pass: caught by lvs:lna_core: npn13g2: 11 in the layout, 1 in the schematic (parallel ones as one) |
-| function at tt | 17.6 dB (at least 14 dB), extracted core |
-| function at ss_cold | 17.49 dB (at least 14 dB), extracted core |
-| function at ss_hot | 16.92 dB (at least 14 dB), extracted core |
-| function at ff_cold | 18.14 dB (at least 14 dB), extracted core |
+| function at tt | 17.09 dB (at least 14 dB), extracted core |
+| function at ss_cold | 16.97 dB (at least 14 dB), extracted core |
+| function at ss_hot | 16.26 dB (at least 14 dB), extracted core |
+| function at ff_cold | 17.75 dB (at least 14 dB), extracted core |
 | area | 21079 um2 |
 | extracted wiring capacitance | 535 fF |
 
