@@ -43,10 +43,10 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vsup) v(xdut.col) v(xdut.in) v(xdut.vg) v(xdut.start) v(xdut.out) v(xdut.e2) v(xdut.vb2)
 + v(xdut.xbias.a) v(xdut.xbias.c8) v(xdut.xbias.e0) v(xdut.xbias.cr) v(xdut.xbias.rb)
-+ v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r)
++ v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r) v(xdut.xservo.rep)
 tran 2n $&run_stop
 
-* VCE and VBE of each npn13G2 group, the bias cell's five included
+* VCE and VBE of each npn13G2 group
 let vdd = v(vdd)
 let i(vdd) = i(vsup)
 let vce_array = v(xdut.col)
@@ -63,6 +63,8 @@ let vce_vbe_over_r = v(xdut.xbias.ka)
 let vbe_vbe_over_r = v(xdut.xbias.p)
 let vce_replica = v(xdut.xbias.c2r) - v(xdut.xbias.e2r)
 let vbe_replica = v(xdut.vb2) - v(xdut.xbias.e2r)
+let vce_load_preset = v(xdut.xservo.rep)
+let vbe_load_preset = v(xdut.in)
 
 * settling nodes and the operating point's state
 let v(col) = v(xdut.col)
@@ -71,6 +73,7 @@ let v(vg) = v(xdut.vg)
 let v(start) = v(xdut.start)
 wrdata carrier_cut.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output vce_core_unit vbe_core_unit
 + vce_core_eight vbe_core_eight vce_reference vbe_reference vce_vbe_over_r vbe_vbe_over_r vce_replica vbe_replica
++ vce_load_preset vbe_load_preset
 + v(col) v(base) v(vg) v(start)
 echo "carrier_dbm = $&carrier_dbm" > carrier_cut_run.txt
 echo "carrier_frequency = $&carrier_frequency" >> carrier_cut_run.txt

@@ -15,9 +15,10 @@ horizon-lna enable: en stepped up and down with 1 ns edges on a supply already u
 .csparam sleep_at={sleep_at}
 .csparam run_stop={run_stop}
 
-* supply, terminated ports, lg low
+* supply, terminated ports, en through 1k, lg low
 vsup vdd 0 dc {vdd}
-ven en 0 pwl(0 0 {wake_at} 0 {wake_at + 1n} {vdd} {sleep_at} {vdd} {sleep_at + 1n} 0)
+ven en_source 0 pwl(0 0 {wake_at} 0 {wake_at + 1n} {vdd} {sleep_at} {vdd} {sleep_at + 1n} 0)
+ren en_source en 1k
 rsrc p1 0 50
 .param lg=0
 blg lg 0 v={lg}*v(vdd)
@@ -34,7 +35,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vsup) v(xdut.col) v(xdut.in) v(xdut.out) v(xdut.e2) v(xdut.vb2)
 + v(xdut.xbias.a) v(xdut.xbias.c8) v(xdut.xbias.e0) v(xdut.xbias.cr) v(xdut.xbias.rb)
-+ v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r)
++ v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r) v(xdut.xservo.rep)
 tran 1n $&run_stop
 
 * settling signals, as the function bench has them
@@ -43,7 +44,7 @@ let v(col) = v(xdut.col)
 let v(e2) = v(xdut.e2)
 let v(in) = v(xdut.in)
 
-* VCE and VBE of each npn13G2 group, the bias cell's five included
+* VCE and VBE of each npn13G2 group
 let vce_array = v(xdut.col)
 let vbe_array = v(xdut.in)
 let vce_output = v(xdut.out) - v(xdut.e2)
@@ -58,9 +59,12 @@ let vce_vbe_over_r = v(xdut.xbias.ka)
 let vbe_vbe_over_r = v(xdut.xbias.p)
 let vce_replica = v(xdut.xbias.c2r) - v(xdut.xbias.e2r)
 let vbe_replica = v(xdut.vb2) - v(xdut.xbias.e2r)
+let vce_load_preset = v(xdut.xservo.rep)
+let vbe_load_preset = v(xdut.in)
 wrdata enable.txt i(vdd) v(col) v(e2) v(in) vce_array vbe_array vce_output vbe_output
 + vce_core_unit vbe_core_unit vce_core_eight vbe_core_eight vce_reference vbe_reference
 + vce_vbe_over_r vbe_vbe_over_r vce_replica vbe_replica
++ vce_load_preset vbe_load_preset
 echo "wake_at = $&wake_at" > enable_edges.txt
 echo "sleep_at = $&sleep_at" >> enable_edges.txt
 echo "temperature = $temp" >> enable_edges.txt

@@ -39,13 +39,13 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vsup) v(out) v(xdut.col) v(xdut.in) v(xdut.vg) v(xdut.start) v(xdut.out) v(xdut.e2) v(xdut.vb2)
 + v(xdut.xbias.a) v(xdut.xbias.c8) v(xdut.xbias.e0) v(xdut.xbias.cr) v(xdut.xbias.rb)
-+ v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r)
++ v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r) v(xdut.xservo.rep)
 * A 100 ps step gives 10 points a period of the tone. The gain is read from the tone's
 * fundamental over linear segments, which reads it low by the same amount in both states, and
 * only its changes are judged here.
 tran 100p $&run_stop 0 100p
 
-* VCE and VBE of each npn13G2 group, the bias cell's five included
+* VCE and VBE of each npn13G2 group
 let vdd = v(vdd)
 let i(vdd) = i(vsup)
 let vce_array = v(xdut.col)
@@ -62,6 +62,8 @@ let vce_vbe_over_r = v(xdut.xbias.ka)
 let vbe_vbe_over_r = v(xdut.xbias.p)
 let vce_replica = v(xdut.xbias.c2r) - v(xdut.xbias.e2r)
 let vbe_replica = v(xdut.vb2) - v(xdut.xbias.e2r)
+let vce_load_preset = v(xdut.xservo.rep)
+let vbe_load_preset = v(xdut.in)
 
 * output, the nodes whose mean must stop moving, and the state the operating point must land in
 let v(rfout) = v(out)
@@ -71,6 +73,7 @@ let v(vg) = v(xdut.vg)
 let v(start) = v(xdut.start)
 wrdata lg_switch.txt vdd i(vdd) vce_array vbe_array vce_output vbe_output vce_core_unit vbe_core_unit
 + vce_core_eight vbe_core_eight vce_reference vbe_reference vce_vbe_over_r vbe_vbe_over_r vce_replica vbe_replica
++ vce_load_preset vbe_load_preset
 + v(rfout) v(col) v(vb2) v(vg) v(start)
 echo "lg_up = $&lg_up" > lg_switch_run.txt
 echo "lg_down = $&lg_down" >> lg_switch_run.txt
