@@ -1,6 +1,6 @@
 # horizon-lna
 
-BENCHES := sp noise p1db idle function loop carrier carrier_cut compression bias_loops supply_step low_gain gain_states_p1db two_tone lg_switch enable
+BENCHES := sp noise p1db idle function loop carrier carrier_cut compression bias_loops supply_step low_gain gain_states_p1db two_tone lg_switch enable enable_sequence
 CONFIG := signoff/lna.toml
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

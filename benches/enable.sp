@@ -17,7 +17,8 @@ horizon-lna enable: en stepped up and down with 1 ns edges on a supply already u
 
 * supply, terminated ports, en through 1k, lg low
 vsup vdd 0 dc {vdd}
-ven en_source 0 pwl(0 0 {wake_at} 0 {wake_at + 1n} {vdd} {sleep_at} {vdd} {sleep_at + 1n} 0)
+vstate state 0 pwl(0 0 {wake_at} 0 {wake_at + 1n} 1 {sleep_at} 1 {sleep_at + 1n} 0)
+ben en_source 0 v=v(state)*v(vdd)
 ren en_source en 1k
 rsrc p1 0 50
 .param lg=0

@@ -31,11 +31,14 @@ horizon-lna enable sequence: short en-low pulses and slow en edges on a settled 
 
 * supply, terminated ports, en through 1k, lg low
 vsup vdd 0 dc {vdd}
-ven en_source 0 pwl(0 {vdd}
-+ {at1} {vdd} {at1 + edge} 0 {at1 + pulse1} 0 {at1 + pulse1 + edge} {vdd}
-+ {at2} {vdd} {at2 + edge} 0 {at2 + pulse2} 0 {at2 + pulse2 + edge} {vdd}
-+ {at3} {vdd} {at3 + edge} 0 {at3 + pulse3} 0 {at3 + pulse3 + edge} {vdd}
-+ {fall_at} {vdd} {fall_at + slow_edge} 0 {rise_at} 0 {rise_at + slow_edge} {vdd})
+* en is a control source times vdd, as the other benches drive their mode pins; with a PWL source
+* of its own on en the DC operating point failed to converge at tt
+vstate state 0 pwl(0 1
++ {at1} 1 {at1 + edge} 0 {at1 + pulse1} 0 {at1 + pulse1 + edge} 1
++ {at2} 1 {at2 + edge} 0 {at2 + pulse2} 0 {at2 + pulse2 + edge} 1
++ {at3} 1 {at3 + edge} 0 {at3 + pulse3} 0 {at3 + pulse3 + edge} 1
++ {fall_at} 1 {fall_at + slow_edge} 0 {rise_at} 0 {rise_at + slow_edge} 1)
+ben en_source 0 v=v(state)*v(vdd)
 ren en_source en 1k
 rsrc p1 0 50
 .param lg=0

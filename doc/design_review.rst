@@ -287,6 +287,66 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - The carrier bench starts from the DC operating point and refuses an operating point in the wrong state or a transient one. Every pending reason was rewritten from the runs of this circuit.
      - carrier rows at every corner; ``signoff/pending`` read against the CI run
      - met: every carrier row has a figure at every corner, ss_cold included; every line of the pending list was read against this run
+   * - 38
+     - The load preset's replica units pass 1.5 V while conducting on en edges.
+     - serious
+     - None yet: three cascode attempts.
+     - rows vce_enable, vce_enable_sequence; ``tests/test_vce_groups.py``
+     - missed: 1.683 V on en falling, 2.186 V after 50 ns (ff_cold, 2.2 V); pending
+   * - 39
+     - An en-low pulse shorter than the release leaves the preset unarmed.
+     - minor
+     - Not built: power-down made atomic, or the preset re-armed on load_on rising.
+     - enable with 20, 100 and 1000 ns pulses, saturation and overshoot printed, not built (``signoff/pending``: enable_pulse_preset)
+     - not built; the enable_sequence bench's 50, 80 and 150 ns pulses read VCE only
+   * - 40
+     - High gain passes 1.5 V of VCE below its input compression, and no row says where lg must take over.
+     - serious
+     - The datasheet names -30 dBm at 150 MHz as the strongest high-gain carrier shown within 1.5 V. The low-gain carrier row at -24 dBm is not built.
+     - carrier rows (vce_carrier_30dbm); low-gain carrier row not built (``signoff/pending``: vce_carrier_lg)
+     - vce_carrier_30dbm met, at most 1.376 V (ff_cold, -40 C); the datasheet names the level
+   * - 41
+     - The thick-oxide series switch costs high gain more noise than its on-resistance.
+     - serious
+     - Not built: a thin-oxide series switch on a gate rail of about 1.07 V.
+     - low_gain at every corner (rows hg_nf_cost, lg_noise)
+     - missed: hg_nf_cost 0.36 (ff_cold) to 0.80 dB (ss_hot), lg_noise 2.54 dB (ss_hot); pending
+   * - 42
+     - CI is at two thirds of its limit before the other blocks are drawn.
+     - serious
+     - Not built: slowest runs first, holds cut to what the settling test needs.
+     - the fresh-clone CI time, at most 45 minutes (``signoff/pending``: ci_time)
+     - missed: the last landed CI took 4014 s (67 minutes); pending
+   * - 43
+     - A 1.2 V gate supply leaves the thin oxide no margin.
+     - serious
+     - Not built: a rail of about 1.07 V from VBE and a PTAT drop, with a thin-oxide stress row.
+     - not built (``signoff/pending``: thin_oxide_switch)
+     - not built
+   * - 44
+     - The pad is DC-coupled to the attenuator, while the port tables called rfin AC-coupled.
+     - serious
+     - The port tables now say that rfin reaches the attenuator's switches at DC. The DC window, or a DC block at the pad, is not built.
+     - not built (``signoff/pending``: rfin_dc_window)
+     - not built
+   * - 45
+     - The thin-oxide switch alone leaves lg_noise and the high-gain noise without margin.
+     - serious
+     - Not built: the coil retuned, thin-oxide shunt switches on the same rail.
+     - low_gain at every corner, with the thin-oxide switch (``signoff/pending``: thin_oxide_switch)
+     - not built
+   * - 46
+     - The switch's driver on a 1.2 V rail is too weak.
+     - minor
+     - Not built: every driver sg13_hv, with a stronger pull-up on the rail.
+     - lg_switch at ss_cold and ss_hot, with the thin-oxide switch (``signoff/pending``: thin_oxide_switch)
+     - not built
+   * - 47
+     - MOS fingers wider than the cards are fitted for (10 um a finger).
+     - serious
+     - Not built: every MOS at most 10 um a finger, and a test that fails on a wider one.
+     - not built (``signoff/pending``: mos_finger_width)
+     - not built
 
 The low-gain state: attenuator or bypass
 ----------------------------------------

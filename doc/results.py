@@ -15,8 +15,13 @@ DATASHEET = ROOT / "doc/datasheet.md"
 BEGIN = "<!-- results: written by doc/results.py from the last sign-off run -->"
 END = "<!-- end of results -->"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+# at 2.2 V and a given temperature ss_hot is the same run as ss_cold, so rows there leave it out
+SAME_AS_SS_COLD = ("ss_hot",)
 # a post script that refused its run (an unsettled large-signal run) leaves this mark
 REFUSED = "refused"
+# every VCE figure counts a device only while it conducts
+VCE_FIGURE = "vce_max_v"
+VCE_READING = " while conducting (above 1% of its settled current)"
 
 
 def rows():
@@ -34,7 +39,10 @@ def limit(spec):
     if "max" in spec:
         parts.append(f"at most {spec['max']:g}")
     unit = spec.get("unit", "")
-    return " and ".join(parts) + (f" {unit}" if unit else "")
+    text = " and ".join(parts) + (f" {unit}" if unit else "")
+    if spec["figure"].endswith(VCE_FIGURE):
+        text += VCE_READING
+    return text
 
 
 def holds(spec, value):
@@ -170,11 +178,20 @@ def printed(bench, corner, suffix=""):
 
 
 def corner_table(title, entries):
-    """A table with a row per (label, bench, figure, format) and a column per corner."""
+    """A table with a row per (label, bench, figure, format) and a column per corner.
+
+    An entry may add the suffix of a row's own runs and then the corners that the row leaves
+    out, whose cells read "not run".
+    """
     lines = [f"| {title} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-    for label, bench, name, form, *suffix in entries:
+    for label, bench, name, form, *rest in entries:
+        suffix = rest[:1]
+        skipped = rest[1] if len(rest) > 1 else ()
         cells = []
         for corner in CORNERS:
+            if corner in skipped:
+                cells.append("not run")
+                continue
             figures = printed(bench, corner, *suffix)
             if name in figures:
                 cells.append(format(figures[name], form))
@@ -275,6 +292,12 @@ def datasheet_tables(report, stamp):
         ("wake-up from en rising, own supply (us)", "enable", "wake_settle_us", ".2f"),
         ("current under 1% after en falls, own supply (us)", "enable", "off_time_us", ".3f"),
         ("largest VCE while conducting over the en edges, own supply (V)", "enable", "vce_max_v", ".3f"),
+        ("the same at 2.2 V and -40 C (V)", "enable", "vce_max_v", ".3f", "_temp_-40_vdd_2.2"),
+        ("the same at 2.2 V and 85 C (V)", "enable", "vce_max_v", ".3f", "_temp_85_vdd_2.2"),
+        ("largest VCE while conducting over 50 to 150 ns en-low pulses and 10 us en edges, "
+         "2.2 V, -40 C (V)", "enable_sequence", "vce_max_v", ".3f", "_temp_-40_vdd_2.2", SAME_AS_SS_COLD),
+        ("the same at 85 C (V)", "enable_sequence", "vce_max_v", ".3f", "_temp_85_vdd_2.2",
+         SAME_AS_SS_COLD),
     ])
     lines += parameter_table()
     return lines

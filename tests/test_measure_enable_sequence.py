@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -11,9 +12,11 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, post_enable_sequence, spicedata  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "tests/cases/enable_sequence"))
-
-import make_case  # noqa: E402
+# loaded under its own name, because the enable bench's case generator is also make_case
+_spec = importlib.util.spec_from_file_location("enable_sequence_case",
+                                               ROOT / "tests/cases/enable_sequence/make_case.py")
+make_case = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(make_case)
 
 
 @pytest.fixture

@@ -4,7 +4,7 @@ horizon-lna is a wideband low-noise amplifier for 150 MHz to 2 GHz on IHP SG13G2
 
 The input stage is an array of 80 identical npn13G2 units in common emitter with their emitters straight on ground. Paralleling brings the optimum noise resistance close to the source while keeping one device's NFmin. A cap_cmim Cf from base to collector adds to Cmu, and the collector mainly drives the interstage capacitor C1, so the input conductance is y21 (Cf + Cmu) / Ctot. It is noiseless and flat across the band, and there is no feedback resistor. A 406 ohm resistor R_col from the collector to ground keeps the collector resistive where the servo would make it inductive, so the input has no negative resistance at a few megahertz. C1 feeds a common-base stage whose rppd collector resistor sets the output match.
 
-Two CMOS-level pins set the mode. With en low every bias current is off and the amplifier draws well under 1 uA; the bias cell orders the edges so that no npn13G2 sees more than 1.5 V while it conducts at a 2.2 V supply. With lg high a switched 7 dB pi attenuator at the input pad takes the gain down by about 6.7 dB and raises the input intercept by as much, because the array's VBE is the port voltage and only less voltage at the port can raise it. The attenuator's series switch stays in the path in high gain and costs 0.36 to 0.80 dB of noise figure there (low_gain bench, fresh-clone CI run of 2026-12-25 15:13 UTC, extracted core), more than the 0.3 dB we allow (see `signoff/pending`).
+Two CMOS-level pins set the mode. With en low every bias current is off and the amplifier draws well under 1 uA. At a 2.2 V supply the load preset's four replica npn13G2 pass 1.5 V of VCE while they conduct, on en falling and after short en-low pulses, which `signoff/pending` lists with its figures. With lg high a switched 7 dB pi attenuator at the input pad takes the gain down by about 6.7 dB and raises the input intercept by as much, because the array's VBE is the port voltage and only less voltage at the port can raise it. The attenuator's series switch stays in the path in high gain and costs 0.36 to 0.80 dB of noise figure there (low_gain bench, fresh-clone CI run of 2026-12-25 15:13 UTC, extracted core), more than the 0.3 dB we allow (see `signoff/pending`).
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ Two CMOS-level pins set the mode. With en low every bias current is off and the 
 
 | port | use |
 |---|---|
-| rfin | 50 ohm input, AC-coupled |
+| rfin | 50 ohm input, DC-coupled to the input attenuator (20k to vss at its far side); the 127 pF coupling sits behind the attenuator |
 | rfout | 50 ohm output, AC-coupled |
 | vdd | 1.8 to 2.2 V, typical 2.0 V |
 | vss | ground and substrate |

@@ -261,3 +261,13 @@ Fix: the transient benches choose KLU at 0 C and above and keep SPARSE below. Th
 ## Low-gain compression at ff_cold read before it had settled (op1db_150mhz_lg)
 
 The project's CI run of commit fed1108 refused the compression bench's low-gain run at ff_cold: col's one-period mean moved 3.45 mV over the last 0.5 us of the -14 dBm step, against the 2.5 mV allowed. The step starts a slow settling of the servo, as the -21 dBm step does in high gain: col's mean jumps to about 1.02 V and decays towards 0.92 V with a time constant of about 2.4 us, so after the 6 us hold it still moved 2.44 mV in a rerun with KLU (signoff sim, 2026-12-25 13:30 UTC), a pass by 0.06 mV. The low-gain row now holds its last step 10 us; the same run then read -6.49 dBm against -6.48 dBm with 6 us. That was not enough: in the fresh-clone CI run of 2026-12-25 15:13 UTC the run at ff_cold, on SPARSE at -40 C, was refused again at 2.67 mV. By then col had stopped decaying, but in this deep compression its one-period means jitter from period to period by 0.3 to 0.6 mV rms, with either solver, with the largest time step at a hundredth of a period and with reltol 1e-5 (single runs with a shortened plan), so over 75 periods the 2.5 mV test passes or fails by chance. The cause of the jitter is not found; the row stands in `signoff/pending` with no figure at ff_cold.
+
+## Load preset's replica units above 1.5 V on en edges (vce_enable, vce_enable_sequence, three attempts)
+
+The servo's load preset sinks four npn13G2 units (xqrep1 to xqrep4) on the array's own base into rep, the drain of the diode-connected replica xmrep. No VCE bench recorded them until they were added as the load_preset group. On en falling, asleep clamps ibias about 45 ns after en, so xmrepsink stops and xmrep carries only the units' current, which decays with the base through R_B. rep then rises toward vdd less a small VSG while the units still conduct. After a short en-low pulse the preset's pass gates tie rep to vg, which power-down has already pulled to vdd, while the base is still up. With the group added, the enable bench read 1.571 V (-40 C) and 1.683 V (85 C) at ff_cold and 2.2 V, and the enable_sequence bench at ff_cold read 2.185 and 2.186 V in the 50 ns pulse, 1.919 and 2.063 V in the 80 ns pulse, 1.571 and 1.683 V in the 150 ns pulse and 1.566 and 1.684 V on the 10 us falling edge, all in the load_preset group (signoff sim, 2026-12-26 10:50 and 11:06 UTC). The idle bench still met the vce row at ff_cold with the group, at 1.401 and 1.433 V.
+
+1. An sg13_hv NMOS cascode (200/0.45 um, gate on vb2) between rep and the units, so their VCE stays a threshold below vb2. It held them: the enable bench read 1.351 and 1.251 V at ff_cold with the stage-2 replica as the worst group, and the enable sequence 1.408 V at -40 C. Start-up at ss_cold got worse, because the units lose a few per cent of their current at about 0.4 V of VCE and lose it all while vb2 dips at the release of its start-up divider: the array sat saturated for 0.10 us against 0.08 us before (limit 0.1 us). The enable sequence at ff_cold and 85 C did not find its DC operating point.
+2. The preset's sink re-trimmed from 450 to 455, 460, 470, 480, 500 and 520 um, each 10 um costing ss_hot about 10 mV of start-up overshoot while it cut the saturation at ss_cold (460 um gave 0.074 us and 0.135 V, against 0.08 us and 0.125 V before), together with a 100k and 2 pF lowpass on the cascode's gate, cascodes of 100, 400 and 800 um, a 1 Mohm bleed across the cascode, and a diode-connected NMOS clamp on the units' collector. The DC operating point of the whole amplifier was then tried alone on every bench deck at the conditions that sign-off runs (60 conditions, and 60 mismatch samples with seeds of our own choosing), with the models and extracted core of a sign-off run: the original circuit converged in all 120, while the cascode from vb2 failed in 8 of the first 60, mostly at ss_cold on SPARSE, and each variant failed in a different set.
+3. The sink moved below the cascode (475 um) with a weak PMOS pull-up on the units' collector while en is low: start-up 0 us of saturation at ss_cold and 0.135 V of overshoot at ss_hot, but 3 of the 120 operating points failed (the carrier deck at ff_cold, 2.2 V and 85 C, and two sp mismatch samples at ff_cold). Two further variants of it failed in 7 and 19.
+
+Cause of the failures: in every failing case the first Newton iteration already gives NaN at every node, ngspice reports that the temperature limiting function received NaN, and gmin stepping, source stepping and the transient operating point then all fail. The original circuit prints the same message but converges at every condition, and the cascode with its gate on vdd, which does not bound the units' VCE, converged in all 120, so whether the NaN spreads depends on the netlist's structure rather than on the operating point that is sought. No fix went in. The units stay as they were, both rows stand in `signoff/pending` with their figures, and the circuit repair waits on an operating-point method for the benches that does not depend on luck.
