@@ -8,7 +8,7 @@ Every figure on this page comes from `signoff run signoff/lna.toml` of the fresh
 
 | pin | type | description |
 |---|---|---|
-| rfin | RF input | 50 ohm, AC-coupled on chip through 127 pF |
+| rfin | RF input | 50 ohm, DC-coupled to the input attenuator's switches (20k to vss at its far side); the on-chip 127 pF coupling sits behind the attenuator |
 | rfout | RF output | 50 ohm, AC-coupled on chip through 127 pF |
 | vdd | supply | 1.8 to 2.2 V |
 | vss | ground | ground and substrate |
@@ -24,6 +24,7 @@ Every figure on this page comes from `signoff run signoff/lna.toml` of the fresh
 | source and load | 50 ohm |
 | supply current, typical | 24.6 mA (49.1 mW at 2.0 V), extracted core |
 | start-up | settled within 3.97 us (ss_cold) of the start of a 1 us supply ramp, extracted core |
+| strongest 150 MHz carrier in high gain with every npn13G2 within 1.5 V of VCE at 2.2 V | -30 dBm at rfin (1.376 V at ff_cold, extracted core); a -27 dBm carrier, still below compression, takes the array to 1.569 V at ff_cold and 2.2 V and fails the VCE limit; above -30 dBm lg must be asserted |
 
 The four corners are tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with the PDK's worst-case resistor, capacitor and HBT corners at ss and best-case at ff.
 
@@ -37,7 +38,7 @@ en and lg are CMOS-level inputs between vss and vdd, and the two are independent
 | low gain | high | high | the 7 dB pi attenuator at the input pad is in the path; the amplifier behind it is biased as in high gain |
 | powered down | low | either | every bias current off, the load's gate at vdd, stage 2's collector supply off, col held low by R_col |
 
-On en falling the load goes off within about 10 ns, stage 2's collector header about 10 ns later, and the array's bias, stage 2's base and the mirrors some 45 ns after en. On en rising the start-up runs as from a supply ramp and the header comes on only after stage 2's base is up, so stage 2 never sits across the whole supply while it conducts. An lg edge reaches the switch gates through weak inverters, so the gates ramp over about 0.3 us and the charge they inject into the input moves col by some tens of millivolts only.
+On en falling the load goes off within about 10 ns, stage 2's collector header about 10 ns later, and the array's bias, stage 2's base and the mirrors some 45 ns after en. On en rising the start-up runs as from a supply ramp and the header comes on only after stage 2's base is up. At a 2.2 V supply stage 2 then stays within 1.5 V of VCE while it conducts on both edges. At ss_cold's own 1.8 V it reaches 1.777 V on en rising, and 1.763 V after a 1 us supply ramp and 1.775 V after a 10 ns one (idle bench, signoff sim of 2026-12-26 14:26 UTC, extracted core), because the vb2 start-up divider lets go of its two legs in the wrong order (`signoff/pending`, vb2_release_order). The load preset's four replica units are not bounded this way. At 2.2 V they pass 1.5 V while they conduct, on en falling and after en-low pulses shorter than the wake-up, as the power-down table under Results shows (`signoff/pending`). An lg edge reaches the switch gates through weak inverters, so the gates ramp over about 0.3 us and the charge they inject into the input moves col by some tens of millivolts only.
 
 Low gain raises the input intercept by the attenuator's loss because the array's emitters are grounded and its input is matched, so its VBE is the port voltage. For the same reason the attenuator's series switch is in the signal path in high gain, and it costs 0.36 dB (ff_cold) to 0.80 dB (ss_hot) of noise figure against the same amplifier without it, measured by the low_gain bench in the same run (extracted core). That is more than the 0.3 dB that high gain may lose, and at ss_hot the low-gain noise figure is then 2.5 dB above the step, against 2 dB allowed. Both stand in `signoff/pending`.
 
@@ -212,7 +213,7 @@ From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signo
 
 <!-- end of results -->
 
-Below about 0.5 GHz the stage-1 collector swing, Ic1/(w Ctot), clips first, so OP1dB at 150 MHz is 3.9 to 5.6 dB lower than at 1 GHz. Read settled (the op1db_150mhz row: each step of a stepped 150 MHz carrier held until col, the array's base and vg stop moving, with the -21 dBm step held 6 us), it is -6.13 dBm at tt, -5.40 dBm at ss_cold, -6.28 dBm at ss_hot and -6.43 dBm at ff_cold, above the -9 dBm that the project sets for the low band. The 150 MHz line of the table above is the p1db bench's 12-period sweep, which lies within 0.21 dB of the settled figures.
+Below about 0.5 GHz the stage-1 collector swing, Ic1/(w Ctot), clips first, so OP1dB at 150 MHz is 3.9 to 5.6 dB lower than at 1 GHz. Read settled (the op1db_150mhz row: each step of a stepped 150 MHz carrier held until col, the array's base and vg stop moving, with the -21 dBm step held 6 us), it is -6.13 dBm at tt, -5.40 dBm at ss_cold, -6.28 dBm at ss_hot and -6.43 dBm at ff_cold, above the -9 dBm that the project sets for the low band. Compression does not set the largest carrier at 150 MHz, though. The VCE limit is shown in high gain only up to a -30 dBm carrier at rfin (vce_carrier_30dbm, 1.376 V at ff_cold and 2.2 V), and the carrier-cut bench's own -27 dBm carrier, still below the compression point, takes the array to 1.569 V at ff_cold and 2.2 V. Above -30 dBm lg must be asserted, and low gain's own carrier limit has no row yet (`signoff/pending`, vce_carrier_lg). The 150 MHz line of the table above is the p1db bench's 12-period sweep, which lies within 0.21 dB of the settled figures.
 
 ## Curves
 
@@ -265,9 +266,9 @@ The model records above were made on commit bb7e9a0, the circuit of the sign-off
 | array current | 11.98 mA at tt, PTAT (8.43 mA at ss_cold, 12.9 mA at ss_hot), from the bias cell's own bench (`make bias`, schematic, 2026-12-25 05:17 UTC) |
 | stage-2 current | 8.2 to 9.9 mA over the corners, flat in temperature, from the same bench |
 | stage-1 collector | 0.7 vb2, about 0.88 V at tt, at every supply |
-| largest npn13G2 VCE at 2.2 V, from the start of a 1 us ramp | 1.281 V (ff_cold, -40 C) |
+| largest npn13G2 VCE at 2.2 V while conducting (above 1% of its settled current), from the start of a 1 us ramp | 1.281 V (ff_cold, -40 C) |
 | the same with a 100 ns ramp | 1.281 V (ff_cold, -40 C) |
-| with a carrier at 150 MHz, settled | 1.219 V at -35 dBm (ff_cold, -40 C) and 1.376 V at -30 dBm (ff_cold, -40 C); at most 1.251 V over 20 mismatch samples at -35 dBm (ff_cold) |
+| the same with a carrier at 150 MHz, settled | 1.219 V at -35 dBm (ff_cold, -40 C) and 1.376 V at -30 dBm (ff_cold, -40 C); at most 1.251 V over 20 mismatch samples at -35 dBm (ff_cold) |
 | after a settled -27 dBm carrier is cut | at most 1.179 V from three carrier periods after the cut, col back within 0.85 us (ff_cold and ss_cold, -40 C) |
 | after a supply step of 2.2 to 1.8 V in 10 ns and back, from the DC operating point | at most 1.304 V while conducting (ss_cold); the 1 GHz gain within 0.5 dB of its settled value within 0.01 us of either edge, at every corner |
 | start-up, settled from the start of a 1 us ramp | 2.50 us (tt) to 3.97 us (ss_cold) |
