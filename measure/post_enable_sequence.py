@@ -6,6 +6,8 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np
+
 from measure import MeasureError, cli, idle, large_signal, spicedata, transient
 
 WINDOW = large_signal.SETTLED_WINDOW
@@ -18,6 +20,11 @@ RETURN_BAND = 10e-3
 
 # while en is held low the supply current must be below this share of its operating value
 OFF_SHARE = 0.01
+
+# en at the pin against vdd, read this long before a step and inside it
+EN_LEAD = 20e-9
+EN_HIGH = 0.9
+EN_LOW = 0.1
 
 FALL = "slow_fall"
 RISE = "slow_rise"
@@ -35,6 +42,7 @@ def measure(folder):
     temperature = idle.run_temperature(run)
     steps = sequence(run, time[-1])
 
+    require_en(time, data, run)
     large_signal.require_operating_point(folder, time, data, run["at1"])
     reference = (run["at1"] - WINDOW / 2, run["at1"])
     col_first = transient.window_mean(time, data["v(col)"], *reference)
@@ -73,6 +81,28 @@ def measure(folder):
             largest, worst_step = vce, f"{label} ({group})"
     figures = {"vce_max_v": largest, **figures}
     return figures, [*notes, f"vce_max_step: {worst_step}"]
+
+
+def require_en(time, data, run):
+    """Raise unless en at the pin is high before each step and low inside it.
+
+    This ties the waveform to the run file, so that a deck whose edges moved, or whose pin was
+    never driven, is refused rather than read at the wrong times.
+    """
+    vdd = data["vdd"]
+    checks = []
+    for index in (1, 2, 3):
+        at, width = run[f"at{index}"], run[f"pulse{index}"]
+        checks += [(at - EN_LEAD, True), (at + width / 2, False)]
+    checks += [(run["fall_at"] - EN_LEAD, True), (run["rise_at"] - EN_LEAD, False),
+               (run["rise_at"] + run["slow_edge"] + EN_LEAD, True)]
+    for when, high in checks:
+        en = float(np.interp(when, time, data["v(en)"]))
+        supply = float(np.interp(when, time, vdd))
+        if high != (en > EN_HIGH * supply) or (not high and en > EN_LOW * supply):
+            state = "high" if high else "low"
+            raise MeasureError(f"en is {en:.3f} V at {when * 1e6:.4g} us where the run file "
+                               f"has it {state}")
 
 
 def sequence(run, stop):

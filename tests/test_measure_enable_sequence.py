@@ -137,3 +137,16 @@ def test_missing_column_raises(case):
     spicedata.write(case / "enable_sequence.txt", data)
     with pytest.raises(MeasureError, match="no column 'v\\(vg\\)'"):
         post_enable_sequence.measure(case)
+
+
+def test_en_that_never_drops_in_a_pulse_raises(case):
+    edit(case, **{"v(en)": lambda time, en: np.full_like(en, make_case.VDD)})
+    with pytest.raises(MeasureError, match="where the run file has it low"):
+        post_enable_sequence.measure(case)
+
+
+def test_edges_moved_against_the_run_file_raise(case):
+    text = (case / "enable_sequence_run.txt").read_text().replace("at3 = 1.15e-05", "at3 = 1.2e-05")
+    (case / "enable_sequence_run.txt").write_text(text)
+    with pytest.raises(MeasureError, match="en is"):
+        post_enable_sequence.measure(case)

@@ -38,7 +38,8 @@ OFF_BUMP_AT = RISE_AT - 0.7e-6
 
 def grid():
     coarse = np.arange(0, STOP, 50e-9)
-    fine = [np.arange(edge, edge + 1e-6, 4e-9) for edge in (*AT, BUMP_AT - 0.2e-6, OFF_BUMP_AT - 0.2e-6)]
+    edges = (*AT, BUMP_AT - 0.2e-6, OFF_BUMP_AT - 0.2e-6, FALL_AT, RISE_AT, RISE_AT + SLOW_EDGE)
+    fine = [np.arange(edge - 0.1e-6, edge + 1e-6, 4e-9) for edge in edges]
     return np.unique(np.concatenate((coarse, *fine, [STOP])))
 
 
