@@ -57,7 +57,9 @@ set wr_vecnames
 save v(vdd) v(en) i(vsup) v(xdut.col) v(xdut.in) v(xdut.vg) v(xdut.start) v(xdut.out) v(xdut.e2) v(xdut.vb2)
 + v(xdut.xbias.a) v(xdut.xbias.c8) v(xdut.xbias.e0) v(xdut.xbias.cr) v(xdut.xbias.rb)
 + v(xdut.xbias.ka) v(xdut.xbias.p) v(xdut.xbias.c2r) v(xdut.xbias.e2r) v(xdut.xservo.rep)
-tran 1n $&run_stop
+* Steps of at most 10 ns between the edges: at ff_cold, -40 C every figure agreed with a
+* 1 ns cap to 0.1 mV in a third less time, where a 50 ns cap moved the 80 ns pulse's by 34 mV.
+tran 1n $&run_stop 0 10n
 
 * VCE and VBE of each npn13G2 group
 let vdd = v(vdd)
