@@ -34,6 +34,13 @@ xref r1 r2 vdd 0 en lg lna_without_attenuator
 
 .control
 set num_threads=1
+* solver: KLU at 85 C for the operating point and the AC runs, SPARSE for every .noise run
+* SPARSE 1.3 orders this matrix with heavy fill-in at 85 C, and each DC operating point at ss_hot
+* took about two minutes, against seconds with KLU. KLU does not serve .noise, so the AC runs
+* of both states come first and the noise runs last.
+if $temp > 50
+  option klu
+end
 set wr_singlescale
 set wr_vecnames
 op
@@ -49,12 +56,6 @@ alter vport2 acmag=1
 alter vref2 acmag=1
 ac dec 40 100k 20g
 wrdata high2.txt v(p1) v(p2) v(r1) v(r2)
-noise v(p2) vport1 dec 40 100meg 2.5g
-setplot previous
-wrdata high_noise.txt inoise_spectrum
-noise v(r2) vref1 dec 40 100meg 2.5g
-setplot previous
-wrdata reference_noise.txt inoise_spectrum
 
 * low gain
 alter vstate dc=1
@@ -66,8 +67,18 @@ alter vport1 acmag=0
 alter vport2 acmag=1
 ac dec 40 100k 20g
 wrdata low2.txt v(p1) v(p2)
+
+* noise, from port 1 to port 2: low gain, then high gain and the amplifier without its attenuator
+option sparse
 noise v(p2) vport1 dec 40 100meg 2.5g
 setplot previous
 wrdata low_noise.txt inoise_spectrum
+alter vstate dc=0
+noise v(p2) vport1 dec 40 100meg 2.5g
+setplot previous
+wrdata high_noise.txt inoise_spectrum
+noise v(r2) vref1 dec 40 100meg 2.5g
+setplot previous
+wrdata reference_noise.txt inoise_spectrum
 .endc
 .end

@@ -1,6 +1,12 @@
 horizon-lna two-port S-parameters, 50 ohm ports, 100 kHz to 20 GHz
 .include $ROOT/cells/lna.spice
 
+* solver: KLU at 85 C, SPARSE below
+* SPARSE 1.3 orders this matrix with heavy fill-in at 85 C: at ss_hot each of the deck's three
+* DC operating points took about two minutes against 6 s with KLU, and the figures agreed to the
+* printed digit. KLU has no absolute pivot threshold, and at tt it lost the DC operating point
+* of 4 of 20 mismatch samples, which SPARSE finds.
+
 * supply and ports
 vsup vdd 0 dc {vdd}
 vport1 src1 0 dc 0 ac 1
@@ -15,6 +21,9 @@ xdut p1 p2 vdd 0 en lg lna
 
 .control
 set num_threads=1
+if $temp > 50
+  option klu
+end
 set wr_singlescale
 set wr_vecnames
 op

@@ -87,9 +87,16 @@ def corner_temperature(header):
         raise MeasureError(f"{header}: .temp {found[0]} is not a number") from None
 
 
-def control(lines):
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            *lines, ".endc", ".end"]
+# SPARSE 1.3 orders the amplifier's matrix with heavy fill-in at 85 C: at ss_hot each DC operating
+# point took one to two minutes against seconds with KLU, and each power step of a sweep starts
+# from one. KLU does not serve .noise, and at tt it lost the DC operating point of some of the sp
+# bench's mismatch samples, so it runs above 50 C only, and never in a noise deck.
+HOT_SOLVER = ["if $temp > 50", "  option klu", "end"]
+
+
+def control(lines, hot_solver=True):
+    return [".control", "set num_threads=1", *(HOT_SOLVER if hot_solver else []),
+            "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"]
 
 
 def sp_deck(title, dut, probes=()):
@@ -112,7 +119,7 @@ def noise_deck(title, dut, resistance, output):
         "vsrc src 0 dc 0 ac 1", f"rsrc src p1 {resistance} noisy=0",
         "rload p2 0 50 noisy=0",
         *control(["noise v(p2) vsrc lin 3 0.9g 1.1g", "setplot noise1",
-                  f"wrdata {output} inoise_spectrum"]),
+                  f"wrdata {output} inoise_spectrum"], hot_solver=False),
     ]) + "\n"
 
 
