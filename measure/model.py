@@ -90,8 +90,9 @@ def corner_temperature(header):
 # SPARSE 1.3 orders the amplifier's matrix with heavy fill-in at 85 C: at ss_hot each DC operating
 # point took one to two minutes against seconds with KLU, and each power step of a sweep starts
 # from one. KLU does not serve .noise, and at tt it lost the DC operating point of some of the sp
-# bench's mismatch samples, so it runs above 50 C only, and never in a noise deck.
-HOT_SOLVER = ["if $temp > 50", "  option klu", "end"]
+# bench's mismatch samples, so it runs above 50 C only, and never in a noise deck. A deck of the
+# model alone may have no .temp, and then no temp variable either.
+HOT_SOLVER = ["if $?temp", "  if $temp > 50", "    option klu", "  end", "end"]
 
 
 def control(lines, hot_solver=True):

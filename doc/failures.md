@@ -271,3 +271,15 @@ The servo's load preset sinks four npn13G2 units (xqrep1 to xqrep4) on the array
 3. The sink moved below the cascode (475 um) with a weak PMOS pull-up on the units' collector while en is low: start-up 0 us of saturation at ss_cold and 0.135 V of overshoot at ss_hot, but 3 of the 120 operating points failed (the carrier deck at ff_cold, 2.2 V and 85 C, and two sp mismatch samples at ff_cold). Two further variants of it failed in 7 and 19.
 
 Cause of the failures: in every failing case the first Newton iteration already gives NaN at every node, ngspice reports that the temperature limiting function received NaN, and gmin stepping, source stepping and the transient operating point then all fail. The original circuit prints the same message but converges at every condition, and the cascode with its gate on vdd, which does not bound the units' VCE, converged in all 120, so whether the NaN spreads depends on the netlist's structure rather than on the operating point that is sought. No fix went in. The units stay as they were, both rows stand in `signoff/pending` with their figures, and the circuit repair waits on an operating-point method for the benches that does not depend on luck.
+
+## CI past its 120 minutes after the enable sequence bench went in
+
+The project's CI on the commit that added the enable sequence bench did not finish within its 120 minutes, where the last run before it had taken 67 minutes. Run files of a fresh-clone CI run on this machine (2026-12-26 18:34 UTC, stopped after 47 minutes) and of single runs beside it showed three causes.
+
+1. Runs start in the order of the rows, the locked rows first. The compression bench's eight runs (about 25 to 40 minutes each) sat in the middle of the project's rows and the enable sequence's six runs came last, so the longest runs ended the CI alone.
+2. The enable sequence ran its 43 us with steps of at most 1 ns, the deck's own print step: 627 s at ff_cold, -40 C.
+3. The sp bench, the low_gain bench and the model bench's decks kept SPARSE 1.3 at 85 C, where its fill-in (see "Transients at 85 C past their 30 minutes") makes each DC operating point take one to two minutes: the sp deck's operating point at ss_hot took 137 s with SPARSE against 6 s with KLU, at the same node voltages within 1 nV. Each analysis starts from its own operating point, so the sp run at ss_hot took 327 to 399 s against 16 to 25 s at the other corners, the low_gain run 990 s, and the model bench at ss_hot, whose compression sweeps start every power step from one, was still running 41 minutes after it began when that CI run was stopped.
+
+Fixes: the project's rows now start with the compression, supply-step and enable-sequence benches, and the many short runs come last. The enable sequence takes steps of at most 10 ns between its edges: 409 s at ff_cold, -40 C, with every figure as before to 0.1 mV (a 50 ns cap moved the 80 ns pulse's figure by 34 mV). The sp deck, the low_gain deck's operating point and AC runs and the model bench's non-noise decks run on KLU above 50 C; the noise runs keep SPARSE, and in the low_gain deck they now come after the AC runs. At ss_hot the sp, low_gain and model figures agreed with the CI run of 2026-12-25 16:34 UTC to the printed digit, and the low_gain figures at tt as well; the model bench at ss_hot took 9 minutes. KLU stays off at tt in the sp bench, where it lost the DC operating point of 4 of its 20 mismatch samples.
+
+Tried and not taken: reltol 1e-3 in the compression bench cut a run at ff_cold to 14 minutes, but col's one-period means then jittered by 7.15 mV and the run was refused as unsettled; trtol 20 moved OP1dB at 150 MHz at ff_cold by 0.12 dB; a 100 ps largest step in the supply-step bench gave no gain in time, since the truncation error sets its steps. A relative pivot threshold of 1e-5 cut the SPARSE operating point at ss_hot to 10 s and the supply-step run at ss_cold by about a fifth (with other runs beside it), but 1e-7 left it at 93 s, as the failures entry above found for other thresholds, so it did not go in.
