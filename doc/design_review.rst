@@ -292,7 +292,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - None yet: three cascode attempts.
      - rows vce_enable, vce_enable_sequence; ``tests/test_vce_groups.py``
-     - missed: 1.683 V on en falling, 2.186 V after 50 ns (ff_cold, 2.2 V); pending
+     - missed: 1.683 V on en falling, 2.193 V after 80 ns (2.2 V, CI 2026-12-26 20:26 UTC)
    * - 39
      - An en-low pulse shorter than the release leaves the preset unarmed.
      - minor
@@ -314,7 +314,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
    * - 42
      - CI is at two thirds of its limit before the other blocks are drawn.
      - serious
-     - Not built: slowest runs first, holds cut to what the settling test needs.
+     - Partly built: the slowest runs first, the enable sequence's steps capped at 10 ns, KLU at 85 C in the sp, low_gain and model benches. Holds not cut.
      - the fresh-clone CI time, at most 45 minutes (``signoff/pending``: ci_time)
      - missed: the last landed CI took 4014 s (67 minutes); pending
    * - 43

@@ -19,6 +19,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SAME_AS_SS_COLD = ("ss_hot",)
 # a post script that refused its run (an unsettled large-signal run) leaves this mark
 REFUSED = "refused"
+# a run that signoff stopped at its time limit leaves its run.log and no post script output
+STOPPED = "stopped"
 # every VCE figure counts a device only while it conducts
 VCE_FIGURE = "vce_max_v"
 VCE_READING = " while conducting (above 1% of its settled current)"
@@ -166,6 +168,8 @@ def printed(bench, corner, suffix=""):
             raise SystemExit(f"results: {len(found)} runs of {bench} match {corner}{suffix}")
         folder = found[0]
     path = folder / (log or ("command.log" if (folder / "command.log").exists() else "post.log"))
+    if not log and not path.exists() and (folder / "run.log").exists():
+        return {STOPPED: 1.0}
     require([path], "signoff/lna.toml")
     figures = {}
     if "MeasureError" in path.read_text():
@@ -197,6 +201,8 @@ def corner_table(title, entries):
                 cells.append(format(figures[name], form))
             elif REFUSED in figures:
                 cells.append("refused (pending)")
+            elif STOPPED in figures:
+                cells.append("stopped at its time limit (pending)")
             else:
                 raise SystemExit(f"results: {bench} printed no {name} at {corner}")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")

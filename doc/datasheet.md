@@ -2,7 +2,7 @@
 
 horizon-lna is a 150 MHz to 2 GHz low-noise amplifier on IHP SG13G2 for the downstream receiver of cable and fibre-access chips. It takes a 50 ohm source into a 50 ohm load with no feedback resistor. The input match comes from a paralleled npn13G2 array with capacitive feedback, and the output match from a common-base stage with a resistive collector load. A Verilog-A model (`model/lna.va`) comes with it for system simulation.
 
-Every figure on this page comes from `signoff run signoff/lna.toml` of the fresh-clone CI run of 2026-12-25 15:13 UTC on commit d8a172a (verdict FAIL there: the low-gain compression row's run at ff_cold was refused as unsettled, and that row is now in `signoff/pending`) unless the line says otherwise. In that run the core (the input array, Cf, C1, R_col and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "model" come from the Verilog-A model, fitted in the same run at the same corner to the extracted core. Figures marked "budget" are estimates from `design/budget.py`. The tables under Results are written by `doc/results.py` from that run.
+Every figure on this page comes from `signoff run signoff/lna.toml` of the fresh-clone CI run of 2026-12-25 15:13 UTC on commit d8a172a (verdict FAIL there: the low-gain compression row's run at ff_cold was refused as unsettled, and that row is now in `signoff/pending`) unless the line says otherwise. In that run the core (the input array, Cf, C1, R_col and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "model" come from the Verilog-A model, fitted in the same run at the same corner to the extracted core. Figures marked "budget" are estimates from `design/budget.py`. The tables under Results are written by `doc/results.py` from the later fresh-clone CI run of 2026-12-26 20:26 UTC on commit bd15ffc, whose sign-off stamp heads them, with the same cells and layout.
 
 ## Pins
 
