@@ -316,7 +316,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - Partly built: the slowest runs first, the enable sequence's steps capped at 10 ns, KLU at 85 C in the sp, low_gain and model benches. Holds not cut.
      - the fresh-clone CI time, at most 45 minutes (``signoff/pending``: ci_time)
-     - missed: the last landed CI took 4014 s (67 minutes); pending
+     - missed: the spec phase of the fresh-clone CI run of 2026-12-26 20:26 UTC took 8211 s; pending
    * - 43
      - A 1.2 V gate supply leaves the thin oxide no margin.
      - serious
