@@ -50,7 +50,7 @@ The first table holds every row of the specification and every row of the projec
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signo
 | match | at most -7 dB | -10.07 | -9.09 (ss_cold) | extracted core | met |
 | op1db | at least -9 dBm | -0.8791 | -1.709 (ss_cold) | extracted core | met |
 | mu | at least 1 | 1.081 | 1.055 (ff_cold) | extracted core | met |
-| vce | at most 1.5 V | 1.274 | 1.281 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| vce | at most 1.5 V while conducting (above 1% of its settled current) | 1.385 | 1.433 (ff_cold temp=85 vdd=2.2) | extracted core | met |
 | power | at most 60 mW | 49.11 | 49.11 (tt) | extracted core | met |
 | nf_1ghz | at most 2.5 dB | 1.165 | 1.165 (tt) | extracted core | stretch, met |
 | iip3 | at least -12 dBm | -5.391 | -6.408 (ff_cold) | model | stretch, met |
@@ -70,13 +70,32 @@ From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signo
 | gain_mismatch | at least 14 dB | 16.12 | 16.12 (tt sample 9) | extracted core | met |
 | current_mismatch | at most 60 mW | 54.29 | 54.29 (tt sample 8) | extracted core | met |
 | model_agreement | at most 0.5 dB | 0.0327 | 0.07172 (ss_hot) | model | met |
-| vce_carrier | at most 1.5 V | 1.219 | 1.219 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_30dbm | at most 1.5 V | 1.311 | 1.376 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_fast_ramp | at most 1.5 V | 1.274 | 1.281 (ff_cold ramp=1e-07 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_mismatch | at most 1.5 V | - | 1.251 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 9) | extracted core | met |
-| vce_carrier_cut | at most 1.5 V | - | 1.179 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
-| carrier_cut_recovery_us | at most 1 us | - | 0.8457 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
 | op1db_150mhz | at least -9 dBm | -6.128 | -6.427 (ff_cold) | extracted core | met |
+| op1db_150mhz_lg | at least -9 dBm | - | - | not run | error (pending) |
+| vce_supply_step | at most 1.5 V while conducting (above 1% of its settled current) | 1.288 | 1.304 (ss_cold vdd=2.2) | extracted core | met |
+| supply_step_gain_recovery_us | at most 1 us | 0.01 | 0.01 (tt vdd=2.2) | extracted core | met |
+| vce_enable_sequence | at most 1.5 V while conducting (above 1% of its settled current) | - | - | not run | error (pending) |
+| iip3_transistors | at least -12 dBm | -5.799 | -6.994 (ss_cold) | extracted core | met |
+| iip3_rise | at least 6 dB | 6.507 | 6.283 (ss_hot) | extracted core | met |
+| ip1db_rise | at least 6 dB | 6.592 | 6.418 (ss_hot) | extracted core | met |
+| gain_step | at least 6 dB | 6.589 | 6.367 (ss_hot) | extracted core | met |
+| lg_match | at most -7 dB | -10.1 | -9.097 (ss_hot) | extracted core | met |
+| lg_noise | at most 2 dB | 1.609 | 2.536 (ss_hot) | extracted core | missed (pending) |
+| lg_mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
+| hg_nf_cost | at most 0.3 dB | 0.5602 | 0.7987 (ss_hot) | extracted core | missed (pending) |
+| hg_match_cost | at most 1 dB | 0.02775 | 0.2251 (ss_cold) | extracted core | met |
+| vce_carrier_cut | at most 1.5 V while conducting (above 1% of its settled current) | - | 1.179 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| carrier_cut_recovery_us | at most 1 us | - | 0.8457 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier | at most 1.5 V while conducting (above 1% of its settled current) | 1.219 | 1.219 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_carrier_30dbm | at most 1.5 V while conducting (above 1% of its settled current) | 1.311 | 1.376 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_fast_ramp | at most 1.5 V while conducting (above 1% of its settled current) | 1.382 | 1.435 (ff_cold ramp=1e-07 temp=85 vdd=2.2) | extracted core | met |
+| vce_carrier_mismatch | at most 1.5 V while conducting (above 1% of its settled current) | - | 1.251 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 9) | extracted core | met |
+| pd_current | at most 1 uA | 0.07732 | 0.137 (ss_cold temp=85 vdd=2.2) | extracted core | met |
+| wake_settle_us | at most 5 us | 1.889 | 3.302 (ss_cold) | extracted core | met |
+| vce_enable | at most 1.5 V while conducting (above 1% of its settled current) | 1.628 | 1.683 (ff_cold temp=85 vdd=2.2) | extracted core | missed (pending) |
+| off_time_us | at most 2 us | 0.0476 | 0.068 (ss_cold) | extracted core | met |
+| lg_switch_settle_us | at most 1 us | 0.504 | 0.557 (ss_cold vdd=2.2) | extracted core | met |
+| vce_lg_switch | at most 1.5 V while conducting (above 1% of its settled current) | 1.227 | 1.246 (ff_cold vdd=2.2) | extracted core | met |
 | startup_saturation_us | at most 0.1 us | 0 | 0.08 (ss_cold) | extracted core | met |
 | startup_overshoot_v | at most 0.15 V | 0.06647 | 0.1251 (ss_hot) | extracted core | met |
 | mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
@@ -90,24 +109,6 @@ From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signo
 | model_op1db | at least -9 dBm | -0.7381 | -1.651 (ss_cold) | model | met |
 | model_op1db_error | at most 1 dB | 0.079 | 0.383 (ff_cold) | model | met |
 | model_lg_agreement | at most 0.5 dB | 0.03408 | 0.03965 (ss_cold) | model | met |
-| vce_supply_step | at most 1.5 V | 1.288 | 1.304 (ss_cold vdd=2.2) | extracted core | met |
-| supply_step_gain_recovery_us | at most 1 us | 0.01 | 0.01 (tt vdd=2.2) | extracted core | met |
-| gain_step | at least 6 dB | 6.589 | 6.367 (ss_hot) | extracted core | met |
-| lg_match | at most -7 dB | -10.1 | -9.097 (ss_hot) | extracted core | met |
-| lg_noise | at most 2 dB | 1.609 | 2.536 (ss_hot) | extracted core | missed (pending) |
-| lg_mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
-| hg_nf_cost | at most 0.3 dB | 0.5602 | 0.7987 (ss_hot) | extracted core | missed (pending) |
-| hg_match_cost | at most 1 dB | 0.02775 | 0.2251 (ss_cold) | extracted core | met |
-| iip3_transistors | at least -12 dBm | -5.799 | -6.994 (ss_cold) | extracted core | met |
-| iip3_rise | at least 6 dB | 6.507 | 6.283 (ss_hot) | extracted core | met |
-| ip1db_rise | at least 6 dB | 6.592 | 6.418 (ss_hot) | extracted core | met |
-| lg_switch_settle_us | at most 1 us | 0.504 | 0.557 (ss_cold vdd=2.2) | extracted core | met |
-| vce_lg_switch | at most 1.5 V | 1.227 | 1.246 (ff_cold vdd=2.2) | extracted core | met |
-| op1db_150mhz_lg | at least -9 dBm | - | - | not run | error (pending) |
-| pd_current | at most 1 uA | 0.07734 | 0.137 (ss_cold temp=85 vdd=2.2) | extracted core | met |
-| wake_settle_us | at most 5 us | 1.889 | 3.302 (ss_cold) | extracted core | met |
-| vce_enable | at most 1.5 V | 1.333 | 1.352 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
-| off_time_us | at most 2 us | 0.04759 | 0.068 (ss_cold) | extracted core | met |
 
 | small-signal, extracted core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -161,8 +162,8 @@ From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signo
 | OP1dB at 0.5 GHz, low gain (dBm) | -1.2 | -2.1 | -1.0 | -1.8 |
 | OP1dB at 1 GHz, low gain (dBm) | -0.8 | -1.8 | -1.0 | -1.0 |
 | OP1dB at 2 GHz, low gain (dBm) | -0.8 | -1.7 | -1.0 | -1.1 |
-| OP1dB at 0.15 GHz settled, low gain (dBm) | -6.12 | -5.50 | -6.31 | refused (pending) |
-| input P1dB at 0.15 GHz settled, low gain (dBm) | -15.77 | -15.14 | -15.67 | refused (pending) |
+| OP1dB at 0.15 GHz settled, low gain (dBm) | -6.12 | -5.50 | -6.31 | stopped at its time limit (pending) |
+| input P1dB at 0.15 GHz settled, low gain (dBm) | -15.77 | -15.14 | -15.67 | stopped at its time limit (pending) |
 | input P1dB at 1 GHz, high gain (dBm) | -17.07 | -17.78 | -16.41 | -17.86 |
 | input P1dB at 1 GHz, low gain (dBm) | -10.48 | -11.20 | -9.99 | -11.16 |
 | IIP3 at 1 GHz, high gain, transistors (dBm) | -5.80 | -6.99 | -5.26 | -6.78 |
@@ -174,10 +175,14 @@ From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signo
 
 | power-down, extracted core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| supply current with en low, own supply (uA) | 0.046 | 0.067 | 0.230 | 0.009 |
+| supply current with en low, own supply (uA) | 0.046 | 0.068 | 0.230 | 0.009 |
 | wake-up from en rising, own supply (us) | 1.89 | 3.30 | 2.69 | 2.21 |
 | current under 1% after en falls, own supply (us) | 0.048 | 0.068 | 0.051 | 0.050 |
-| largest VCE while conducting over the en edges, own supply (V) | 1.084 | 1.777 | 1.271 | 1.352 |
+| largest VCE while conducting over the en edges, own supply (V) | 1.372 | 1.778 | 1.271 | 1.571 |
+| the same at 2.2 V and -40 C (V) | 1.513 | 1.453 | 1.453 | 1.571 |
+| the same at 2.2 V and 85 C (V) | 1.628 | 1.574 | 1.574 | 1.683 |
+| largest VCE while conducting over 50 to 150 ns en-low pulses and 10 us en edges, 2.2 V, -40 C (V) | stopped at its time limit (pending) | stopped at its time limit (pending) | not run | 2.185 |
+| the same at 85 C (V) | 2.193 | 2.190 | not run | 2.186 |
 
 | model parameter, high-gain card | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -201,7 +206,7 @@ From `signoff run signoff/lna.toml` of 2026-12-25 16:34 UTC (verdict FAIL, signo
 | v_limit | 0.05058 | 0.04818 | 0.05612 | 0.04338 |
 | knee | 0.213 | 0.2044 | 0.219 | 0.2083 |
 | c_col | 7.094e-12 | 7.852e-12 | 7.656e-12 | 6.513e-12 |
-| v_swing | 0.9246 | 0.8908 | 0.8131 | 1.004 |
+| v_swing | 0.9246 | 0.8908 | 0.813 | 1.004 |
 | swing_softness | 0.2 | 0.2 | 0.2 | 0.2 |
 | c_out_series | 1.269e-10 | 1.395e-10 | 1.393e-10 | 1.143e-10 |
 | g_out | 0.01487 | 0.01362 | 0.01331 | 0.0167 |
