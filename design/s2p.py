@@ -21,7 +21,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 STATES = {"high_gain": 0, "low_gain": 1}
 OUT = ROOT / "build/s2p"
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
-EXTRACTED_CORE = "* lna_core, extracted by Magic"
+EXTRACTED_CORE = "* lna_core, extracted by the project"
 
 
 def load_corners(config=CONFIG):

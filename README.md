@@ -54,7 +54,7 @@ Two CMOS-level pins set the mode. With en low every bias current is off and the 
 
 ## Results
 
-The tables below are written by `doc/results.py` from the last whole sign-off runs. In `signoff/lna.toml` the core is simulated from its extracted netlist and the other blocks from their schematics ("extracted core"), over the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner. The rows iip3 and model_* come from the Verilog-A model, which the model bench fits at each corner to the same extracted amplifier ("model"). The planted circuit faults follow, each caught on the row it names. The last table is the drawn core's own configuration.
+The tables below are written by `doc/results.py` from the last whole sign-off runs. In `signoff/lna.toml` the core is simulated from its extracted netlist, with its parallel devices merged (`layout/README.md`, "Simulated netlist"), and the other blocks from their schematics ("extracted core"), over the four corners of the specification: tt (2.0 V, 27 C), ss_cold (1.8 V, -40 C), ss_hot (1.8 V, 85 C) and ff_cold (2.2 V, -40 C), with 20 fixed-seed mismatch samples where a row asks for them. The VCE rows run at 2.2 V and both temperature ends at each corner. The rows iip3 and model_* come from the Verilog-A model, which the model bench fits at each corner to the same extracted amplifier ("model"). The planted circuit faults follow, each caught on the row it names. The last table is the drawn core's own configuration.
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
@@ -145,7 +145,7 @@ The datasheet (`doc/datasheet.md`) has the curves and the figures that no row ju
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the project's machines, and does not ship it. `signoff run signoff/lna.toml` runs every bench at every corner and holds each figure to the specification's rows, with the core simulated from its extracted netlist. `signoff run signoff/lna_core.toml` checks the drawn core alone: DRC, LVS, extraction and the amplifier's function row at every corner with the other blocks as schematics. The model bench in `signoff/lna.toml` compiles `model/lna.va` with OpenVAF in each run, so nothing of the model is kept between runs. Sign-off builds nothing, so `make layout` must draw the core first. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the project's machines, and does not ship it. `signoff run signoff/lna.toml` runs every bench at every corner and holds each figure to the specification's rows, with the core simulated from its extracted netlist. `signoff run signoff/lna_core.toml` checks the drawn core alone: DRC, LVS, extraction and the amplifier's function row at every corner with the other blocks as schematics. The model bench in `signoff/lna.toml` compiles `model/lna.va` with OpenVAF in each run, so nothing of the model is kept between runs. Sign-off builds nothing, so `make layout extracted` must draw the core and write its simulated netlist first (`make signoff` does both). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Commands
 

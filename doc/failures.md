@@ -283,3 +283,12 @@ The project's CI on the commit that added the enable sequence bench did not fini
 Fixes: the project's rows now start with the compression, supply-step and enable-sequence benches, and the many short runs come last. The enable sequence takes steps of at most 10 ns between its edges: 409 s at ff_cold, -40 C, with every figure as before to 0.1 mV (a 50 ns cap moved the 80 ns pulse's figure by 34 mV). The sp deck, the low_gain deck's operating point and AC runs and the model bench's non-noise decks run on KLU above 50 C; the noise runs keep SPARSE, and in the low_gain deck they now come after the AC runs. At ss_hot the sp, low_gain and model figures agreed with the CI run of 2026-12-25 16:34 UTC to the printed digit, and the low_gain figures at tt as well; the model bench at ss_hot took 9 minutes. KLU stays off at tt in the sp bench, where it lost the DC operating point of 4 of its 20 mismatch samples.
 
 Tried and not taken: reltol 1e-3 in the compression bench cut a run at ff_cold to 14 minutes, but col's one-period means then jittered by 7.15 mV and the run was refused as unsettled; trtol 20 moved OP1dB at 150 MHz at ff_cold by 0.12 dB; a 100 ps largest step in the supply-step bench gave no gain in time, since the truncation error sets its steps. A relative pivot threshold of 1e-5 cut the SPARSE operating point at ss_hot to 10 s and the supply-step run at ss_cold by about a fifth (with other runs beside it), but 1e-7 left it at 93 s, as the failures entry above found for other thresholds, so it did not go in.
+
+## CI still past its 120 minutes with the longest benches first
+
+The fresh-clone CI run of 2026-12-26 20:26 UTC on bd15ffc, with the project's rows ordered longest first, still took 9038 s in all and 8211 s in the spec phase of `signoff/lna.toml`. Its run folders, single runs beside them and `perf` on a 1.5 us stretch of the compression bench at tt (2026-12-27) showed the causes.
+
+1. ngspice spent about 80% of each transient evaluating devices (the PSP model of the MOS, the npn13G2's VBIC with self-heating and their powers and exponentials), 10% factoring the matrix and the rest in time-step control. The extracted core alone held 130 of the amplifier's 260 transistors: Magic lists the load as 50 PMOS fingers and the array as 80 npn13G2, each kind on the same four nets, and ngspice evaluates each one with the same voltages. Eight copies of a 0.6 us stretch run at once took 12.9 to 16.1 s against 14.4 s for one alone, so the runs did not slow each other; the runs were simply long.
+2. At tt and ss_cold, -40 C the enable sequence never reached its end: after the 50 ns en-low pulse the load is off while the array's base is still up, col sits at 6 mV with the array saturated, and ngspice's steps fall to about 7 ps; col was still there 0.45 us after the pulse, where that run ended (2 us of the run took 8 minutes at tt, -40 C, with the merged core below). Both runs stopped at signoff's 30 minutes in the CI run.
+
+Fixes: the core is simulated from Magic's extraction with its parallel devices merged (`make extracted`, `layout/merge_parallel.py`; `layout/README.md`, "Simulated netlist"): the load as two instances of 25 fingers, the array as 20 instances of four units, every wire capacitor kept. In signoff sim runs at tt (2026-12-27) the compression bench took 1042 s against 2087 s in the CI run, the supply step 514 against 1045 s, the lg switching 545 against 1175 s, the two-tone 296 against 515 s and the carrier runs 93 to 227 against 160 to 457 s, with every figure within 0.5 mV, 0.001 us or 0.001 dB of the CI run's (OP1dB at 150 MHz -6.1284 against -6.12814 dBm). The array is merged four units at a time, not in one instance, because the kit draws an npn13G2's area mismatch once per instance whatever its m: 20 instances spread the array's total area by 2.2% against 1.1% for 80, where one instance would spread it by 10% (with that, 20 idle samples at tt spread the supply power by 2.18 mW rms against 1.99 mW). The lg switching bench now starts right after the compression bench, and the enable sequence's runs stop at 15 minutes, where the four that end take a few. The enable sequence at tt and ss_cold, -40 C is not mended: its row stays pending (vce_enable_sequence).
