@@ -14,14 +14,17 @@ Mismatch: the kit scales a MOS's delvto and factuo spread with 1/sqrt(m*w*l), so
 draws the spread of its 25 fingers together (only its 3 nm length spread, 0.7% of l, is drawn
 once instead of 25 times). The kit's npn13G2 draws one area deviation per instance (sigma 10%)
 whatever its m, so the array is merged NPN_GROUP units at a time: its total area then varies
-with sigma 0.1/sqrt(80/NPN_GROUP), 2.2% for groups of four, against 1.1% for 80 separate units.
+with sigma 0.1/sqrt(80/NPN_GROUP), 2.5% for groups of five, against 1.1% for 80 separate units.
 """
 
 import re
 import sys
 from collections import OrderedDict
 
-NPN_GROUP = 4
+# Units of the array per npn13G2 instance: 16 instances, whose total area spreads 2.2 times as
+# far as 80 units'. With fours and with twos some benches' DC operating points failed (NaN in
+# the npn13G2's temperature limiter at ss, 2.2 V, 85 C and elsewhere); with fives none did.
+NPN_GROUP = 5
 GEOMETRY = ("ad", "as", "pd", "ps")
 UNIT = {"p": 1e-12, "u": 1e-6, "n": 1e-9, "f": 1e-15, "m": 1e-3, "": 1.0}
 

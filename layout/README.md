@@ -17,9 +17,9 @@ The 80 units are the kit's fixed npn13G2 cell on an 8 by 10 grid (6.7 by 8.4 um 
 
 ## Simulated netlist
 
-`make extracted` runs `signoff extract signoff/lna_core.toml lna_core`, which writes Magic's extraction of the core to `build/extracted/lna_core.spice`, and then `layout/merge_parallel.py`, which writes `build/extracted/lna_core_merged.spice`, the netlist that `signoff/lna.toml` simulates as the core's `extracted`. Magic lists the load as 50 separate PMOS fingers and the array as 80 separate npn13G2, each kind on the same four nets, and the core's wires carry capacitance only, so the devices of a kind see the same voltages. The script writes each group of such devices as one instance with m set to its count: the load as two instances of 25 fingers (the two source-drain orientations), each with its fingers' mean junction areas and perimeters, and the array as 20 instances of four units. Every wire capacitor is kept. sign-off simulates it only if it matches the schematic and holds at least half of the wiring capacitance that Magic finds. `signoff/lna_core.toml` still simulates Magic's netlist as it is.
+`make extracted` runs `signoff extract signoff/lna_core.toml lna_core`, which writes Magic's extraction of the core to `build/extracted/lna_core.spice`, and then `layout/merge_parallel.py`, which writes `build/extracted/lna_core_merged.spice`, the netlist that `signoff/lna.toml` simulates as the core's `extracted`. Magic lists the load as 50 separate PMOS fingers and the array as 80 separate npn13G2, each kind on the same four nets, and the core's wires carry capacitance only, so the devices of a kind see the same voltages. The script writes each group of such devices as one instance with m set to its count: the load as two instances of 25 fingers (the two source-drain orientations), each with its fingers' mean junction areas and perimeters, and the array as 16 instances of five units. Every wire capacitor is kept. sign-off simulates it only if it matches the schematic and holds at least half of the wiring capacitance that Magic finds. `signoff/lna_core.toml` still simulates Magic's netlist as it is.
 
-The nominal circuit is the same. The kit scales a MOS's threshold and mobility mismatch with 1/sqrt(m w l), so the merged load draws the spread of its 25 fingers together. The kit's npn13G2 draws one area deviation per instance, sigma 10%, whatever its m, so in a mismatch sample the array's total area varies with sigma 2.2% in 20 instances against 1.1% in 80. A 1.5 us stretch of the compression bench at tt took 35 to 46 s on the merged netlist against 51 to 77 s on Magic's own, in ngspice runs beside other work on this machine (2026-12-27), and 33 s with the whole array in one instance, which would spread its area by 10%.
+The nominal circuit is the same. The kit scales a MOS's threshold and mobility mismatch with 1/sqrt(m w l), so the merged load draws the spread of its 25 fingers together. The kit's npn13G2 draws one area deviation per instance, sigma 10%, whatever its m, so in a mismatch sample the array's total area varies with sigma 2.5% in 16 instances against 1.1% in 80. With the units merged in fours or in twos, or the load left as it is, some benches lost their DC operating point (`doc/failures.md`); in fives none did. A 1.5 us stretch of the compression bench at tt took 35 to 46 s with the units merged in fours against 51 to 77 s on Magic's own, in ngspice runs beside other work on this machine (2026-12-27), and 33 s with the whole array in one instance, which would spread its area by 10%.
 
 ## Wiring resistance
 
