@@ -262,7 +262,7 @@ Fix: the transient benches choose KLU at 0 C and above and keep SPARSE below. Th
 
 The project's CI run of commit fed1108 refused the compression bench's low-gain run at ff_cold: col's one-period mean moved 3.45 mV over the last 0.5 us of the -14 dBm step, against the 2.5 mV allowed. The step starts a slow settling of the servo, as the -21 dBm step does in high gain: col's mean jumps to about 1.02 V and decays towards 0.92 V with a time constant of about 2.4 us, so after the 6 us hold it still moved 2.44 mV in a rerun with KLU (signoff sim, 2026-12-25 13:30 UTC), a pass by 0.06 mV. The low-gain row now holds its last step 10 us; the same run then read -6.49 dBm against -6.48 dBm with 6 us. That was not enough: in the fresh-clone CI run of 2026-12-25 15:13 UTC the run at ff_cold, on SPARSE at -40 C, was refused again at 2.67 mV. By then col had stopped decaying, but in this deep compression its one-period means jitter from period to period by 0.3 to 0.6 mV rms, with either solver, with the largest time step at a hundredth of a period and with reltol 1e-5 (single runs with a shortened plan), so over 75 periods the 2.5 mV test passes or fails by chance. The cause of the jitter is not found; the row stands in `signoff/pending` with no figure at ff_cold.
 
-With the core's parallel devices merged ("CI still past its 120 minutes with the longest benches first" below), the fresh-clone CI run of 2026-12-27 02:08 UTC on 0a0b91f read the run at ff_cold in 39 minutes and every step passed: the nodes' one-period means moved at most 2.16 mV over the last 0.5 us of the -14 dBm step (2.14 mV at ss_cold), and OP1dB read -6.49 dBm. The row is met at every corner and left the pending list. The jitter's cause is still not found, so a change to the netlist can put that step over its 2.5 mV again.
+With the core's parallel devices merged ("CI still past its 120 minutes with the longest benches first" below), the fresh-clone CI run of 2026-12-27 02:08 UTC on 0a0b91f read the run at ff_cold in 39 minutes and every step passed: the nodes' one-period means moved at most 2.16 mV over the last 0.5 us of the -14 dBm step (2.14 mV at ss_cold), and OP1dB read -6.49 dBm. The next fresh-clone CI run (2026-12-27 03:36 UTC on 3e35e63), with the units merged in fives, refused it again at 2.53 mV. The jitter's cause is still not found, so the step passes or fails with the netlist's exact form, and the row stays in `signoff/pending`.
 
 ## Load preset's replica units above 1.5 V on en edges (vce_enable, vce_enable_sequence, three attempts)
 
