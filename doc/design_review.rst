@@ -220,7 +220,7 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
      - serious
      - lg switches a 7 dB pi attenuator (``lna_atten``) in at the pad, ahead of the input coupling, with the amplifier biased in both states; the section below says why not a bypass.
      - low_gain (rows gain_step, lg_match, lg_noise, lg_mu_wide, hg_nf_cost, hg_match_cost), gain_states_p1db (ip1db_rise), two_tone (iip3_transistors, iip3_rise) and compression in low gain (op1db_150mhz_lg), every corner
-     - CI run of 2026-12-25 15:13 UTC: gain step at least 6.37 dB (ss_hot), input P1dB at 1 GHz raised by at least 6.42 dB, IIP3 by at least 6.28 dB, settled OP1dB at 150 MHz in low gain at least -6.31 dBm (ss_hot; ff_cold refused as unsettled, pending), S11 and S22 in low gain at most -9.10 dB, mu and mu' at least 1, all met; missed and pending: high gain loses 0.36 (ff_cold) to 0.80 dB (ss_hot) of noise figure to the attenuator (limit 0.3 dB, hg_nf_cost), and the low-gain noise figure reaches the step plus 2.54 dB (ss_hot, limit 2 dB, lg_noise); the match loses at most 0.23 dB
+     - CI run of 2026-12-25 15:13 UTC: gain step at least 6.37 dB (ss_hot), input P1dB at 1 GHz raised by at least 6.42 dB, IIP3 by at least 6.28 dB, settled OP1dB at 150 MHz in low gain at least -6.31 dBm (ss_hot; ff_cold refused as unsettled, pending), S11 and S22 in low gain at most -9.10 dB, mu and mu' at least 1, all met; missed and pending: high gain loses 0.36 (ff_cold) to 0.80 dB (ss_hot) of noise figure to the attenuator (limit 0.3 dB, hg_nf_cost), and the low-gain noise figure reaches the step plus 2.54 dB (ss_hot, limit 2 dB, lg_noise); the match loses at most 0.23 dB; fresh-clone CI run of 2026-12-27 04:30 UTC (core's parallel devices merged): settled OP1dB at 150 MHz in low gain -6.12 (tt), -5.50 (ss_cold) and -6.31 dBm (ss_hot), ff_cold refused as unsettled at 2.53 mV (pending)
    * - 27
      - Power-down leaves 7 to 50 uA flowing through the cascode-gate divider, the start-up pull-up and floating follower gates.
      - serious
@@ -314,9 +314,9 @@ After the core was drawn and the model fitted, the whole amplifier was read agai
    * - 42
      - CI is at two thirds of its limit before the other blocks are drawn.
      - serious
-     - Partly built: the slowest runs first, the enable sequence's steps capped at 10 ns, KLU at 85 C in the sp, low_gain and model benches. Holds not cut.
+     - Partly built: the slowest runs first, the enable sequence's steps capped at 10 ns, KLU at 85 C in the sp, low_gain and model benches, the core simulated with its parallel devices merged (load in two instances, array in 16 of five units). Holds not cut.
      - the fresh-clone CI time, at most 45 minutes (``signoff/pending``: ci_time)
-     - missed: the spec phase of the fresh-clone CI run of 2026-12-26 20:26 UTC took 8211 s; pending
+     - missed: the fresh-clone CI run of 2026-12-27 04:30 UTC took 66 minutes in all, 3577 s in its spec phase; pending
    * - 43
      - A 1.2 V gate supply leaves the thin oxide no margin.
      - serious

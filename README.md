@@ -58,7 +58,7 @@ The tables below are written by `doc/results.py` from the last whole sign-off ru
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-27 05:36 UTC (verdict FAIL, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
@@ -70,16 +70,18 @@ From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signo
 | vce | at most 1.5 V while conducting (above 1% of its settled current) | 1.385 | 1.433 (ff_cold temp=85 vdd=2.2) | extracted core | met |
 | power | at most 60 mW | 49.11 | 49.11 (tt) | extracted core | met |
 | nf_1ghz | at most 2.5 dB | 1.165 | 1.165 (tt) | extracted core | stretch, met |
-| iip3 | at least -12 dBm | -5.391 | -6.408 (ff_cold) | model | stretch, met |
+| iip3 | at least -12 dBm | -5.39 | -6.406 (ff_cold) | model | stretch, met |
 | function_typical | at least 14 dB | 17.09 | 17.09 (tt) | extracted core | met |
 | function | at least 14 dB | 17.09 | 16.26 (ss_hot) | extracted core | met |
 | startup | at most 5 us | 2.499 | 3.966 (ss_cold) | extracted core | met |
 | servo_stability | at least 45 deg | 74.17 | 71.24 (ss_hot) | extracted core | met |
-| gain_mismatch | at least 14 dB | 16.12 | 16.12 (tt sample 9) | extracted core | met |
-| current_mismatch | at most 60 mW | 54.29 | 54.29 (tt sample 8) | extracted core | met |
+| gain_mismatch | at least 14 dB | 15.96 | 15.96 (tt sample 8) | extracted core | met |
+| current_mismatch | at most 60 mW | - | - | not run | error (pending) |
 | model_agreement | at most 0.5 dB | 0.0327 | 0.07172 (ss_hot) | model | met |
-| op1db_150mhz | at least -9 dBm | -6.128 | -6.427 (ff_cold) | extracted core | met |
+| op1db_150mhz | at least -9 dBm | -6.128 | -6.43 (ff_cold) | extracted core | met |
 | op1db_150mhz_lg | at least -9 dBm | - | - | not run | error (pending) |
+| lg_switch_settle_us | at most 1 us | 0.505 | 0.557 (ss_cold vdd=2.2) | extracted core | met |
+| vce_lg_switch | at most 1.5 V while conducting (above 1% of its settled current) | 1.227 | 1.246 (ff_cold vdd=2.2) | extracted core | met |
 | vce_supply_step | at most 1.5 V while conducting (above 1% of its settled current) | 1.288 | 1.304 (ss_cold vdd=2.2) | extracted core | met |
 | supply_step_gain_recovery_us | at most 1 us | 0.01 | 0.01 (tt vdd=2.2) | extracted core | met |
 | vce_enable_sequence | at most 1.5 V while conducting (above 1% of its settled current) | - | - | not run | error (pending) |
@@ -91,19 +93,17 @@ From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signo
 | lg_noise | at most 2 dB | 1.609 | 2.536 (ss_hot) | extracted core | missed (pending) |
 | lg_mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
 | hg_nf_cost | at most 0.3 dB | 0.5602 | 0.7987 (ss_hot) | extracted core | missed (pending) |
-| hg_match_cost | at most 1 dB | 0.02775 | 0.2251 (ss_cold) | extracted core | met |
+| hg_match_cost | at most 1 dB | 0.02769 | 0.225 (ss_cold) | extracted core | met |
 | vce_carrier_cut | at most 1.5 V while conducting (above 1% of its settled current) | - | 1.179 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
 | carrier_cut_recovery_us | at most 1 us | - | 0.8457 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
 | vce_carrier | at most 1.5 V while conducting (above 1% of its settled current) | 1.219 | 1.219 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_30dbm | at most 1.5 V while conducting (above 1% of its settled current) | 1.311 | 1.376 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_fast_ramp | at most 1.5 V while conducting (above 1% of its settled current) | 1.382 | 1.435 (ff_cold ramp=1e-07 temp=85 vdd=2.2) | extracted core | met |
-| vce_carrier_mismatch | at most 1.5 V while conducting (above 1% of its settled current) | - | 1.251 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 9) | extracted core | met |
-| pd_current | at most 1 uA | 0.07732 | 0.137 (ss_cold temp=85 vdd=2.2) | extracted core | met |
+| vce_carrier_30dbm | at most 1.5 V while conducting (above 1% of its settled current) | 1.312 | 1.376 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_fast_ramp | at most 1.5 V while conducting (above 1% of its settled current) | 1.383 | 1.435 (ff_cold ramp=1e-07 temp=85 vdd=2.2) | extracted core | met |
+| vce_carrier_mismatch | at most 1.5 V while conducting (above 1% of its settled current) | - | 1.315 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 7) | extracted core | met |
+| pd_current | at most 1 uA | 0.07679 | 0.1365 (ss_cold temp=85 vdd=2.2) | extracted core | met |
 | wake_settle_us | at most 5 us | 1.889 | 3.302 (ss_cold) | extracted core | met |
 | vce_enable | at most 1.5 V while conducting (above 1% of its settled current) | 1.628 | 1.683 (ff_cold temp=85 vdd=2.2) | extracted core | missed (pending) |
-| off_time_us | at most 2 us | 0.0476 | 0.068 (ss_cold) | extracted core | met |
-| lg_switch_settle_us | at most 1 us | 0.504 | 0.557 (ss_cold vdd=2.2) | extracted core | met |
-| vce_lg_switch | at most 1.5 V while conducting (above 1% of its settled current) | 1.227 | 1.246 (ff_cold vdd=2.2) | extracted core | met |
+| off_time_us | at most 2 us | 0.04759 | 0.068 (ss_cold) | extracted core | met |
 | startup_saturation_us | at most 0.1 us | 0 | 0.08 (ss_cold) | extracted core | met |
 | startup_overshoot_v | at most 0.15 V | 0.06647 | 0.1251 (ss_hot) | extracted core | met |
 | mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
@@ -114,17 +114,17 @@ From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signo
 | bias_replica_headroom | at least 0.4 V | 0.6681 | 0.4502 (ss_cold) | extracted core | met |
 | model_s21 | at least 14 dB | 17.23 | 16.45 (ss_hot) | model | met |
 | model_match | at most -7 dB | -11.23 | -10.22 (ss_hot) | model | met |
-| model_op1db | at least -9 dBm | -0.7381 | -1.651 (ss_cold) | model | met |
-| model_op1db_error | at most 1 dB | 0.079 | 0.383 (ff_cold) | model | met |
+| model_op1db | at least -9 dBm | -0.738 | -1.651 (ss_cold) | model | met |
+| model_op1db_error | at most 1 dB | 0.07905 | 0.3825 (ff_cold) | model | met |
 | model_lg_agreement | at most 0.5 dB | 0.03408 | 0.03965 (ss_cold) | model | met |
 
 | planted fault | patch | result |
 |---|---|---|
-| servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -27.9367 dB (at least 14) at tt |
-| input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:match: -0.768108 dB (at most -7) at ff_cold; 4 values from -0.93041 to -0.76811, 4 outside |
-| attenuator_shunt_gates_on_the_wrong_driver | `tests/faults/attenuator_shunt_gates_on_the_wrong_driver.patch` | pass: caught by spec:gain_step: -0.476747 dB (at least 6) at ff_cold; 4 values from -0.47675 to 0.16849, 4 outside |
+| input_inductor_ten_times | `tests/faults/input_inductor_ten_times.patch` | pass: caught by spec:match: -0.768107 dB (at most -7) at ff_cold; 4 values from -0.93041 to -0.76811, 4 outside |
+| servo_inputs_swapped | `tests/faults/servo_inputs_swapped.patch` | pass: caught by spec:function_typical: -28.1595 dB (at least 14) at tt |
+| attenuator_shunt_gates_on_the_wrong_driver | `tests/faults/attenuator_shunt_gates_on_the_wrong_driver.patch` | pass: caught by spec:gain_step: -0.476722 dB (at least 6) at ff_cold; 4 values from -0.47672 to 0.1685, 4 outside |
 
-From `signoff run signoff/lna_core.toml` of 2026-12-26 22:57 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
+From `signoff run signoff/lna_core.toml` of 2026-12-27 05:37 UTC (verdict PASS), with the core drawn and extracted and the other blocks as schematics.
 
 | check | result |
 |---|---|

@@ -2,7 +2,7 @@
 
 horizon-lna is a 150 MHz to 2 GHz low-noise amplifier on IHP SG13G2 for the downstream receiver of cable and fibre-access chips. It takes a 50 ohm source into a 50 ohm load with no feedback resistor. The input match comes from a paralleled npn13G2 array with capacitive feedback, and the output match from a common-base stage with a resistive collector load. A Verilog-A model (`model/lna.va`) comes with it for system simulation.
 
-Every figure on this page comes from `signoff run signoff/lna.toml` of the fresh-clone CI run of 2026-12-25 15:13 UTC on commit d8a172a (verdict FAIL there: the low-gain compression row's run at ff_cold was refused as unsettled, and that row is now in `signoff/pending`) unless the line says otherwise. In that run the core (the input array, Cf, C1, R_col and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "model" come from the Verilog-A model, fitted in the same run at the same corner to the extracted core. Figures marked "budget" are estimates from `design/budget.py`. The tables under Results are written by `doc/results.py` from the later fresh-clone CI run of 2026-12-26 20:26 UTC on commit bd15ffc, whose sign-off stamp heads them, with the same cells and layout.
+Every figure on this page comes from `signoff run signoff/lna.toml` of the fresh-clone CI run of 2026-12-25 15:13 UTC on commit d8a172a (verdict FAIL there: the low-gain compression row's run at ff_cold was refused as unsettled, and that row is now in `signoff/pending`) unless the line says otherwise. In that run the core (the input array, Cf, C1, R_col and the load PMOS) is its extracted netlist from `make layout` and Magic, and the other blocks are schematics, so we mark these figures "extracted core". Figures marked "model" come from the Verilog-A model, fitted in the same run at the same corner to the extracted core. Figures marked "budget" are estimates from `design/budget.py`. The tables under Results are written by `doc/results.py` from the later fresh-clone CI run of 2026-12-27 04:30 UTC on commit 122463f, whose sign-off stamp heads them, with the same cells and layout; in that run the core's netlist is Magic's with its parallel devices merged (`layout/README.md`, "Simulated netlist"); single runs at tt with the array merged in fours moved every figure compared by at most 0.5 mV, 0.001 us or 0.001 dB against Magic's netlist as it is.
 
 ## Pins
 
@@ -50,7 +50,7 @@ The first table holds every row of the specification and every row of the projec
 
 <!-- results: written by doc/results.py from the last sign-off run -->
 
-From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signoff 1.6c).
+From `signoff run signoff/lna.toml` of 2026-12-27 05:36 UTC (verdict FAIL, signoff 1.6c).
 
 | row | limit | typical | worst (where) | from | status |
 |---|---|---|---|---|---|
@@ -62,16 +62,18 @@ From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signo
 | vce | at most 1.5 V while conducting (above 1% of its settled current) | 1.385 | 1.433 (ff_cold temp=85 vdd=2.2) | extracted core | met |
 | power | at most 60 mW | 49.11 | 49.11 (tt) | extracted core | met |
 | nf_1ghz | at most 2.5 dB | 1.165 | 1.165 (tt) | extracted core | stretch, met |
-| iip3 | at least -12 dBm | -5.391 | -6.408 (ff_cold) | model | stretch, met |
+| iip3 | at least -12 dBm | -5.39 | -6.406 (ff_cold) | model | stretch, met |
 | function_typical | at least 14 dB | 17.09 | 17.09 (tt) | extracted core | met |
 | function | at least 14 dB | 17.09 | 16.26 (ss_hot) | extracted core | met |
 | startup | at most 5 us | 2.499 | 3.966 (ss_cold) | extracted core | met |
 | servo_stability | at least 45 deg | 74.17 | 71.24 (ss_hot) | extracted core | met |
-| gain_mismatch | at least 14 dB | 16.12 | 16.12 (tt sample 9) | extracted core | met |
-| current_mismatch | at most 60 mW | 54.29 | 54.29 (tt sample 8) | extracted core | met |
+| gain_mismatch | at least 14 dB | 15.96 | 15.96 (tt sample 8) | extracted core | met |
+| current_mismatch | at most 60 mW | - | - | not run | error (pending) |
 | model_agreement | at most 0.5 dB | 0.0327 | 0.07172 (ss_hot) | model | met |
-| op1db_150mhz | at least -9 dBm | -6.128 | -6.427 (ff_cold) | extracted core | met |
+| op1db_150mhz | at least -9 dBm | -6.128 | -6.43 (ff_cold) | extracted core | met |
 | op1db_150mhz_lg | at least -9 dBm | - | - | not run | error (pending) |
+| lg_switch_settle_us | at most 1 us | 0.505 | 0.557 (ss_cold vdd=2.2) | extracted core | met |
+| vce_lg_switch | at most 1.5 V while conducting (above 1% of its settled current) | 1.227 | 1.246 (ff_cold vdd=2.2) | extracted core | met |
 | vce_supply_step | at most 1.5 V while conducting (above 1% of its settled current) | 1.288 | 1.304 (ss_cold vdd=2.2) | extracted core | met |
 | supply_step_gain_recovery_us | at most 1 us | 0.01 | 0.01 (tt vdd=2.2) | extracted core | met |
 | vce_enable_sequence | at most 1.5 V while conducting (above 1% of its settled current) | - | - | not run | error (pending) |
@@ -83,19 +85,17 @@ From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signo
 | lg_noise | at most 2 dB | 1.609 | 2.536 (ss_hot) | extracted core | missed (pending) |
 | lg_mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
 | hg_nf_cost | at most 0.3 dB | 0.5602 | 0.7987 (ss_hot) | extracted core | missed (pending) |
-| hg_match_cost | at most 1 dB | 0.02775 | 0.2251 (ss_cold) | extracted core | met |
+| hg_match_cost | at most 1 dB | 0.02769 | 0.225 (ss_cold) | extracted core | met |
 | vce_carrier_cut | at most 1.5 V while conducting (above 1% of its settled current) | - | 1.179 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
 | carrier_cut_recovery_us | at most 1 us | - | 0.8457 (ff_cold temp=-40 vdd=2.2) | extracted core | met |
 | vce_carrier | at most 1.5 V while conducting (above 1% of its settled current) | 1.219 | 1.219 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_carrier_30dbm | at most 1.5 V while conducting (above 1% of its settled current) | 1.311 | 1.376 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
-| vce_fast_ramp | at most 1.5 V while conducting (above 1% of its settled current) | 1.382 | 1.435 (ff_cold ramp=1e-07 temp=85 vdd=2.2) | extracted core | met |
-| vce_carrier_mismatch | at most 1.5 V while conducting (above 1% of its settled current) | - | 1.251 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 9) | extracted core | met |
-| pd_current | at most 1 uA | 0.07732 | 0.137 (ss_cold temp=85 vdd=2.2) | extracted core | met |
+| vce_carrier_30dbm | at most 1.5 V while conducting (above 1% of its settled current) | 1.312 | 1.376 (ff_cold carrier_dbm=-30 carrier_hold=6e-06 temp=-40 vdd=2.2) | extracted core | met |
+| vce_fast_ramp | at most 1.5 V while conducting (above 1% of its settled current) | 1.383 | 1.435 (ff_cold ramp=1e-07 temp=85 vdd=2.2) | extracted core | met |
+| vce_carrier_mismatch | at most 1.5 V while conducting (above 1% of its settled current) | - | 1.315 (ff_cold carrier_dbm=-35 carrier_hold=3e-06 sample 7) | extracted core | met |
+| pd_current | at most 1 uA | 0.07679 | 0.1365 (ss_cold temp=85 vdd=2.2) | extracted core | met |
 | wake_settle_us | at most 5 us | 1.889 | 3.302 (ss_cold) | extracted core | met |
 | vce_enable | at most 1.5 V while conducting (above 1% of its settled current) | 1.628 | 1.683 (ff_cold temp=85 vdd=2.2) | extracted core | missed (pending) |
-| off_time_us | at most 2 us | 0.0476 | 0.068 (ss_cold) | extracted core | met |
-| lg_switch_settle_us | at most 1 us | 0.504 | 0.557 (ss_cold vdd=2.2) | extracted core | met |
-| vce_lg_switch | at most 1.5 V while conducting (above 1% of its settled current) | 1.227 | 1.246 (ff_cold vdd=2.2) | extracted core | met |
+| off_time_us | at most 2 us | 0.04759 | 0.068 (ss_cold) | extracted core | met |
 | startup_saturation_us | at most 0.1 us | 0 | 0.08 (ss_cold) | extracted core | met |
 | startup_overshoot_v | at most 0.15 V | 0.06647 | 0.1251 (ss_hot) | extracted core | met |
 | mu_wide | at least 1 | 1 | 1 (ff_cold) | extracted core | met |
@@ -106,8 +106,8 @@ From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signo
 | bias_replica_headroom | at least 0.4 V | 0.6681 | 0.4502 (ss_cold) | extracted core | met |
 | model_s21 | at least 14 dB | 17.23 | 16.45 (ss_hot) | model | met |
 | model_match | at most -7 dB | -11.23 | -10.22 (ss_hot) | model | met |
-| model_op1db | at least -9 dBm | -0.7381 | -1.651 (ss_cold) | model | met |
-| model_op1db_error | at most 1 dB | 0.079 | 0.383 (ff_cold) | model | met |
+| model_op1db | at least -9 dBm | -0.738 | -1.651 (ss_cold) | model | met |
+| model_op1db_error | at most 1 dB | 0.07905 | 0.3825 (ff_cold) | model | met |
 | model_lg_agreement | at most 0.5 dB | 0.03408 | 0.03965 (ss_cold) | model | met |
 
 | small-signal, extracted core | tt | ss_cold | ss_hot | ff_cold |
@@ -162,25 +162,25 @@ From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signo
 | OP1dB at 0.5 GHz, low gain (dBm) | -1.2 | -2.1 | -1.0 | -1.8 |
 | OP1dB at 1 GHz, low gain (dBm) | -0.8 | -1.8 | -1.0 | -1.0 |
 | OP1dB at 2 GHz, low gain (dBm) | -0.8 | -1.7 | -1.0 | -1.1 |
-| OP1dB at 0.15 GHz settled, low gain (dBm) | -6.12 | -5.50 | -6.31 | stopped at its time limit (pending) |
-| input P1dB at 0.15 GHz settled, low gain (dBm) | -15.77 | -15.14 | -15.67 | stopped at its time limit (pending) |
+| OP1dB at 0.15 GHz settled, low gain (dBm) | -6.12 | -5.50 | -6.31 | refused (pending) |
+| input P1dB at 0.15 GHz settled, low gain (dBm) | -15.77 | -15.14 | -15.67 | refused (pending) |
 | input P1dB at 1 GHz, high gain (dBm) | -17.07 | -17.78 | -16.41 | -17.86 |
 | input P1dB at 1 GHz, low gain (dBm) | -10.48 | -11.20 | -9.99 | -11.16 |
 | IIP3 at 1 GHz, high gain, transistors (dBm) | -5.80 | -6.99 | -5.26 | -6.78 |
 | IIP3 at 1 GHz, low gain, transistors (dBm) | 0.71 | -0.38 | 1.03 | -0.13 |
 | IIP3 at 1 GHz, high gain, model (dBm) | -5.39 | -6.40 | -4.56 | -6.41 |
 | IIP3 at 1 GHz, low gain, model (dBm) | 1.28 | 0.39 | 1.89 | 0.46 |
-| lg change settled, 2.2 V (us) | 0.50 | 0.56 | 0.47 | 0.23 |
+| lg change settled, 2.2 V (us) | 0.51 | 0.56 | 0.47 | 0.23 |
 | col's excursion on an lg change, 2.2 V (V) | 0.054 | 0.068 | 0.034 | 0.082 |
 
 | power-down, extracted core | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| supply current with en low, own supply (uA) | 0.046 | 0.068 | 0.230 | 0.009 |
+| supply current with en low, own supply (uA) | 0.045 | 0.067 | 0.230 | 0.009 |
 | wake-up from en rising, own supply (us) | 1.89 | 3.30 | 2.69 | 2.21 |
 | current under 1% after en falls, own supply (us) | 0.048 | 0.068 | 0.051 | 0.050 |
-| largest VCE while conducting over the en edges, own supply (V) | 1.372 | 1.778 | 1.271 | 1.571 |
+| largest VCE while conducting over the en edges, own supply (V) | 1.373 | 1.775 | 1.271 | 1.571 |
 | the same at 2.2 V and -40 C (V) | 1.513 | 1.453 | 1.453 | 1.571 |
-| the same at 2.2 V and 85 C (V) | 1.628 | 1.574 | 1.574 | 1.683 |
+| the same at 2.2 V and 85 C (V) | 1.628 | 1.575 | 1.575 | 1.683 |
 | largest VCE while conducting over 50 to 150 ns en-low pulses and 10 us en edges, 2.2 V, -40 C (V) | stopped at its time limit (pending) | stopped at its time limit (pending) | not run | 2.185 |
 | the same at 85 C (V) | 2.193 | 2.190 | not run | 2.186 |
 
@@ -190,7 +190,7 @@ From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signo
 | r_att | 39.28 | 42.52 | 41.15 | 37.3 |
 | c_att | 4.248e-13 | 3.784e-13 | 4.566e-13 | 3.423e-13 |
 | g_att_in | 0.006611 | 0.006086 | 0.005233 | 0.008214 |
-| c_att_in | 1.192e-14 | 2.804e-14 | 1e-16 | 5.77e-14 |
+| c_att_in | 1.191e-14 | 2.804e-14 | 1e-16 | 5.77e-14 |
 | g_att_out | 0.009265 | 0.008937 | 0.008545 | 0.009843 |
 | c_att_out | 2.051e-13 | 2.118e-13 | 3.179e-13 | 1.905e-14 |
 | c_in_pad | 1.186e-12 | 1.188e-12 | 1.168e-12 | 1.187e-12 |
@@ -206,7 +206,7 @@ From `signoff run signoff/lna.toml` of 2026-12-26 22:56 UTC (verdict OPEN, signo
 | v_limit | 0.05058 | 0.04818 | 0.05612 | 0.04338 |
 | knee | 0.213 | 0.2044 | 0.219 | 0.2083 |
 | c_col | 7.094e-12 | 7.852e-12 | 7.656e-12 | 6.513e-12 |
-| v_swing | 0.9246 | 0.8908 | 0.813 | 1.004 |
+| v_swing | 0.9242 | 0.8909 | 0.8131 | 1.004 |
 | swing_softness | 0.2 | 0.2 | 0.2 | 0.2 |
 | c_out_series | 1.269e-10 | 1.395e-10 | 1.393e-10 | 1.143e-10 |
 | g_out | 0.01487 | 0.01362 | 0.01331 | 0.0167 |

@@ -294,3 +294,5 @@ The fresh-clone CI run of 2026-12-26 20:26 UTC on bd15ffc, with the project's ro
 2. At tt and ss_cold, -40 C the enable sequence never reached its end: after the 50 ns en-low pulse the load is off while the array's base is still up, col sits at 6 mV with the array saturated, and ngspice's steps fall to about 7 ps; col was still there 0.45 us after the pulse, where that run ended (2 us of the run took 8 minutes at tt, -40 C, with the merged core below). Both runs stopped at signoff's 30 minutes in the CI run.
 
 Fixes: the core is simulated from Magic's extraction with its parallel devices merged (`make extracted`, `layout/merge_parallel.py`; `layout/README.md`, "Simulated netlist"): the load as two instances of 25 fingers, the array as 16 instances of five units, every wire capacitor kept. In signoff sim runs at tt (2026-12-27, with the units merged in fours) the compression bench took 1042 s against 2087 s in the CI run, the supply step 514 against 1045 s, the lg switching 545 against 1175 s, the two-tone 296 against 515 s and the carrier runs 93 to 227 against 160 to 457 s, with every figure within 0.5 mV, 0.001 us or 0.001 dB of the CI run's (OP1dB at 150 MHz -6.1284 against -6.12814 dBm). The array is merged five units at a time, not in one instance, because the kit draws an npn13G2's area mismatch once per instance whatever its m: 16 instances spread the array's total area by 2.5% against 1.1% for 80, where one instance would spread it by 10% (with that, 20 idle samples at tt spread the supply power by 2.18 mW rms against 1.99 mW). The fresh-clone CI run of 2026-12-27 02:08 UTC on 0a0b91f, with the units in fours, took 74.5 minutes in all, but eight runs at ss, 2.2 V, 85 C (carrier, enable, supply step, lg switching) lost their DC operating point: ngspice's iterations went to NaN, with the npn13G2's temperature limiter the first to report it, through gmin and source stepping and the transient operating point. The DC operating point of each of that run's 181 decks was then run alone on other merged netlists: with the load merged and the units apart, 3 failed (ss_cold, 1.8 V, -40 C); with the units in twos, 8; in fours with the load apart, 4; in fives with the load merged, none. Which deck fails moves with the netlist's exact form, so it is the numerics of the iteration and not the circuit; the units are merged in fives. The lg switching bench now starts right after the compression bench, and the enable sequence's runs stop at 15 minutes, where the four that end take a few. The enable sequence at tt and ss_cold, -40 C is not mended: its row stays pending (vce_enable_sequence).
+
+The fresh-clone CI run of 2026-12-27 04:30 UTC on 122463f, with the units in fives, took 65.8 minutes in all and 3577 s in its spec phase, and every operating point held, but ngspice stopped the idle bench's mismatch sample 8 at tt at 0.78 us with "timestep too small" on one merged npn13G2 instance, so the locked row current_mismatch got 19 values of 20 (all under 60 mW). With Magic's netlist as it is all 20 had run. That miss is in `signoff/pending`; the merge's numerical weakness (operating points above, this time step) is not mended, and no CI run has shown the configuration green with it.
